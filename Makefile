@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# Makefile : build, views and sign-off of the MERAC library
+# ------------------------------------------------------------------------------
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+STAMP    := $(VENV)/.installed
+BUILD    := build
+CELLS    := scal_inv_p scal_inv_n
+CONFIG   := signoff/merac.toml
+
+.PHONY: all cells views test signoff check clean
+
+all: cells
+
+# ---- Environment -------------------------------------------------------------
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---- Cells and views ---------------------------------------------------------
+cells: | $(STAMP)
+	$(PYTHON) -m merac.build --out $(BUILD) $(CELLS)
+
+views: cells
+	cp $(BUILD)/views/lef/*.lef lef/
+
+# ---- Checks ------------------------------------------------------------------
+test: | $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

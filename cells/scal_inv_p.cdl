@@ -1,0 +1,21 @@
+* ------------------------------------------------------------------------------
+* scal_inv_p.cdl : SCAL P gate inverter schematic
+* ------------------------------------------------------------------------------
+.SUBCKT scal_inv_p A A_N Y Y_N PC VBP VBN VDD VSS
+*.PININFO A:I A_N:I Y:O Y_N:O PC:I VBP:I VBN:I VDD:B VSS:B
+
+* sense pair
+MP1 Y Y_N PC VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP2 Y_N Y PC VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+
+* current switches
+MP3 Y PC n1 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP4 Y_N PC n2 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+
+* function
+MP5 n1 A XP VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP6 n2 A_N XP VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+
+* current source
+MP7 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+.ENDS

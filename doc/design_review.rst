@@ -1,0 +1,226 @@
+..  ---------------------------------------------------------------------------
+..  design_review.rst
+..  Architecture review findings, fixes and tests
+..  ---------------------------------------------------------------------------
+
+===================
+MERAC design review
+===================
+
+1 Review of the architecture
+============================
+
+The MERAC architecture was reviewed against the MERAC request before any design work
+began. The reviewers had no part in writing the architecture and were given only the
+request and the architecture. They worked concrete cases through it, with the kit's
+models in ngspice and by calculation, recomputed its budgets and reported only faults
+that they could show with a failing case. The architecture was then fixed. Each test
+named below comes with the step of the order of work (the MERAC architecture, section 13)
+given in its row, and only the test of R8 exists so far.
+
+2 Findings of the architecture review
+=====================================
+
+The nine findings of the architecture review are listed below with the fix adopted for
+each and the test that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - scal_inv_p as read from the text of True Single-Phase Adiabatic Circuitry, tt
+       models, 200 MHz sinusoidal PC, input alternating every cycle. After one data change
+       the old high rail stays near 2\|Vtp\| (0.82 to 0.93 V) because it can fall only
+       through the pair device gated by the other rail. From the next cycle both rails
+       rise with PC and stay high (1.27 V and 1.40 V at every later peak). The N gate
+       sits at 0.21 V on both rails from rest, and neither 1.5 V nor sizes from 0.3 to
+       4 um help.
+     - high
+     - The gate topology is settled in the feasibility bench before sizes are frozen, by
+       the smallest change that gives every output a defined return path in every cycle.
+       No cell or model relies on a null state. Every gate must be correct within two
+       cycles of a legal input from rest or from both rails high or low (the MERAC
+       architecture, sections 2, 4 and 9.1).
+     - The feasibility bench (step 1 of the order of work), 0,1,0 and ...0111... for
+       20 cycles from each start state at tt, ss, ss_cold and ff, with the failing probes
+       kept in tests/cases/ as listed misses. Rerun on extracted netlists from step 3.
+   * - R2
+     - With VBP above PC, a P gate conducts only while PC is low, so it decides near the
+       trough. Inputs swapped then, as the former null-state model allowed, gave 1.32 V
+       and 1.35 V at the peak (no value), or the wrong sign with a 4 um by 1 um pair. 2 ns
+       into PC low the rails were at 1.12 V and 0.61 V, not at a null.
+     - high
+     - A P gate is modelled as sampling on the rising edge of PC and an N gate on the
+       falling edge. Outputs are judged only at the sampling point, inputs change only
+       while the gate is closed, and setup and hold are taken against the closing edge.
+       The null-state model is dropped (sections 4 and 6).
+     - The logic check of scal_inv_p and scal_inv_n at tt, ss and ss_cold, with the
+       Verilog and Liberty views (step 3). A case that swaps inputs inside the open
+       window is kept as a listed miss, and the inverted-edge fault must still fail.
+   * - R3
+     - A 1 um by 0.13 um device has a threshold magnitude of 0.40 V at tt, 0.39 V at ss
+       and 125 °C and 0.51 to 0.53 V at ss and -40 °C. With a 4 um pair the high rail of
+       the N gate is 0.72 V at ss and 125 °C, which met the earlier level limit, and
+       0.60 V at -40 °C, which does not. The TSEL window (V_RP at least 2\|Vtp\|) closes
+       in the cold.
+     - high
+     - The ss_cold corner (ss, 1.08 V, -40 °C) is signed off in CI and used by the
+       feasibility bench, the stated levels and the mismatch run (sections 2 and 9.3).
+     - The feasibility bench at ss_cold (step 1). A pair sized to pass only at ss and
+       125 °C must fail its level row at ss_cold.
+   * - R4
+     - Setup and hold of 18 clocked input pins, rising and falling, on 4 by 4 tables at
+       3 corners need 3,456 searches and about 27,600 transients, about 106 minutes on
+       2 cores against the 12 minutes budgeted. With the pool scaling, the flow-run count
+       and the missing cascade study corrected, CI took 79 to 160 minutes against its
+       60-minute limit.
+     - high
+     - Delay and slew tables are 3 by 3, one transient covers every arc of an input
+       vector, and constraints are bisected from a bracket. ff, the stdcell comparison,
+       the cascade study and 1000-sample mismatch stay outside CI, and the budget comes
+       from counted and timed runs (sections 2, 7 and 12). S1 replaces the scalar
+       constraints.
+     - CI prints stage times and the characteriser's run count, and a 2-core rehearsal
+       of .ci/run (taskset -c 0,1) must end within 60 minutes. Every step, from step 1.
+   * - R5
+     - In the filled and strapped library block, the V_RP of tsel_inv_p (DC, at least
+       2\|Vtp\|, 0.79 V at ss) and the VBP of scal_lsp (PC shifted up, at most 0.68 V at
+       ss when DC) become one net. Routed LVS fails on the short, or TSEL runs from a
+       sinusoid that its bench never assumed.
+     - high
+     - The three Metal2 tracks carry PC, VBP and VBN only. TSEL cells take V_RP and V_RN
+       on the Metal1 pins RP and RN, which the router wires (sections 2, 3 and 4).
+     - Routed LVS of the library block with VBP, VBN, RP and RN as four nets and a TSEL
+       and a SCAL cell in one row (step 4). A transient of the extracted block with both
+       families evaluating (step 6).
+   * - R6
+     - A static inverter draws only from VDD, so energy code that drops the energy
+       returned to PC, flips its sign or integrates half a cycle still passes. 1.59 kΩ
+       and 100 fF in series on a 0 to 1.2 V PC at 100 MHz take 11.19 fJ net per cycle
+       (hand value and ngspice agree) but 77.2 fJ gross, 6.9 times as much.
+     - high
+     - A series RC on PC runs through the same code and must land within 5% of the
+       formula. The inverter point uses 100 fF, since 10 fF read 22% high (section 9.6).
+     - The RC point as a unit test. Deliberate-test-bug patches that drop the returned
+       energy or flip the PC sign must each fail it. Step 1, before the first energy
+       figure.
+   * - R7
+     - The 1.5 V fallback supply reached 1.65 V at ff, above the 1.5 V drain-source
+       rating of the model library (1.6 V in its SOA limits). Outputs overshot PC (1.27 V
+       on a 1.2 V PC, 1.55 V on 1.32 V), and nothing checked device voltages.
+     - medium
+     - The fallback is dropped. Any supply change gets its own review and stays within
+       1.5 V at every corner. A device-voltage row bounds \|Vds\|, \|Vgs\| and \|Vgd\|
+       of every device at every corner (sections 2 and 9.7).
+     - The device-voltage row at the signed-off corners, with a case that forces a node
+       to 1.6 V and must be reported (step 5).
+   * - R8
+     - ``make`` wrote views straight into lef/, lib/ and verilog/, so the rebuilt check
+       compared each file with itself and an uncommitted generator change passed.
+     - medium
+     - Built views go to build/views/ and ``make views`` copies them into the committed
+       folders. The rebuilt entries compare the two (sections 1 and 8).
+     - The fault ``uncommitted_lef_edit`` of the sign-off configuration edits the LEF
+       generator without recommitting lef/, and the rebuilt check must fail. Added with
+       the first cells (step 1) and run by every ``signoff run``.
+   * - R9
+     - If the logic check of the P and N gates stays a 'tool:' pending row, the select
+       and data swap on scal_mux2_n and the inverted PC edge cannot turn a passing logic
+       item into a failing one, so neither fault is caught.
+     - medium
+     - Each such fault gets a second [[fault]] entry (``command`` and ``says``) on the
+       project's own stand-in bench (section 8).
+     - ``signoff run --only faults`` must catch both faults on a clean copy in whichever
+       mode applies. Comes with the logic check (step 3) and scal_mux2_n (step 6).
+
+3 Cases from the second review of the architecture
+==================================================
+
+The four cases below were found in a second review by reading the architecture and the
+MERAC request, and nothing was simulated in finding them. Each fix is adopted as the rule
+for its part of the work. Each case stands open in signoff/pending under the key shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - Delay tables cover the PC transitions of 100, 200 and 500 MHz, but setup and hold
+       are scalars taken at 200 MHz. A P gate decides near the trough, a quarter period
+       before the 50% crossing of the rising edge (1.25 ns at 200 MHz, 2.5 ns at
+       100 MHz), so its constraints scale with the period. A 1.0 ns setup bisected at
+       200 MHz needs about 2.0 ns at 100 MHz, so an input from in_cmos2dr changing 1.5 ns
+       before the edge has 0.5 ns of slack in timing analysis but arrives after the
+       decision. A negative hold from 200 MHz is optimistic at 500 MHz.
+     - high
+     - Setup and hold are characterised at the same three PC transitions as the delays
+       and written as Liberty tables indexed by PC transition (the MERAC architecture,
+       section 7). This triples the constraint runs, so the characterisation row of the
+       CI budget is recounted from timed runs before step 3.
+     - Not built yet. Comes with the characterisation and Liberty views (step 3), with a
+       case whose input arrives between the 200 MHz and the 100 MHz setup and must fail
+       timing at 100 MHz. Open as ``review:S1_setup_hold_rates``.
+   * - S2
+     - Outputs are valid only near the sampling point, but the models hold them until
+       the next edge. scal_inv_p driving a second scal_inv_p works in Verilog and timing,
+       yet in silicon the second gate decides near the trough, where the rails of the
+       first are undefined. A P gate driving merac_buf_1, or an N gate driving
+       out_dr2cmos, passes the same way, with DRC and LVS clean.
+     - high
+     - The Verilog model drives the outputs of each gate to X after the opposite PC edge
+       plus the hold time of the next stage. A netlist check of the project's own allows
+       only P-to-N, N-to-P, static-to-gate and P-to-out_dr2cmos connections and fails on
+       any other (section 6).
+     - Not built yet. Comes with the Verilog models (step 3) and the connection check of
+       the library block (step 4). The three connections above are cases that must read
+       X and fail the check. Open as ``review:S2_phase_legality``.
+   * - S3
+     - A wrong evaluation is defined without regard to the previous output. scal_inv_p
+       from rest with inputs 0 then 1 overturns nothing on its first vector. scal_xnor2_p
+       in the order 00, 01, 10, 11 gives 1, 0, 0, 1, so vector 10 uses a different branch
+       from 01 but needs the same output. A branch too weak to overturn the gate still
+       reads correct.
+     - high
+     - Every legal vector is applied directly after a correctly stored opposite output,
+       in both directions, and judged at the first sampling point after the change
+       (section 9.3).
+     - Not built yet. Comes with the mismatch benches (step 5), with a scal_xnor2_p case
+       whose 10 branch is too weak to overturn, which must count as a wrong evaluation.
+       Open as ``review:S3_mismatch_overturn``.
+   * - S4
+     - VBP and VBN are one net per block, and the shifters have no stated load limit. A
+       block with 1 pF on VBP needs about 0.4 mA peak to follow a 0.6 V peak-to-peak swing
+       at 200 MHz (2π · 200 MHz · 1 pF · 0.3 V). A shifter sized on a light bench load
+       lags and flattens.
+     - medium
+     - Each shifter has a maximum load on VBP or VBN, at which its shift and phase are
+       tested at every corner and stated in its datasheet. Every block is checked to hold
+       enough shifters for the load on its VBP and VBN nets (section 9.5).
+     - Not built yet. Comes with scal_lsp and scal_lsn and their benches (step 6), with a
+       load just past the rated maximum that must fail, and with the shifter count of the
+       library, PRBS7 and serialiser blocks (steps 6 and 8). Open as
+       ``review:S4_shifter_load``.
+
+The arithmetic of S1 and S4 holds when recomputed (a calculation, not a simulation). A
+1.0 ns setup at a fixed phase doubles to 2.0 ns at half the rate, so an input 1.5 ns ahead
+of the edge is 0.5 ns late while the scalar shows 0.5 ns of slack. A negative hold at a
+fixed phase shrinks to 0.4 times its 200 MHz value at 500 MHz, so the scalar is optimistic
+there. For S4, 2π · 200 MHz · 1 pF · 0.3 V is 0.38 mA.
+
+4 Changes to the architecture
+=============================
+
+Every later change of gate topology, row template, supply, corners or flow gets a review
+of the same kind before the work that depends on it. Its failing cases, fixes and tests
+are recorded here in a table of the same form. No such review has been held yet.

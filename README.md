@@ -1,0 +1,57 @@
+<!-- ----------------------------------------------------------------------------
+  README.md : MERAC library overview and commands
+----------------------------------------------------------------------------- -->
+
+# MERAC
+
+MERAC is a library of single-phase energy-recovery cells for the IHP SG13G2
+process, with a PRBS7 source and a 4:1 serialiser to be built from them. The
+logic families are TSEL and its source-coupled variant SCAL (True Single-Phase
+Adiabatic Circuitry, sections III and IV). Every gate is dual-rail and is
+powered by one sinusoidal power clock, PC.
+
+Each cell is generated from Python. Magic 8.3 draws every transistor with the
+kit's own device generator, klayout.db PCells of the library MERAC place and
+wire those leaves into primitives, and each cell is assembled from primitives
+on one row template (doc/template.rst).
+
+## 1 Commands
+
+Two commands are needed on a fresh machine.
+
+| Command      | Does                                                                        |
+|--------------|-----------------------------------------------------------------------------|
+| `make`       | sets up its own Python environment and builds every cell and view in build/ |
+| `make check` | runs the unit tests and `signoff run signoff/merac.toml`                    |
+
+`make views` copies the built LEF views into lef/, where the sign-off run
+compares them with the ones it has just seen built. GDS, extraction output and
+waveforms stay in build/, which is never committed.
+
+## 2 Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and
+is the project's sign-off. It is configured in signoff/merac.toml, with the
+corners and limits in signoff/merac.limits.toml. Its last line alone says
+whether the library is signed off: only `SIGNOFF PASS` is. `SIGNOFF OPEN` means
+that everything that failed is listed in signoff/pending, which also holds
+every cell, bench, study, block and fault of the specification that is not
+built yet.
+
+## 3 Tools
+
+The flow uses Magic 8.3, KLayout with its Python module, netgen, ngspice 45 and
+the IHP SG13G2 kit under PDK_ROOT, all as found on the machine. Every run on
+the IHP models sets PDK=ihp-sg13g2. No package named in the specification had
+to be replaced.
+
+## 4 Contents
+
+| Path              | Holds                                                      |
+|-------------------|------------------------------------------------------------|
+| merac/            | template, leaves, primitives, cells and view writers       |
+| cells/            | CDL schematics, written from the circuit                   |
+| lef/              | committed LEF views and the merac_site SITE                |
+| doc/              | row template, design review                                |
+| signoff/          | sign-off configuration, limits and the pending list        |
+| tests/            | unit tests, own test inputs (cases/) and faults (faults/)  |
