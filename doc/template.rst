@@ -40,6 +40,10 @@ VBP    4.62               0.20          11
 
 The template is symmetric about the PC track: VBN and VBP lie 1.68 um below and
 above it, and the rails 2.94 um. This is used by the gate frame of section 4.
+The rails have the width of the kit's own core rails. VBN and VBP use the least
+Metal2 width (M2.a, 0.20 um), and PC is drawn at 0.40 um for its lower
+resistance along the row, so its neighbours keep the wide-line spacing (M2.e,
+0.24 um).
 The tracks run against the kit's vertical Metal2 direction, so a row can't be
 crossed on Metal2 and vertical routing over the cells uses Metal4.
 
@@ -123,15 +127,17 @@ deck's full rule set) and every Metal1 island holds at least 0.09 um² (M1.d).
 ======
 
 The pins of a SCAL gate are listed below. Signal pins are the Metal1 straps,
-taken whole.
+taken whole. The outputs also carry their cross-coupling lane as a Metal2 pin
+shape, because the lane lies at the PC track's spacing (M2.e, 0.24 um) and
+leaves no room for a router's own Metal2 stub on the strap below it.
 
 =====  =========  ========  ======================================================
 Pin    Layer      Dir.      Shape
 =====  =========  ========  ======================================================
 A      Metal1     input     strap from the gate contact of the A function device
 A_N    Metal1     input     strap from the gate contact of the A_N function device
-Y      Metal1     output    strap from the pair's Y diffusion, inside the ring
-Y_N    Metal1     output    strap from the pair's Y_N diffusion, inside the ring
+Y      Metal1, 2  output    strap from the pair's Y diffusion and lane 1
+Y_N    Metal1, 2  output    strap from the pair's Y_N diffusion and lane 2
 PC     Metal2     clock     track 7
 VBP    Metal2     input     track 11
 VBN    Metal2     input     track 3

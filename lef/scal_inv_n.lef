@@ -73,6 +73,8 @@ MACRO scal_inv_n
     PORT
       LAYER Metal1 ;
         RECT 3.165 2.255 3.425 3.59 ;
+      LAYER Metal2 ;
+        RECT 3.15 2.3 4.9 2.5 ;
     END
   END Y
   PIN Y_N
@@ -81,6 +83,8 @@ MACRO scal_inv_n
     PORT
       LAYER Metal1 ;
         RECT 5.065 1.845 5.325 3.59 ;
+      LAYER Metal2 ;
+        RECT 3.59 1.89 5.34 2.09 ;
     END
   END Y_N
   OBS
@@ -104,8 +108,6 @@ MACRO scal_inv_n
       RECT 8.61 3.23 9.055 3.39 ;
       RECT 2.755 4.01 5.735 4.27 ;
     LAYER Metal2 ;
-      RECT 3.59 1.89 5.34 2.09 ;
-      RECT 3.15 2.3 4.9 2.5 ;
       RECT 0.625 3.7 8.12 3.9 ;
   END
 END scal_inv_n

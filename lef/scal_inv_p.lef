@@ -73,6 +73,8 @@ MACRO scal_inv_p
     PORT
       LAYER Metal1 ;
         RECT 3.165 2.29 3.425 3.625 ;
+      LAYER Metal2 ;
+        RECT 3.15 3.38 4.9 3.58 ;
     END
   END Y
   PIN Y_N
@@ -81,6 +83,8 @@ MACRO scal_inv_p
     PORT
       LAYER Metal1 ;
         RECT 5.065 2.29 5.325 4.035 ;
+      LAYER Metal2 ;
+        RECT 3.59 3.79 5.34 3.99 ;
     END
   END Y_N
   OBS
@@ -105,8 +109,6 @@ MACRO scal_inv_p
       RECT 8.355 2.86 8.615 4.765 ;
     LAYER Metal2 ;
       RECT 0.625 1.98 8.12 2.18 ;
-      RECT 3.15 3.38 4.9 3.58 ;
-      RECT 3.59 3.79 5.34 3.99 ;
   END
 END scal_inv_p
 

@@ -126,6 +126,7 @@ class Canvas:
         half = VIA1 // 2 + VIA1_M2_END
         left, right = min(x_from, x_to) - half, max(x_from, x_to) + half
         self.box("Metal2", left, y - M2_WIDTH // 2, right, y + M2_WIDTH // 2)
+        return db.Box(left, y - M2_WIDTH // 2, right, y + M2_WIDTH // 2)
 
     def leaf(self, shape, dx, dy):
         trans = db.Trans(dx, dy)
@@ -257,8 +258,8 @@ def draw_sense_pair(canvas, polarity, w, l, guarded=True):
     gate_y_n = pad_riser(canvas, first, high + reach)
     for riser, y in ((out_riser, low), (gate_y, low), (gate_y_n, high), (out_n_riser, high)):
         canvas.via1(riser.center().x, y)
-    canvas.lane(low, out_riser.center().x, gate_y.center().x)
-    canvas.lane(high, gate_y_n.center().x, out_n_riser.center().x)
+    out_lane = canvas.lane(low, out_riser.center().x, gate_y.center().x)
+    out_n_lane = canvas.lane(high, gate_y_n.center().x, out_n_riser.center().x)
 
     activ = first.activ + second.activ
     drawn = Drawn(left=out_riser.left, right=out_n_riser.right, devices=[first, second])
@@ -290,6 +291,7 @@ def draw_sense_pair(canvas, polarity, w, l, guarded=True):
     drawn.terminals.update({
         "Y": first.bars[0], "Y_N": second.bars[1],
         "Y.pin": out_riser, "Y_N.pin": out_n_riser,
+        "Y.lane": out_lane, "Y_N.lane": out_n_lane,
     })
     return drawn
 

@@ -125,6 +125,11 @@ def scal_gate(name, polarity, sizes):
     for port, key, source_terms in (("A", "A.pin", function), ("A_N", "A_N.pin", function),
                                     ("Y", "Y.pin", pair), ("Y_N", "Y_N.pin", pair)):
         ports.append((port, "Metal1", source_terms.terminals[key].transformed(frame)))
+
+    # The cross-coupling lanes are pins too, because the PC track leaves no room
+    # for a router's own Metal2 stub on the output straps below them.
+    for port in ("Y", "Y_N"):
+        ports.append((port, "Metal2", pair.terminals[port + ".lane"].transformed(frame)))
     for port, layer, box in ports:
         top.shapes(layout.layer(*primitives.LAYERS[layer + ".pin"])).insert(box)
         top.shapes(layout.layer(*primitives.LAYERS[layer + ".text"])).insert(
