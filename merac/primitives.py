@@ -143,14 +143,6 @@ class Device:
     pad: db.Box
     poly: db.Box
 
-    @property
-    def bar_bottom(self):
-        return max(bar.bottom for bar in self.bars)
-
-    @property
-    def bar_top(self):
-        return min(bar.top for bar in self.bars)
-
 
 def place_device(canvas, leaf, x):
     """Place a leaf with its Activ left edge at x and its gate pad on the PC track."""
@@ -190,7 +182,6 @@ def bar_riser(canvas, device, side, top):
     else:
         left = device.pad.right + M1_SPACE
         box = db.Box(left, bar.bottom, left + M1_WIDTH, top)
-    canvas.box("Metal1", box.left, bar.bottom, box.right, bar.top)
     canvas.box("Metal1", box.left, box.bottom, box.right, box.top)
     canvas.box("Metal1", min(box.left, bar.left), bar.bottom, max(box.right, bar.right), bar.top)
     return box
@@ -284,7 +275,6 @@ def draw_sense_pair(canvas, polarity, w, l, guarded=True):
             canvas.cell.shapes(canvas.layer("pSD")).insert(implant)
         tap_contacts(canvas, outer.left, outer.right, outer.bottom + RING_WIDTH // 2)
         drawn.left, drawn.right = outer.left, outer.right
-        drawn.terminals["ring"] = outer
     if polarity == "p":
         psd_group(canvas, [first, second])
 
