@@ -124,9 +124,10 @@ class Canvas:
 
     def lane(self, y, x_from, x_to):
         half = VIA1 // 2 + VIA1_M2_END
-        left, right = min(x_from, x_to) - half, max(x_from, x_to) + half
-        self.box("Metal2", left, y - M2_WIDTH // 2, right, y + M2_WIDTH // 2)
-        return db.Box(left, y - M2_WIDTH // 2, right, y + M2_WIDTH // 2)
+        box = db.Box(min(x_from, x_to) - half, y - M2_WIDTH // 2,
+                     max(x_from, x_to) + half, y + M2_WIDTH // 2)
+        self.cell.shapes(self.layer("Metal2")).insert(box)
+        return box
 
     def leaf(self, shape, dx, dy):
         trans = db.Trans(dx, dy)

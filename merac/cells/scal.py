@@ -123,7 +123,7 @@ def scal_gate(name, polarity, sizes):
     ports = [(port, layer, db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
              for port, layer, left, bottom, right_edge, top_edge in template.pins(width / 1000)]
     for port, key, owner in (("A", "A.pin", function), ("A_N", "A_N.pin", function),
-                                    ("Y", "Y.pin", pair), ("Y_N", "Y_N.pin", pair)):
+                             ("Y", "Y.pin", pair), ("Y_N", "Y_N.pin", pair)):
         ports.append((port, "Metal1", owner.terminals[key].transformed(frame)))
 
     # The cross-coupling lanes are pins too, because the PC track leaves no room
