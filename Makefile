@@ -10,8 +10,9 @@ STAMP    := $(VENV)/.installed
 BUILD    := build
 CELLS    := scal_inv_p scal_inv_n
 CONFIG   := signoff/merac.toml
+JOBS     ?= $(shell nproc)
 
-.PHONY: all cells views test signoff check clean
+.PHONY: all cells views test feasibility signoff check clean
 
 all: cells
 
@@ -32,10 +33,14 @@ views: cells
 test: | $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+feasibility: | $(STAMP)
+	$(PYTHON) -m merac.studies.feasibility tests/cases/feasibility/*.toml \
+	    --check signoff/pending --out $(BUILD)/feasibility --jobs $(JOBS)
+
 signoff: cells
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test feasibility signoff
 
 clean:
 	rm -rf $(BUILD)

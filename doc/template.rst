@@ -152,3 +152,136 @@ The template edges are proved by the abutment check of ``signoff run
 signoff/merac.toml``, which places every pair of row cells in every flip with
 shared rails and runs the kit's DRC deck on the array. CI runs it on every
 landing with at most 500 junctions, and a release run covers every junction.
+
+7 Gate topology
+===============
+
+7.1 Circuit
+-----------
+
+The SCAL gates as read from True Single-Phase Adiabatic Circuitry (section IV-A)
+do not work on SG13G2. An output can fall only through the pair device gated by
+the other output, so after one data change the old high rail stays near 2\|Vtp\|
+and from the next cycle both rails rise with PC and stay high. MERAC therefore
+adds one restore stack of the opposite device type to each output. The stack
+runs from the output through a guard device to a restore device and on to the
+opposite rail (VSS in a P gate, VDD in an N gate). The guard takes the input of
+the function device on its own side and the restore device takes the other
+output, so a stack conducts only when its output is to be low (P gate) or high
+(N gate) and the other output has started to move. The stacks give every output
+a defined level in every cycle, and a data change releases the old level instead
+of fighting it. The current source, the PC-gated switches and the single PC phase
+of SCAL are kept.
+
+The devices of scal_inv_p are listed below. scal_inv_n is the same circuit with
+every device type exchanged, the source biased by VBN and the restore stacks
+tied to VDD.
+
+======  ==========  ===========  ========  ========  ========  ==============
+Device  Role        Type         Drain     Gate      Source    W / L (um)
+======  ==========  ===========  ========  ========  ========  ==============
+MP1     pair        sg13_lv_pmos Y         Y_N       PC        0.15 / 0.13
+MP2     pair        sg13_lv_pmos Y_N       Y         PC        0.15 / 0.13
+MP3     switch      sg13_lv_pmos Y         PC        n1        0.15 / 0.13
+MP4     switch      sg13_lv_pmos Y_N       PC        n2        0.15 / 0.13
+MP5     function    sg13_lv_pmos n1        A         XP        0.15 / 0.13
+MP6     function    sg13_lv_pmos n2        A_N       XP        0.15 / 0.13
+MP7     source      sg13_lv_pmos XP        VBP       VDD       0.15 / 0.50
+MN8     guard       sg13_lv_nmos Y         A         r1        0.15 / 0.13
+MN9     guard       sg13_lv_nmos Y_N       A_N       r2        0.15 / 0.13
+MN10    restore     sg13_lv_nmos r1        Y_N       VSS       0.15 / 0.13
+MN11    restore     sg13_lv_nmos r2        Y         VSS       0.15 / 0.13
+======  ==========  ===========  ========  ========  ========  ==============
+
+The sizes live in merac/cells/sizes.py, which both the layout generators and the
+feasibility bench read. Every device is at the least width, because the
+adiabatic charging current through the pair is a few microamperes. The source
+length sets the overturn strength and with it the energy per cycle.
+
+7.2 Operation
+-------------
+
+PC is a sinusoid from 0 V to VDD. VBP and VBN are copies of PC with no shift,
+clipped to the rails, so each source conducts in the half of the cycle in which
+its gate decides. A P gate decides near the PC trough and is sampled at the
+peak, and an N gate decides near the peak and is sampled at the trough.
+
+The output levels of each gate type are listed below.
+
+=======  ======================================  ======================================
+Gate     1 rail                                  0 rail
+=======  ======================================  ======================================
+P gate   rides PC through the pair, up to the    held at VSS by its restore stack
+         PC peak, down to about \|Vtp\|
+N gate   held at VDD by its restore stack        rides PC through the pair, down to the
+                                                 PC trough, up to about VDD - Vtn
+=======  ======================================  ======================================
+
+The inputs of a P gate come from an N gate and change only near the PC peak, so
+its 1 input is at VDD and its 0 input rides PC while it decides. The same holds
+for an N gate with the roles exchanged.
+
+7.3 Stated levels
+-----------------
+
+At its sampling point every P and N gate must hold its 1 rail at VDD - 0.10 V or
+higher and its 0 rail at 0.10 V or lower. Both levels switch the function
+devices of the next gate fully on or hold them off at every corner. Each gate
+must also reach a correct output within two PC cycles of a legal input, from a
+legal state, from rest (every node at 0 V, supplies and PC ramped up over two
+cycles), with both rails high and with both rails low, and keep it.
+
+The rated load is 4 fF on each output rail. The feasibility bench runs at 3 fF
+and at 6 fF, so the slow corners are passed with half as much load again.
+
+7.4 Candidates
+--------------
+
+Each candidate below was run through the feasibility bench (four-stage P-N-P-N
+cascade, 200 MHz, 20 cycles, patterns ...010... and ...0111..., from a legal
+state, from rest, with both rails high and with both rails low, at tt, ss,
+ss_cold and ff). The energy is the net energy per cycle of the four gates at tt
+from PC, VDD, VBP and VBN, with the energy returned to PC counted back, at 3 fF on
+every rail. The static reference is a chain of four sg13g2_inv_1 with 3 fF on
+every output and the same data, run by the same code.
+
+=====================  ==================================  ============  ============  ===============================
+Candidate              Change to the paper's gate          0111 (fJ)     010 (fJ)      Cases passed (of 32)
+=====================  ==================================  ============  ============  ===============================
+paper                  none, first-guess sizes             0.13          0.13          0, both rails high
+return_pair            diode-connected pair to PC          111.3         111.7         0, 0 rail at 0.70 to 0.76 V
+rail_pair              opposite-type pair to the rail,     98.4          99.5          32
+                       source 0.15 / 0.30 um
+rail_pair_long_source  the same, source 0.15 / 0.50 um     78.8          79.7          16, no overturn at ss, ss_cold
+scal (chosen)          guarded restore stacks,             78.3          78.9          32, and 16 of 16 at 6 fF
+                       source 0.15 / 0.50 um
+gated_long_source      the same, source 0.15 / 0.80 um     60.6          61.1          16 of 32 at 6 fF
+gated_shifted          the same, VBP and VBN shifted       37.0          37.1          8 of 32 at 6 fF
+                       0.4 V
+static chain           four sg13g2_inv_1                   7.8           11.7
+=====================  ==================================  ============  ============  ===============================
+
+The energy columns come from ``python -m merac.studies.feasibility
+tests/cases/feasibility/*.toml --decided --corners tt --starts legal --load 3
+--static`` and the pass counts from the same command over all corners and
+starts, each candidate at the load its file states, on the tree of this section.
+
+The chosen gate draws about ten times the energy of the static chain at
+200 MHz. Most of it is the current of the source during the decision window,
+which flows in every cycle whether the data changes or not, so the two patterns
+cost the same although ...010... changes the data more often. A weaker source or a
+positive bias shift lowers it, but then the slow corners no longer overturn with
+6 fF on the rails. The rail pair without guards needs a stronger source to
+overturn against its own restore devices, and draws a quarter more. The energy is
+reported and is not a pass mark of this step.
+
+7.5 Bias window
+---------------
+
+With the chosen sizes the cascade passes every case at 3 fF for a shift of VBP
+above PC (and of VBN below PC) from -0.4 V to +0.2 V, and fails at ss and
+ss_cold for +0.3 V. At 6 fF the slow corners pass for -0.4 V to 0 V and fail for
++0.1 V. The shifts were set with ``--shift`` on ``python -m
+merac.studies.feasibility --decided``, with ``--load 6 --corners ss,ss_cold`` for
+the second set. The level shifters scal_lsp and scal_lsn are therefore held to a
+shift between -0.4 V and 0 V at every corner.

@@ -2,20 +2,26 @@
 # sizes.py : device sizes of every MERAC cell
 # ------------------------------------------------------------------------------
 # (W, L) in um per device role. The CDL schematics state the same numbers and
-# LVS compares them. Sizes follow the gates of True Single-Phase Adiabatic
-# Circuitry (section IV-A) until the gate topology is settled.
+# LVS compares them; the feasibility bench reads them from here too.
+
+TOPOLOGY = "gated_rail_pair"
+
+# VBP above PC and VBN below PC, in V, before clipping to the rails
+SHIFT_P = 0.0
+SHIFT_N = 0.0
+
+# The source length sets the overturn strength and the energy per cycle.
+# 0.50 um passes the slow corners at 6 fF on every rail, 0.80 um only at 4 fF.
+GATE = {
+    "pair":     (0.15, 0.13),
+    "switch":   (0.15, 0.13),
+    "function": (0.15, 0.13),
+    "source":   (0.15, 0.50),
+    "guard":    (0.15, 0.13),
+    "restore":  (0.15, 0.13),
+}
 
 SCAL = {
-    "scal_inv_p": {
-        "pair":     (0.50, 0.13),
-        "switch":   (0.50, 0.13),
-        "function": (0.50, 0.13),
-        "source":   (0.30, 0.13),
-    },
-    "scal_inv_n": {
-        "pair":     (0.50, 0.13),
-        "switch":   (0.50, 0.13),
-        "function": (0.50, 0.13),
-        "source":   (0.30, 0.13),
-    },
+    "scal_inv_p": dict(GATE),
+    "scal_inv_n": dict(GATE),
 }

@@ -1,0 +1,446 @@
+# ------------------------------------------------------------------------------
+# feasibility.py : four-stage P-N-P-N SCAL cascade bench
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from merac import energy, spice
+from merac.studies import gates
+from merac.tech import MeracError, pdk_root
+
+# ---- Bench values ------------------------------------------------------------
+FREQUENCY = 200e6
+PERIOD = 1 / FREQUENCY
+CYCLES = 20
+FLUSH = 2                       # extra cycles so the last stage samples every datum
+ENERGY_CYCLES = 12              # whole repeats of both patterns
+RATED_CHECK_FF = 6.0            # half as much again as the rated 4 fF
+RATED_CHECK_CORNERS = ("ss", "ss_cold")
+EDGE = 20e-12                   # input rail swap, centred on a PC peak
+STEP = 20e-12
+MAX_STEP = 100e-12
+RAMP_CYCLES = 2                 # supplies and PC amplitude from rest
+
+STAGES = ("p", "n", "p", "n")
+PATTERNS = {"010": (0, 1, 0), "0111": (0, 1, 1, 1)}
+STARTS = ("legal", "rest", "high", "low")
+SETTLE_CYCLES = 2
+
+# Stated levels at the sampling point, below VDD for the 1 rail and above VSS
+# for the 0 rail
+ONE_DROP = 0.10
+ZERO_RISE = 0.10
+
+
+def data(pattern):
+    if pattern not in PATTERNS:
+        raise MeracError(f"unknown pattern '{pattern}' (known: {', '.join(PATTERNS)})")
+    bits = PATTERNS[pattern]
+    return [bits[index % len(bits)] for index in range(CYCLES)]
+
+
+# ---- Deck --------------------------------------------------------------------
+def rails(stage):
+    return f"y{stage}", f"y{stage}_n"
+
+
+def body(vdd, ramp, shift_p, shift_n, bits, cells, load):
+    """Sources, first-stage input and the cascade; vdd is a number or a
+    parameter in braces."""
+    lines = [
+        f"bdd vdd_src 0 v = {vdd} * {ramp}",
+        "vdd vdd vdd_src 0",
+        "vss vss 0 0",
+        f"bpc pc_src 0 v = {vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {PERIOD:.6e}))",
+        "vpc pc pc_src 0",
+        f"bbp vbp_src 0 v = min(v(vdd), max(0, v(pc) + {shift_p}))",
+        "vbp vbp vbp_src 0",
+        f"bbn vbn_src 0 v = max(0, min(v(vdd), v(pc) - {shift_n}))",
+        "vbn vbn vbn_src 0",
+    ]
+
+    # First-stage input as an N gate output: the 1 rail at VDD and the 0 rail
+    # riding PC, swapped at PC peaks
+    points = [f"0 {bits[0]}"]
+    for index in range(1, len(bits)):
+        swap = (index - 0.5) * PERIOD
+        points += [f"{swap - EDGE / 2:.6e} {bits[index - 1]}", f"{swap + EDGE / 2:.6e} {bits[index]}"]
+    lines += [
+        f"vdata data 0 pwl({' '.join(points)})",
+        "ba a 0 v = v(data) * v(vdd) + (1 - v(data)) * v(pc)",
+        "ban a_n 0 v = (1 - v(data)) * v(vdd) + v(data) * v(pc)",
+    ]
+
+    # Cascade
+    previous = ("a", "a_n")
+    for index, polarity in enumerate(STAGES, start=1):
+        out, out_n = rails(index)
+        lines.append(f"x{index} {previous[0]} {previous[1]} {out} {out_n} pc vbp vbn vdd vss "
+                     f"{cells[polarity]}")
+        lines += [f"c{index} {out} 0 {load:.3e}", f"c{index}n {out_n} 0 {load:.3e}"]
+        previous = (out, out_n)
+    return lines
+
+
+PROBES = ["v(pc)", "i(vpc)", "v(vdd)", "i(vdd)", "v(vbp)", "i(vbp)", "v(vbn)", "i(vbn)"] + \
+    [f"v({node})" for index in range(1, len(STAGES) + 1) for node in rails(index)]
+
+
+def deck(candidate, corner, start, pattern):
+    if start not in STARTS:
+        raise MeracError(f"unknown start '{start}' (known: {', '.join(STARTS)})")
+    point = spice.corner(corner)
+    bits = data(pattern)
+    vdd = point.vdd
+
+    lines = [f"MERAC feasibility {candidate.name} {corner} {start} {pattern}"]
+    lines += spice.model_lines(point)
+    lines += gates.subckt("gate_p", "p", candidate) + gates.subckt("gate_n", "n", candidate)
+    ramp = f"min(1, time / {RAMP_CYCLES * PERIOD:.6e})" if start == "rest" else "1"
+    lines += body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits,
+                  {"p": "gate_p", "n": "gate_n"}, candidate.load_ff * 1e-15)
+
+    # Start state
+    if start in ("legal", "high", "low"):
+        values = {}
+        for index, polarity in enumerate(STAGES, start=1):
+            out, out_n = rails(index)
+            if start == "legal":
+                one = 0.4 * vdd if polarity == "p" else vdd
+                value = expected(index, bits[0])
+                values[out], values[out_n] = (one, 0.0) if value else (0.0, one)
+            else:
+                level = vdd if start == "high" else 0.0
+                values[out] = values[out_n] = level
+        lines.append(".ic " + " ".join(f"v({node})={level:.3f}" for node, level in values.items()))
+
+    lines += [
+        ".options method=gear",
+        f".tran {STEP:.3e} {(CYCLES + FLUSH) * PERIOD:.6e} 0 {MAX_STEP:.3e}" +
+        (" uic" if start == "rest" else ""),
+        ".control",
+        "run",
+        "wrdata cascade.dat " + " ".join(PROBES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+VECTORS = ["pc", "pc_branch", "vdd", "vdd_branch", "vbp", "vbp_branch", "vbn", "vbn_branch"] + \
+    [name for index in range(1, len(STAGES) + 1) for name in rails(index)]
+
+
+# ---- Judgement ---------------------------------------------------------------
+def expected(stage, bit):
+    """Value on Y of a stage for an input datum: every stage inverts."""
+    return bit if stage % 2 == 0 else 1 - bit
+
+
+def sample_time(stage, cycle):
+    """P stages are sampled at the PC peak, N stages at the next trough."""
+    return (cycle + stage / 2) * PERIOD
+
+
+@dataclass
+class Stage:
+    stage: int
+    levels: list = field(default_factory=list)      # (cycle, Y, Y_N) at each sampling point
+    settle: float = math.inf                        # cycle from which every sample is right
+    one_min: float = math.inf
+    zero_max: float = -math.inf
+
+
+@dataclass
+class Result:
+    candidate: str
+    corner: str
+    start: str
+    pattern: str
+    stages: list
+    passed: bool
+    reason: str
+    energy_fj: float
+
+
+def interpolate(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise MeracError(f"sampling point {at:.4e} s lies outside the run")
+    return float(np.interp(at, time, values))
+
+
+def judge(wave, bits, vdd, first_legal):
+    """Stages with their sampled levels, and the first reason the run fails."""
+    stop = wave["time"][-1]
+    stages = []
+    reason = ""
+    legal_from = first_legal
+    for index in range(1, len(STAGES) + 1):
+        out, out_n = rails(index)
+        stage = Stage(index)
+        wrong_after = None
+        for cycle, bit in enumerate(bits):
+            at = sample_time(index, cycle)
+            if at > stop + 1e-15:
+                break
+            y = interpolate(wave["time"], wave[out], at)
+            y_n = interpolate(wave["time"], wave[out_n], at)
+            stage.levels.append((cycle, round(y, 4), round(y_n, 4)))
+            if cycle < first_legal:
+                wrong_after = cycle
+                continue
+            one, zero = (y, y_n) if expected(index, bit) else (y_n, y)
+            if one < vdd / 2 or zero > vdd / 2:
+                wrong_after = cycle
+        if not stage.levels:
+            raise MeracError(f"stage {index} has no sampling point inside the run")
+
+        # Settling and levels after it
+        settle = 0 if wrong_after is None else wrong_after + 1
+        if settle >= len(stage.levels):
+            stage.settle = math.inf
+        else:
+            stage.settle = settle
+            for cycle, y, y_n in stage.levels[settle:]:
+                one, zero = (y, y_n) if expected(index, bits[cycle]) else (y_n, y)
+                stage.one_min = min(stage.one_min, one)
+                stage.zero_max = max(stage.zero_max, zero)
+        stages.append(stage)
+
+        # Each stage has two cycles from the cycle its input turned legal
+        if not reason:
+            if stage.settle == math.inf:
+                reason = f"stage {index} never settles"
+            elif stage.settle > legal_from + SETTLE_CYCLES:
+                reason = (f"stage {index} settles at cycle {stage.settle}, more than "
+                          f"{SETTLE_CYCLES} after its input at cycle {legal_from}")
+            elif stage.one_min < vdd - ONE_DROP:
+                reason = f"stage {index} 1 rail at {stage.one_min:.3f} V"
+            elif stage.zero_max > ZERO_RISE:
+                reason = f"stage {index} 0 rail at {stage.zero_max:.3f} V"
+        legal_from = stage.settle if stage.settle != math.inf else legal_from
+    return stages, reason
+
+
+def cycle_energy(wave):
+    sources = [(wave[name], wave[name + "_branch"]) for name in ("pc", "vdd", "vbp", "vbn")]
+    return energy.total(wave["time"], sources, PERIOD, ENERGY_CYCLES)
+
+
+def run_case(candidate, corner, start, pattern, folder):
+    folder = Path(folder)
+    spice.run(deck(candidate, corner, start, pattern), folder, "cascade")
+    wave = energy.read_wrdata(folder / "cascade.dat", VECTORS)
+    vdd = spice.corner(corner).vdd
+    first_legal = RAMP_CYCLES if start == "rest" else 0
+    stages, reason = judge(wave, data(pattern), vdd, first_legal)
+    return Result(candidate.name, corner, start, pattern, stages, not reason, reason,
+                  round(cycle_energy(wave) * 1e15, 2))
+
+
+# ---- Static reference --------------------------------------------------------
+STATIC_LOAD = 3e-15
+
+
+def static_deck(corner, pattern):
+    point = spice.corner(corner)
+    bits = data(pattern)
+    cells = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    lines = [f"MERAC feasibility static chain {corner} {pattern}"]
+    lines += spice.model_lines(point)
+    lines += [f".include {cells}", f"vdd vdd 0 {point.vdd}", "vss vss 0 0"]
+    points = [f"0 {point.vdd * bits[0]}"]
+    for index in range(1, CYCLES):
+        swap = (index - 0.5) * PERIOD
+        points += [f"{swap - EDGE / 2:.6e} {point.vdd * bits[index - 1]}",
+                   f"{swap + EDGE / 2:.6e} {point.vdd * bits[index]}"]
+    lines.append(f"vin s0 0 pwl({' '.join(points)})")
+    for index in range(1, len(STAGES) + 1):
+        lines += [f"x{index} s{index} s{index - 1} vdd vss sg13g2_inv_1",
+                  f"c{index} s{index} 0 {STATIC_LOAD:.3e}"]
+    lines += [f".tran {STEP:.3e} {(CYCLES + FLUSH) * PERIOD:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
+              "wrdata static.dat v(vdd) i(vdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_static(corner, pattern, folder):
+    folder = Path(folder)
+    spice.run(static_deck(corner, pattern), folder, "static")
+    wave = energy.read_wrdata(folder / "static.dat", ["vdd", "vdd_branch"])
+    joules = energy.per_cycle(wave["time"], wave["vdd"], wave["vdd_branch"], PERIOD, ENERGY_CYCLES)
+    return round(joules * 1e15, 2)
+
+
+# ---- Pool --------------------------------------------------------------------
+def _case(arguments):
+    candidate, corner, start, pattern, folder = arguments
+    try:
+        return run_case(candidate, corner, start, pattern, folder)
+    except MeracError as error:
+        return Result(candidate.name, corner, start, pattern, [], False, f"run failed: {error}", math.nan)
+
+
+def run_cases(cases, out, jobs):
+    """Run (candidate, corner, start, pattern) cases, each in its own folder."""
+    work = [(candidate, corner, start, pattern, Path(out) / candidate.name / f"{corner}_{start}_{pattern}")
+            for candidate, corner, start, pattern in cases]
+    print(f"feasibility: {len(work)} runs on {jobs} workers", flush=True)
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_case, work))
+
+
+def matrix(candidate, corners=tuple(spice.CORNERS), starts=STARTS, patterns=tuple(PATTERNS)):
+    return [(candidate, corner, start, pattern)
+            for corner in corners for start in starts for pattern in patterns]
+
+
+# ---- Report ------------------------------------------------------------------
+def case_key(result):
+    return f"{result.candidate}/{result.corner}/{result.start}/{result.pattern}"
+
+
+def table(result):
+    lines = [f"{case_key(result)}: {'pass' if result.passed else 'FAIL ' + result.reason}"
+             f", {result.energy_fj} fJ per cycle"]
+    for stage in result.stages:
+        settle = "never" if stage.settle == math.inf else f"cycle {stage.settle}"
+        levels = " ".join(f"{y:.2f}/{y_n:.2f}" for _, y, y_n in stage.levels)
+        lines.append(f"  stage {stage.stage} ({STAGES[stage.stage - 1].upper()}) right from "
+                     f"{settle}: {levels}")
+    return "\n".join(lines)
+
+
+def summary(result):
+    def level(value):
+        return None if math.isinf(value) else round(value, 4)
+    return {"case": case_key(result), "passed": result.passed, "reason": result.reason,
+            "energy_fj": result.energy_fj,
+            "settle": [None if math.isinf(stage.settle) else stage.settle for stage in result.stages],
+            "one_min": [level(stage.one_min) for stage in result.stages],
+            "zero_max": [level(stage.zero_max) for stage in result.stages]}
+
+
+# ---- Listed misses -----------------------------------------------------------
+PENDING_PREFIX = "feasibility:"
+
+
+def pending_cases(path):
+    """Case keys that signoff/pending lists as feasibility misses."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeracError(f"pending list not found: {path}")
+    keys = set()
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(PENDING_PREFIX):
+            continue
+        key = fields[0][len(PENDING_PREFIX):]
+        if key.count("/") != 3 or len(fields) < 2:
+            raise MeracError(f"{path}:{number}: a feasibility row is CANDIDATE/CORNER/START/PATTERN "
+                             f"and a reason: {line.strip()!r}")
+        keys.add(key)
+    return keys
+
+
+def compare(results, listed):
+    """Problems with the listed misses; an empty list means the run stands."""
+    problems = []
+    failed = {case_key(result): result for result in results if not result.passed}
+    ran = {case_key(result) for result in results}
+    for key in sorted(set(failed) - listed):
+        problems.append(f"{key} fails and is not listed: {failed[key].reason}")
+    for key in sorted((listed & ran) - set(failed)):
+        problems.append(f"{key} is listed as a miss but passes: drop its row")
+    for key in sorted(listed - ran):
+        problems.append(f"{key} is listed as a miss but was not run")
+    return problems
+
+
+def check_cases(probes):
+    """The cells' own design over every case, at 3 fF and at the rated-load check,
+    and each probe's recorded misses."""
+    cases = matrix(gates.decided())
+    cases += matrix(gates.decided(RATED_CHECK_FF), corners=RATED_CHECK_CORNERS)
+    for probe in probes:
+        if not probe.misses:
+            continue
+        for key in probe.misses:
+            parts = key.split("/")
+            if len(parts) != 3:
+                raise MeracError(f"{probe.name}: miss '{key}' is not CORNER/START/PATTERN")
+            cases.append((probe, *parts))
+    return cases
+
+
+# ---- Command -----------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="merac.studies.feasibility")
+    parser.add_argument("candidates", nargs="*", help="candidate TOML files")
+    parser.add_argument("--decided", action="store_true", help="the topology and sizes of the cells")
+    parser.add_argument("--check", metavar="PENDING",
+                        help="run the cells' cases and the candidates' listed misses, and compare "
+                             "with this pending list")
+    parser.add_argument("--corners", default=",".join(spice.CORNERS))
+    parser.add_argument("--starts", default=",".join(STARTS))
+    parser.add_argument("--patterns", default=",".join(PATTERNS))
+    parser.add_argument("--load", type=float, help="load on every rail (fF), for every candidate")
+    parser.add_argument("--shift", type=float,
+                        help="VBP above PC and VBN below PC (V), for every candidate")
+    parser.add_argument("--out", default="build/feasibility")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--static", action="store_true", help="also run the static chain at tt")
+    args = parser.parse_args(argv)
+    try:
+        candidates = [gates.load(path) for path in args.candidates]
+        if args.check:
+            cases = check_cases(candidates)
+        else:
+            if args.decided:
+                candidates.append(gates.decided())
+            if not candidates:
+                raise MeracError("no candidate given (files or --decided)")
+            for candidate in candidates:
+                if args.load is not None:
+                    candidate.load_ff = args.load
+                if args.shift is not None:
+                    candidate.shift_p = candidate.shift_n = args.shift
+                    candidate.name += f"_shift{args.shift:+g}"
+            cases = [case for candidate in candidates
+                     for case in matrix(candidate, args.corners.split(","), args.starts.split(","),
+                                        args.patterns.split(","))]
+        results = run_cases(cases, args.out, args.jobs)
+        for result in results:
+            print(table(result))
+        report = {"results": [summary(result) for result in results]}
+        if args.static:
+            report["static_fj"] = {pattern: run_static("tt", pattern, Path(args.out) / "static" / pattern)
+                                   for pattern in args.patterns.split(",")}
+            print(f"static chain of four sg13g2_inv_1 at tt: {report['static_fj']} fJ per cycle")
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        (Path(args.out) / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+
+        passed = sum(result.passed for result in results)
+        print(f"feasibility: {passed} of {len(results)} cases passed")
+        if args.check:
+            problems = compare(results, pending_cases(args.check))
+            for problem in problems:
+                print(f"feasibility: error: {problem}")
+            print(f"feasibility: {len(results) - passed} listed misses" if not problems
+                  else f"feasibility: {len(problems)} problems with the listed misses")
+            return 1 if problems else 0
+    except MeracError as error:
+        print(f"merac.studies.feasibility: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

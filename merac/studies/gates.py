@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# gates.py : schematic netlists of SCAL gate candidates
+# ------------------------------------------------------------------------------
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from merac.tech import MeracError
+
+PORTS = "A A_N Y Y_N PC VBP VBN VDD VSS"
+
+# ---- Topologies --------------------------------------------------------------
+# Device roles that each topology adds to the gate as read from the paper.
+ROLES = {
+    "paper":           ("pair", "switch", "function", "source"),
+    "return_pair":     ("pair", "switch", "function", "source", "return"),
+    "rail_pair":       ("pair", "switch", "function", "source", "restore"),
+    "gated_rail_pair": ("pair", "switch", "function", "source", "restore", "guard"),
+}
+
+MIN_W = 0.15
+MIN_L = 0.13
+
+
+@dataclass
+class Candidate:
+    name: str
+    topology: str
+    shift_p: float
+    shift_n: float
+    sizes: dict
+    about: str = ""
+    misses: dict = field(default_factory=dict)
+    load_ff: float = 3.0
+
+    def __post_init__(self):
+        if self.topology not in ROLES:
+            raise MeracError(f"{self.name}: topology '{self.topology}' is not one of "
+                             f"{', '.join(ROLES)}")
+        for polarity in ("p", "n"):
+            roles = self.sizes.get(polarity)
+            if roles is None:
+                raise MeracError(f"{self.name}: no sizes for the {polarity.upper()} gate")
+            wanted = set(ROLES[self.topology])
+            if set(roles) != wanted:
+                raise MeracError(f"{self.name}: {polarity.upper()} gate roles {sorted(roles)} "
+                                 f"differ from {self.topology}'s {sorted(wanted)}")
+            for role, size in roles.items():
+                if len(size) != 2:
+                    raise MeracError(f"{self.name}: {role} size {size} is not (W, L)")
+                w, l = size
+                if w < MIN_W or l < MIN_L:
+                    raise MeracError(f"{self.name}: {role} W={w} L={l} is under the "
+                                     f"{MIN_W} um by {MIN_L} um minimum")
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise MeracError(f"candidate file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeracError(f"{path}: {error}") from None
+    known = {"topology", "shift_p", "shift_n", "sizes", "about", "misses", "load_ff"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise MeracError(f"{path}: unknown key {', '.join(unknown)}")
+    missing = sorted({"topology", "shift_p", "shift_n", "sizes"} - set(data))
+    if missing:
+        raise MeracError(f"{path}: missing key {', '.join(missing)}")
+    sizes = {polarity: {role: tuple(size) for role, size in roles.items()}
+             for polarity, roles in data["sizes"].items()}
+    return Candidate(path.stem, data["topology"], float(data["shift_p"]),
+                     float(data["shift_n"]), sizes, data.get("about", ""),
+                     data.get("misses", {}), float(data.get("load_ff", 3.0)))
+
+
+def decided(load_ff=3.0):
+    """The topology and sizes that the cells are drawn with."""
+    from merac.cells import sizes
+    return Candidate("scal" if load_ff == 3.0 else f"scal_{load_ff:g}fF", sizes.TOPOLOGY,
+                     sizes.SHIFT_P, sizes.SHIFT_N,
+                     {"p": sizes.SCAL["scal_inv_p"], "n": sizes.SCAL["scal_inv_n"]},
+                     load_ff=load_ff)
+
+
+# ---- Netlists ----------------------------------------------------------------
+def device(name, drain, gate, source, model, size):
+    w, l = size
+    bulk = "VDD" if model == "sg13_lv_pmos" else "VSS"
+    return f"X{name} {drain} {gate} {source} {bulk} {model} w={w:.3f}u l={l:.3f}u"
+
+
+def subckt(name, polarity, candidate):
+    """One gate as a subcircuit with the ports of the SCAL cells."""
+    sizes = candidate.sizes[polarity]
+    if polarity == "p":
+        own, other, prefix, other_prefix = "sg13_lv_pmos", "sg13_lv_nmos", "MP", "MN"
+        rail, other_rail, bias, tail = "VDD", "VSS", "VBP", "XP"
+    elif polarity == "n":
+        own, other, prefix, other_prefix = "sg13_lv_nmos", "sg13_lv_pmos", "MN", "MP"
+        rail, other_rail, bias, tail = "VSS", "VDD", "VBN", "XN"
+    else:
+        raise MeracError(f"polarity '{polarity}' is not p or n")
+
+    lines = [f".subckt {name} {PORTS}"]
+    lines += [
+        device(f"{prefix}1", "Y", "Y_N", "PC", own, sizes["pair"]),
+        device(f"{prefix}2", "Y_N", "Y", "PC", own, sizes["pair"]),
+        device(f"{prefix}3", "Y", "PC", "n1", own, sizes["switch"]),
+        device(f"{prefix}4", "Y_N", "PC", "n2", own, sizes["switch"]),
+        device(f"{prefix}5", "n1", "A", tail, own, sizes["function"]),
+        device(f"{prefix}6", "n2", "A_N", tail, own, sizes["function"]),
+        device(f"{prefix}7", tail, bias, rail, own, sizes["source"]),
+    ]
+
+    # Added return paths
+    if candidate.topology == "return_pair":
+        lines += [device(f"{prefix}8", "Y", "PC", "PC", own, sizes["return"]),
+                  device(f"{prefix}9", "Y_N", "PC", "PC", own, sizes["return"])]
+    elif candidate.topology == "rail_pair":
+        lines += [device(f"{other_prefix}8", "Y", "Y_N", other_rail, other, sizes["restore"]),
+                  device(f"{other_prefix}9", "Y_N", "Y", other_rail, other, sizes["restore"])]
+    elif candidate.topology == "gated_rail_pair":
+        # Each output is restored through a guard that takes the input of the
+        # function device on its own side, which is off exactly when the
+        # output is to stay high (P gate) or low (N gate).
+        lines += [device(f"{other_prefix}8", "Y", "A", "r1", other, sizes["guard"]),
+                  device(f"{other_prefix}9", "Y_N", "A_N", "r2", other, sizes["guard"]),
+                  device(f"{other_prefix}10", "r1", "Y_N", other_rail, other, sizes["restore"]),
+                  device(f"{other_prefix}11", "r2", "Y", other_rail, other, sizes["restore"])]
+    lines.append(".ends")
+    return lines

@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# test_energy.py : energy per cycle and its reference points
+# ------------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from merac import energy
+from merac.tech import KIT, MeracError, pdk_root, require_tool
+
+CASES = Path(__file__).parent / "cases" / "energy"
+TOLERANCE = 0.05
+CYCLES = 2
+PERIOD = 10e-9
+GRID = np.array([0.0, 0.35, 1.7, 2.2, 3.05, 3.9, 4.6]) * PERIOD
+
+
+def near(measured, expected):
+    return abs(measured - expected) <= TOLERANCE * abs(expected)
+
+
+def deviation(measured, expected):
+    return (f"{measured * 1e15:.2f} fJ against {expected * 1e15:.2f} fJ "
+            f"({100 * (measured / expected - 1):+.1f} %)")
+
+
+def deck_values(name):
+    values = {}
+    for line in (CASES / f"{name}.sp").read_text().splitlines():
+        match = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def simulate(name, folder, vectors):
+    ngspice = require_tool("ngspice")
+    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    shutil.copy(CASES / f"{name}.sp", folder)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, f"ngspice stopped with code {result.returncode} (see {log})"
+    return energy.read_wrdata(folder / f"{name}.dat", vectors)
+
+
+def steady(power, volts=1.2):
+    return GRID, np.full(GRID.size, volts), np.full(GRID.size, -power / volts)
+
+
+# ---- Reference points --------------------------------------------------------
+def test_rc_power_clock(tmp_path):
+    values = deck_values("rc_pc")
+    wave = simulate("rc_pc", tmp_path, ["pc", "branch"])
+    period = 1 / values["freq"]
+    measured = energy.per_cycle(wave["time"], wave["pc"], wave["branch"], period, CYCLES)
+
+    omega_rc = 2 * math.pi * values["freq"] * values["res"] * values["cap"]
+    expected = math.pi * omega_rc * values["cap"] * values["amp"] ** 2 / (1 + omega_rc ** 2)
+    assert near(measured, expected), deviation(measured, expected)
+
+
+def test_inverter(tmp_path):
+    values = deck_values("inverter")
+    wave = simulate("inverter", tmp_path, ["vdd", "branch"])
+    period = 1 / values["freq"]
+    measured = energy.per_cycle(wave["time"], wave["vdd"], wave["branch"], period, CYCLES)
+
+    expected = values["cap"] * values["vsupply"] ** 2
+    assert near(measured, expected), deviation(measured, expected)
+
+
+# ---- Comparison limit --------------------------------------------------------
+@pytest.mark.parametrize("factor, accepted", [
+    (0.949, False),
+    (0.951, True),
+    (1.049, True),
+    (1.051, False),
+])
+def test_limit(factor, accepted):
+    expected = 11.19e-15
+    measured = energy.per_cycle(*steady(factor * expected / PERIOD), PERIOD, CYCLES)
+    assert near(measured, expected) is accepted
+
+
+# ---- Integration -------------------------------------------------------------
+def test_window_start():
+    power = 2e-6
+    measured = energy.per_cycle(*steady(power), PERIOD, CYCLES)
+    assert measured == pytest.approx(power * PERIOD, rel=1e-12)
+
+
+def test_window_start_ramp():
+    slope = 1e3
+    volts = np.full(GRID.size, 1.0)
+    start, end = GRID[-1] - CYCLES * PERIOD, GRID[-1]
+    expected = slope * (end ** 2 - start ** 2) / 2 / CYCLES
+    measured = energy.per_cycle(GRID, volts, -slope * GRID, PERIOD, CYCLES)
+    assert measured == pytest.approx(expected, rel=1e-12)
+
+
+def test_returned_energy_counts_back():
+    volts = np.full(GRID.size, 1.0)
+    branch = np.where(GRID < 3.0 * PERIOD, -1e-6, 1e-6)
+    assert energy.per_cycle(GRID, volts, branch, PERIOD, CYCLES) < 0
+
+
+def test_total_order():
+    sources = [
+        (np.full(GRID.size, 1.2), -1e-6 * (1 + GRID / PERIOD)),
+        (0.6 - 0.6 * np.cos(2 * math.pi * GRID / PERIOD), np.full(GRID.size, -3e-9)),
+        (np.full(GRID.size, 0.4), np.full(GRID.size, 2.5e-4)),
+    ]
+    forward = energy.total(GRID, sources, PERIOD, CYCLES)
+    backward = energy.total(GRID, sources[::-1], PERIOD, CYCLES)
+    assert forward == backward
+    assert forward == pytest.approx(sum(energy.per_cycle(GRID, *source, PERIOD, CYCLES)
+                                        for source in sources), rel=1e-12)
+
+
+# ---- wrdata reader -----------------------------------------------------------
+def test_read_drops_repeated_time(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" 0 1.0 0 -2e-6\n 1e-9 1.1 1e-9 -3e-6\n 1e-9 1.1 1e-9 -4e-6\n 2e-9 1.2 2e-9 -5e-6\n")
+    wave = energy.read_wrdata(path, ["pc", "branch"])
+    assert wave["time"].tolist() == [0, 1e-9, 2e-9]
+    assert wave["pc"].tolist() == [1.0, 1.1, 1.2]
+    assert wave["branch"].tolist() == [-2e-6, -3e-6, -5e-6]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None,                                   "not found"),
+    ("",                                     "is empty"),
+    ("0 1 0 2\n1e-9 1.2V 1e-9 2\n",          ":2: not a row of numbers"),
+    ("0 1 0 2\n1e-9 1 1e-9\n",               ":2: 3 columns, expected 4"),
+    ("0 1 0 2\n1e-9 nan 1e-9 2\n",           "non-finite value in data row 2"),
+    ("0 1 0 2\n1e-9 1 2e-9 2\n",             "time columns of the vectors differ"),
+    ("0 1 0 2\n2e-9 1 2e-9 2\n1e-9 1 1e-9 2\n", "time decreases at data row 3"),
+], ids=["missing", "empty", "garbled", "columns", "nan", "time_columns", "decreasing"])
+def test_read_refused(tmp_path, text, message):
+    path = tmp_path / "run.dat"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeracError, match=re.escape(message)):
+        energy.read_wrdata(path, ["pc", "branch"])
+
+
+# ---- Input checks ------------------------------------------------------------
+@pytest.mark.parametrize("change, message", [
+    ({"cycles": 5},                 "shorter than 5 cycles"),
+    ({"cycles": 0},                 "cycles = 0 is not"),
+    ({"period": 0.0},               "period = 0.0 s is not positive"),
+    ({"period": -PERIOD},           "is not positive"),
+    ({"branch": np.zeros(3)},       "not 1-D arrays of one length"),
+])
+def test_per_cycle_refused(change, message):
+    time, volts, branch = steady(1e-6)
+    arguments = {"time": time, "volts": volts, "branch": branch, "period": PERIOD, "cycles": CYCLES}
+    arguments.update(change)
+    with pytest.raises(MeracError, match=re.escape(message)):
+        energy.per_cycle(**arguments)
+
+
+def test_total_needs_a_source():
+    with pytest.raises(MeracError, match="no sources"):
+        energy.total(GRID, [], PERIOD, CYCLES)
