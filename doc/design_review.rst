@@ -16,7 +16,7 @@ request and the architecture. They worked concrete cases through it, with the ki
 models in ngspice and by calculation, recomputed its budgets and reported only faults
 that they could show with a failing case. The architecture was then fixed. Each test
 named below comes with the step of the order of work (the MERAC architecture, section 13)
-given in its row, and only the test of R8 exists so far.
+given in its row. The tests of R1, R3, R6 and R8 exist so far.
 
 2 Findings of the architecture review
 =====================================
@@ -49,7 +49,9 @@ each and the test that will cover it.
        architecture, sections 2, 4 and 9.1).
      - The feasibility bench (step 1 of the order of work), 0,1,0 and ...0111... for
        20 cycles from each start state at tt, ss, ss_cold and ff, with the failing probes
-       kept in tests/cases/ as listed misses. Rerun on extracted netlists from step 3.
+       kept in tests/cases/ as listed misses. It runs in CI, and the stated levels are
+       spec rows on the extracted cells. The topology it chose has its own review
+       (section 4.1).
    * - R2
      - With VBP above PC, a P gate conducts only while PC is low, so it decides near the
        trough. Inputs swapped then, as the former null-state model allowed, gave 1.32 V
@@ -72,8 +74,9 @@ each and the test that will cover it.
      - high
      - The ss_cold corner (ss, 1.08 V, -40 °C) is signed off in CI and used by the
        feasibility bench, the stated levels and the mismatch run (sections 2 and 9.3).
-     - The feasibility bench at ss_cold (step 1). A pair sized to pass only at ss and
-       125 °C must fail its level row at ss_cold.
+     - The feasibility bench at ss_cold (step 1) and the level rows at ss_cold. The
+       listed miss scal_vbn_down passes at ss and 125 °C and fails at ss_cold, which
+       stands in for a pair sized to pass only there.
    * - R4
      - Setup and hold of 18 clocked input pins, rising and falling, on 4 by 4 tables at
        3 corners need 3,456 searches and about 27,600 transients, about 106 minutes on
@@ -108,8 +111,8 @@ each and the test that will cover it.
      - A series RC on PC runs through the same code and must land within 5% of the
        formula. The inverter point uses 100 fF, since 10 fF read 22% high (section 9.6).
      - The RC point as a unit test. Deliberate-test-bug patches that drop the returned
-       energy or flip the PC sign must each fail it. Step 1, before the first energy
-       figure.
+       energy or flip the PC sign must each fail it, and are [[fault]] entries of the
+       sign-off configuration. Built in step 1, before the first energy figure.
    * - R7
      - The 1.5 V fallback supply reached 1.65 V at ff, above the 1.5 V drain-source
        rating of the model library (1.6 V in its SOA limits). Outputs overshot PC (1.27 V
@@ -223,4 +226,89 @@ there. For S4, 2π · 200 MHz · 1 pF · 0.3 V is 0.38 mA.
 
 Every later change of gate topology, row template, supply, corners or flow gets a review
 of the same kind before the work that depends on it. Its failing cases, fixes and tests
-are recorded here in a table of the same form. No such review has been held yet.
+are recorded here in a table of the same form.
+
+4.1 Gate topology
+-----------------
+
+The guarded restore stacks of the MERAC row template (section 7) were reviewed before they
+were drawn. The reviewer was given only the MERAC request, the MERAC architecture and that
+section, wrote its own ngspice decks with the kit's models, and worked cases at ss_cold
+and ss. Its five findings are listed below. Every failing case was then written as a
+candidate file in tests/cases/feasibility/ and reproduced by the feasibility bench, which
+keeps it as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - At 500 MHz and 4 fF on every rail the P gate does not overturn at ss_cold: the new
+       1 rail reaches only 0.44 V near the trough, the old rail stays at 0.66 to 0.72 V,
+       and the restore stack of the rising rail pulls it back as PC rises. 300 MHz fails
+       at ss and ss_cold, and 8 fF at 200 MHz fails there too. The characterisation plan
+       still tabulates 500 MHz and 20 fF.
+     - high
+     - A working window is stated: PC from 100 MHz to 250 MHz and at most 4 fF on every
+       rail (section 7.3). The characterisation tables are limited to it, with PC
+       transitions of 100, 200 and 250 MHz and a max_capacitance of 4 fF.
+     - The feasibility check runs the chosen gate at 100 MHz and 250 MHz with 4 fF at ss
+       and ss_cold, every start and pattern. The candidates scal_300mhz, scal_500mhz and
+       scal_8ff are listed misses. The tables are open as ``review:T1_rate_window``.
+   * - T2
+     - The four-gate cascade draws 157 fJ per cycle at 100 MHz, 79 fJ at 200 MHz and
+       32 fJ at 500 MHz at tt, against 6.9 to 13.8 fJ for four static inverters. Energy
+       times frequency is constant, so a steady current flows through each source into
+       PC. With VBP equal to PC the source conducts while PC is below VDD - \|Vtp\|,
+       60% of the cycle at tt, not the half that section 7.2 first stated.
+     - high
+     - No fix in this step, because the energy is reported and is not a pass mark here.
+       Section 7.2 now states the conduction window and section 7.4 the energy beside
+       the static chain. A narrower bias window lowers the energy but loses the slow
+       corners at the rated load (T3), so a threshold-tracking shift is left to the
+       level shifters.
+     - The energy run of section 7.4. Open as ``review:T2_energy``.
+   * - T3
+     - VBP 0.2 V above PC at ss and ss_cold with 4 fF: the P gate samples 0.45 V and
+       0.65 V at the peak in 5 of 19 samples. VBN 0.45 V below PC fails at ss_cold. The
+       unshifted bias had no stated tolerance, and a copy of PC with no shift makes the
+       level shifters plain wires.
+     - high
+     - The bias window is stated (section 7.5): the shifters are held to a shift between
+       -0.4 V and 0 V at every corner. The level shifters remain, to buffer PC onto VBP
+       and VBN within that window at their stated load.
+     - The shift runs of section 7.5. The candidates scal_vbp_up and scal_vbn_down are
+       listed misses. The shifter benches of step 6 take their limits from section 7.5.
+   * - T4
+     - The statement that the slow corners pass with 6 fF did not hold with mismatch: at
+       ss, 6 fF and 200 MHz, 11 of 20 Monte Carlo samples put the P gate's 0 rail at 0.12
+       to 0.31 V at the peak (2 of 30 at ss_cold). A fan-out of two with 6 fF at ss gives
+       0.20 V. At the rated 4 fF, 0 of 30 samples failed at tt, ss and ss_cold.
+     - medium
+     - Section 7.3 now says that 6 fF is a margin of the nominal devices only, and rates
+       the load at 4 fF. Mismatch at the rated load and at 6 fF joins the mismatch bench.
+     - The feasibility check runs 6 fF at ss and ss_cold with nominal devices. The
+       mismatch cases are open as ``review:T4_mismatch_load`` until the mismatch bench
+       (step 5) runs them.
+   * - T5
+     - A P gate's 0 rail floats at its own sampling point once the guard input from the
+       N gate ahead falls before the peak. With the rated 4 fF split as 2.5 fF to ground
+       and 1.5 fF to the other rail, the 0 rail reaches 0.126 V at tt against 0.10 V.
+     - low
+     - The rated load may hold at most 1 fF between the two rails of a pair (section 7.3).
+     - The feasibility check runs 3 fF to ground with 1 fF between the rails at tt. The
+       candidate scal_coupled (2.5 fF and 1.5 fF) is a listed miss at 0.117 V.
+
+The reviewer also worked cases that did not fail. Starts from rest with a ramp of 2 or 10
+cycles, both rails forced high or low at four points of the cycle, input changes 0.23 of a
+period from the peak or trough, bias lines 250 ps early or late at ss and ss_cold, 100 MHz
+at every corner, fan-out of two at 4 fF, and 1 fF between the rails with 0.5 fF to PC all
+gave correct outputs. The largest \|Vds\|, \|Vgs\| or \|Vgd\| at ff, from rest, at 100
+and 500 MHz with 2 and 20 fF was 1.36 V, under the 1.5 V rating, although the node r2 rose
+0.18 V above VDD and n1 and n2 fell 0.20 V below VSS. These figures are the reviewer's own
+runs and are not repeated by a project bench yet.

@@ -170,7 +170,9 @@ the function device on its own side and the restore device takes the other
 output, so a stack conducts only when its output is to be low (P gate) or high
 (N gate) and the other output has started to move. The stacks give every output
 a defined level in every cycle, and a data change releases the old level instead
-of fighting it. The current source, the PC-gated switches and the single PC phase
+of fighting it. Note that a stack still pulls on an output that rises too slowly
+once the other output has moved, which sets the upper end of the working window
+(section 7.3). The current source, the PC-gated switches and the single PC phase
 of SCAL are kept.
 
 The devices of scal_inv_p are listed below. scal_inv_n is the same circuit with
@@ -202,8 +204,9 @@ length sets the overturn strength and with it the energy per cycle.
 -------------
 
 PC is a sinusoid from 0 V to VDD. VBP and VBN are copies of PC with no shift,
-clipped to the rails, so each source conducts in the half of the cycle in which
-its gate decides. A P gate decides near the PC trough and is sampled at the
+clipped to the rails. The source of a P gate conducts while PC is below
+VDD - \|Vtp\| and that of an N gate while PC is above Vtn, which is about 60% of
+the cycle at tt. A P gate decides near the PC trough and is sampled at the
 peak, and an N gate decides near the peak and is sampled at the trough.
 
 The output levels of each gate type are listed below.
@@ -231,8 +234,23 @@ must also reach a correct output within two PC cycles of a legal input, from a
 legal state, from rest (every node at 0 V, supplies and PC ramped up over two
 cycles), with both rails high and with both rails low, and keep it.
 
-The rated load is 4 fF on each output rail. The feasibility bench runs at 3 fF
-and at 6 fF, so the slow corners are passed with half as much load again.
+The working window is listed below. The feasibility check of CI runs the chosen
+gate at each of its corners.
+
+=============================  ==========================================================
+Item                           Value
+=============================  ==========================================================
+PC frequency                   100 MHz to 250 MHz (ss and ss_cold, every start and pattern)
+Rated load                     4 fF on every rail, of which at most 1 fF to the other rail
+                               of the pair
+Nominal margin                 6 fF on every rail at 200 MHz, ss and ss_cold, without
+                               mismatch
+=============================  ==========================================================
+
+The 6 fF margin holds for nominal devices only. With mismatch, or with a fan-out
+of two, the slow corners fail at 6 fF (design review T4), so the load is rated at
+4 fF. 300 MHz, 500 MHz and 8 fF fail at the slow corners and are kept as listed
+misses.
 
 7.4 Candidates
 --------------
@@ -261,15 +279,20 @@ gated_shifted          the same, VBP and VBN shifted       37.0          37.1   
 static chain           four sg13g2_inv_1                   7.8           11.7
 =====================  ==================================  ============  ============  ===============================
 
-The energy columns come from ``python -m merac.studies.feasibility
+The chosen gate under the failing conditions of the MERAC design review
+(section 4.1) is kept in the candidates whose names begin with scal\_, each with
+its listed misses. The energy columns come from ``python -m merac.studies.feasibility
 tests/cases/feasibility/*.toml --decided --corners tt --starts legal --load 3
 --static`` and the pass counts from the same command over all corners and
 starts, each candidate at the load its file states, on the tree of this section.
 
 The chosen gate draws about ten times the energy of the static chain at
-200 MHz. Most of it is the current of the source during the decision window,
+200 MHz. Most of it is the current of the source during its conduction window,
 which flows in every cycle whether the data changes or not, so the two patterns
-cost the same although ...010... changes the data more often. A weaker source or a
+cost the same although ...010... changes the data more often. For the same
+reason the energy per cycle falls with the period: 156.2 fJ at 100 MHz and
+62.6 fJ at 250 MHz for ...0111... (the same command with ``--decided --frequency
+100`` or ``250``). A weaker source or a
 positive bias shift lowers it, but then the slow corners no longer overturn with
 6 fF on the rails. The rail pair without guards needs a stronger source to
 overturn against its own restore devices, and draws a quarter more. The energy is
@@ -281,7 +304,8 @@ reported and is not a pass mark of this step.
 With the chosen sizes the cascade passes every case at 3 fF for a shift of VBP
 above PC (and of VBN below PC) from -0.4 V to +0.2 V, and fails at ss and
 ss_cold for +0.3 V. At 6 fF the slow corners pass for -0.4 V to 0 V and fail for
-+0.1 V. The shifts were set with ``--shift`` on ``python -m
++0.1 V. At the rated 4 fF, VBP 0.2 V above PC fails at ss and ss_cold, and so
+does VBN 0.45 V below PC at ss_cold. The shifts were set with ``--shift`` on ``python -m
 merac.studies.feasibility --decided``, with ``--load 6 --corners ss,ss_cold`` for
 the second set. The level shifters scal_lsp and scal_lsn are therefore held to a
 shift between -0.4 V and 0 V at every corner.

@@ -22,8 +22,11 @@ PERIOD = 1 / FREQUENCY
 CYCLES = 20
 FLUSH = 2                       # extra cycles so the last stage samples every datum
 ENERGY_CYCLES = 12              # whole repeats of both patterns
-RATED_CHECK_FF = 6.0            # half as much again as the rated 4 fF
-RATED_CHECK_CORNERS = ("ss", "ss_cold")
+RATED_LOAD_FF = 4.0             # to ground, on every rail
+COUPLED_FF = (3.0, 1.0)         # the rated load with a quarter of it to the other rail
+RATE_WINDOW_MHZ = (100.0, 250.0)
+MARGIN_LOAD_FF = 6.0            # nominal devices only
+SLOW_CORNERS = ("ss", "ss_cold")
 EDGE = 20e-12                   # input rail swap, centred on a PC peak
 STEP = 20e-12
 MAX_STEP = 100e-12
@@ -52,14 +55,14 @@ def rails(stage):
     return f"y{stage}", f"y{stage}_n"
 
 
-def body(vdd, ramp, shift_p, shift_n, bits, cells, load):
+def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling=0.0):
     """Sources, first-stage input and the cascade; vdd is a number or a
     parameter in braces."""
     lines = [
         f"bdd vdd_src 0 v = {vdd} * {ramp}",
         "vdd vdd vdd_src 0",
         "vss vss 0 0",
-        f"bpc pc_src 0 v = {vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {PERIOD:.6e}))",
+        f"bpc pc_src 0 v = {vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {period:.6e}))",
         "vpc pc pc_src 0",
         f"bbp vbp_src 0 v = min(v(vdd), max(0, v(pc) + {shift_p}))",
         "vbp vbp vbp_src 0",
@@ -71,7 +74,7 @@ def body(vdd, ramp, shift_p, shift_n, bits, cells, load):
     # riding PC, swapped at PC peaks
     points = [f"0 {bits[0]}"]
     for index in range(1, len(bits)):
-        swap = (index - 0.5) * PERIOD
+        swap = (index - 0.5) * period
         points += [f"{swap - EDGE / 2:.6e} {bits[index - 1]}", f"{swap + EDGE / 2:.6e} {bits[index]}"]
     lines += [
         f"vdata data 0 pwl({' '.join(points)})",
@@ -86,6 +89,8 @@ def body(vdd, ramp, shift_p, shift_n, bits, cells, load):
         lines.append(f"x{index} {previous[0]} {previous[1]} {out} {out_n} pc vbp vbn vdd vss "
                      f"{cells[polarity]}")
         lines += [f"c{index} {out} 0 {load:.3e}", f"c{index}n {out_n} 0 {load:.3e}"]
+        if coupling:
+            lines.append(f"c{index}x {out} {out_n} {coupling:.3e}")
         previous = (out, out_n)
     return lines
 
@@ -100,13 +105,15 @@ def deck(candidate, corner, start, pattern):
     point = spice.corner(corner)
     bits = data(pattern)
     vdd = point.vdd
+    period = candidate.period
 
     lines = [f"MERAC feasibility {candidate.name} {corner} {start} {pattern}"]
     lines += spice.model_lines(point)
     lines += gates.subckt("gate_p", "p", candidate) + gates.subckt("gate_n", "n", candidate)
-    ramp = f"min(1, time / {RAMP_CYCLES * PERIOD:.6e})" if start == "rest" else "1"
+    ramp = f"min(1, time / {RAMP_CYCLES * period:.6e})" if start == "rest" else "1"
     lines += body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits,
-                  {"p": "gate_p", "n": "gate_n"}, candidate.load_ff * 1e-15)
+                  {"p": "gate_p", "n": "gate_n"}, candidate.load_ff * 1e-15, period,
+                  candidate.coupling_ff * 1e-15)
 
     # Start state
     if start in ("legal", "high", "low"):
@@ -124,7 +131,7 @@ def deck(candidate, corner, start, pattern):
 
     lines += [
         ".options method=gear",
-        f".tran {STEP:.3e} {(CYCLES + FLUSH) * PERIOD:.6e} 0 {MAX_STEP:.3e}" +
+        f".tran {STEP:.3e} {(CYCLES + FLUSH) * period:.6e} 0 {MAX_STEP:.3e}" +
         (" uic" if start == "rest" else ""),
         ".control",
         "run",
@@ -145,9 +152,9 @@ def expected(stage, bit):
     return bit if stage % 2 == 0 else 1 - bit
 
 
-def sample_time(stage, cycle):
+def sample_time(stage, cycle, period=PERIOD):
     """P stages are sampled at the PC peak, N stages at the next trough."""
-    return (cycle + stage / 2) * PERIOD
+    return (cycle + stage / 2) * period
 
 
 @dataclass
@@ -177,7 +184,7 @@ def interpolate(time, values, at):
     return float(np.interp(at, time, values))
 
 
-def judge(wave, bits, vdd, first_legal):
+def judge(wave, bits, vdd, first_legal, period=PERIOD):
     """Stages with their sampled levels, and the first reason the run fails."""
     stop = wave["time"][-1]
     stages = []
@@ -188,7 +195,7 @@ def judge(wave, bits, vdd, first_legal):
         stage = Stage(index)
         wrong_after = None
         for cycle, bit in enumerate(bits):
-            at = sample_time(index, cycle)
+            at = sample_time(index, cycle, period)
             if at > stop + 1e-15:
                 break
             y = interpolate(wave["time"], wave[out], at)
@@ -230,9 +237,9 @@ def judge(wave, bits, vdd, first_legal):
     return stages, reason
 
 
-def cycle_energy(wave):
+def cycle_energy(wave, period=PERIOD):
     sources = [(wave[name], wave[name + "_branch"]) for name in ("pc", "vdd", "vbp", "vbn")]
-    return energy.total(wave["time"], sources, PERIOD, ENERGY_CYCLES)
+    return energy.total(wave["time"], sources, period, ENERGY_CYCLES)
 
 
 def run_case(candidate, corner, start, pattern, folder):
@@ -241,9 +248,9 @@ def run_case(candidate, corner, start, pattern, folder):
     wave = energy.read_wrdata(folder / "cascade.dat", VECTORS)
     vdd = spice.corner(corner).vdd
     first_legal = RAMP_CYCLES if start == "rest" else 0
-    stages, reason = judge(wave, data(pattern), vdd, first_legal)
+    stages, reason = judge(wave, data(pattern), vdd, first_legal, candidate.period)
     return Result(candidate.name, corner, start, pattern, stages, not reason, reason,
-                  round(cycle_energy(wave) * 1e15, 2))
+                  round(cycle_energy(wave, candidate.period) * 1e15, 2))
 
 
 # ---- Static reference --------------------------------------------------------
@@ -365,10 +372,14 @@ def compare(results, listed):
 
 
 def check_cases(probes):
-    """The cells' own design over every case, at 3 fF and at the rated-load check,
-    and each probe's recorded misses."""
-    cases = matrix(gates.decided())
-    cases += matrix(gates.decided(RATED_CHECK_FF), corners=RATED_CHECK_CORNERS)
+    """The cells' own design over every case at the rated load, at the ends of
+    the rate window, with coupled rails and with more load, and each probe's
+    recorded misses."""
+    cases = matrix(gates.decided(RATED_LOAD_FF))
+    for frequency in RATE_WINDOW_MHZ:
+        cases += matrix(gates.decided(RATED_LOAD_FF, frequency), corners=SLOW_CORNERS)
+    cases += matrix(gates.decided(*COUPLED_FF[:1], coupling_ff=COUPLED_FF[1]), corners=("tt",))
+    cases += matrix(gates.decided(MARGIN_LOAD_FF), corners=SLOW_CORNERS)
     for probe in probes:
         if not probe.misses:
             continue
@@ -392,6 +403,7 @@ def main(argv=None):
     parser.add_argument("--starts", default=",".join(STARTS))
     parser.add_argument("--patterns", default=",".join(PATTERNS))
     parser.add_argument("--load", type=float, help="load on every rail (fF), for every candidate")
+    parser.add_argument("--frequency", type=float, help="PC frequency (MHz), for every candidate")
     parser.add_argument("--shift", type=float,
                         help="VBP above PC and VBN below PC (V), for every candidate")
     parser.add_argument("--out", default="build/feasibility")
@@ -410,6 +422,9 @@ def main(argv=None):
             for candidate in candidates:
                 if args.load is not None:
                     candidate.load_ff = args.load
+                if args.frequency is not None:
+                    candidate.frequency_mhz = args.frequency
+                    candidate.name += f"_{args.frequency:g}MHz"
                 if args.shift is not None:
                     candidate.shift_p = candidate.shift_n = args.shift
                     candidate.name += f"_shift{args.shift:+g}"

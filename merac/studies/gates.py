@@ -32,8 +32,17 @@ class Candidate:
     about: str = ""
     misses: dict = field(default_factory=dict)
     load_ff: float = 3.0
+    coupling_ff: float = 0.0
+    frequency_mhz: float = 200.0
+
+    @property
+    def period(self):
+        return 1e-6 / self.frequency_mhz
 
     def __post_init__(self):
+        if not self.frequency_mhz > 0 or self.load_ff < 0 or self.coupling_ff < 0:
+            raise MeracError(f"{self.name}: frequency {self.frequency_mhz} MHz, load "
+                             f"{self.load_ff} fF or coupling {self.coupling_ff} fF out of range")
         if self.topology not in ROLES:
             raise MeracError(f"{self.name}: topology '{self.topology}' is not one of "
                              f"{', '.join(ROLES)}")
@@ -62,7 +71,8 @@ def load(path):
         raise MeracError(f"candidate file not found: {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise MeracError(f"{path}: {error}") from None
-    known = {"topology", "shift_p", "shift_n", "sizes", "about", "misses", "load_ff"}
+    known = {"topology", "shift_p", "shift_n", "sizes", "about", "misses", "load_ff",
+             "coupling_ff", "frequency_mhz"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise MeracError(f"{path}: unknown key {', '.join(unknown)}")
@@ -73,16 +83,24 @@ def load(path):
              for polarity, roles in data["sizes"].items()}
     return Candidate(path.stem, data["topology"], float(data["shift_p"]),
                      float(data["shift_n"]), sizes, data.get("about", ""),
-                     data.get("misses", {}), float(data.get("load_ff", 3.0)))
+                     data.get("misses", {}), float(data.get("load_ff", 3.0)),
+                     float(data.get("coupling_ff", 0.0)), float(data.get("frequency_mhz", 200.0)))
 
 
-def decided(load_ff=3.0):
-    """The topology and sizes that the cells are drawn with."""
+def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0):
+    """The topology and sizes that the cells are drawn with, named by the bench
+    conditions that differ from the default."""
     from merac.cells import sizes
-    return Candidate("scal" if load_ff == 3.0 else f"scal_{load_ff:g}fF", sizes.TOPOLOGY,
-                     sizes.SHIFT_P, sizes.SHIFT_N,
+    name = "scal"
+    if load_ff != 3.0:
+        name += f"_{load_ff:g}fF"
+    if coupling_ff:
+        name += f"_{coupling_ff:g}fF_coupled"
+    if frequency_mhz != 200.0:
+        name += f"_{frequency_mhz:g}MHz"
+    return Candidate(name, sizes.TOPOLOGY, sizes.SHIFT_P, sizes.SHIFT_N,
                      {"p": sizes.SCAL["scal_inv_p"], "n": sizes.SCAL["scal_inv_n"]},
-                     load_ff=load_ff)
+                     load_ff=load_ff, coupling_ff=coupling_ff, frequency_mhz=frequency_mhz)
 
 
 # ---- Netlists ----------------------------------------------------------------

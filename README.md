@@ -13,7 +13,7 @@ powered by one sinusoidal power clock, PC.
 Each cell is generated from Python. Magic 8.3 draws every transistor with the
 kit's own device generator, klayout.db PCells of the library MERAC place and
 wire those leaves into primitives, and each cell is assembled from primitives
-on one row template (doc/template.rst).
+on one row template, described in the MERAC row template.
 
 ## 1 Commands
 
@@ -22,10 +22,13 @@ Two commands are needed on a fresh machine.
 | Command      | Does                                                                        |
 |--------------|-----------------------------------------------------------------------------|
 | `make`       | sets up its own Python environment and builds every cell and view in build/ |
-| `make check` | runs the unit tests and `signoff run signoff/merac.toml`                    |
+| `make check` | runs the unit tests, the feasibility bench and `signoff run signoff/merac.toml` |
 
 `make views` copies the built LEF views into lef/, where the sign-off run
-compares them with the ones it has just seen built. GDS, extraction output and
+compares them with the ones it has just seen built. `make feasibility` runs the
+four-stage P-N-P-N cascade of the gate topology (MERAC row template, section 7) at
+tt, ss, ss_cold and ff from every start state, together with the listed misses
+of the candidates in tests/cases/feasibility/. GDS, extraction output and
 waveforms stay in build/, which is never committed.
 
 ## 2 Sign-off
@@ -41,7 +44,8 @@ built yet.
 ## 3 Tools
 
 The flow uses Magic 8.3, KLayout with its Python module, netgen, ngspice 45 and
-the IHP SG13G2 kit under PDK_ROOT, all as found on the machine. Every run on
+the IHP SG13G2 kit under PDK_ROOT, all as found on the machine, and the Python
+packages of requirements.txt in a virtual environment that `make` builds. Every run on
 the IHP models sets PDK=ihp-sg13g2. No package named in the specification had
 to be replaced.
 
@@ -50,8 +54,10 @@ to be replaced.
 | Path              | Holds                                                      |
 |-------------------|------------------------------------------------------------|
 | merac/            | template, leaves, primitives, cells and view writers       |
+| merac/studies/    | feasibility bench, stated-level figures, gate candidates   |
+| benches/          | sign-off decks of the stated levels and the source current |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
-| doc/              | row template, design review                                |
+| doc/              | row template, gate topology, design review                 |
 | signoff/          | sign-off configuration, limits and the pending list        |
 | tests/            | unit tests, own test inputs (cases/) and faults (faults/)  |
