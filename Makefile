@@ -12,7 +12,7 @@ CELLS    := scal_inv_p scal_inv_n
 CONFIG   := signoff/merac.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells views test feasibility signoff check clean
+.PHONY: all cells views extract test feasibility signoff check clean
 
 all: cells
 
@@ -33,9 +33,13 @@ views: cells
 test: | $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-feasibility: | $(STAMP)
+extract: cells
+	signoff extract $(CONFIG)
+
+feasibility: extract
 	$(PYTHON) -m merac.studies.feasibility tests/cases/feasibility/*.toml \
-	    --check signoff/pending --out $(BUILD)/feasibility --jobs $(JOBS)
+	    --check signoff/pending --extracted $(BUILD)/extracted --out $(BUILD)/feasibility \
+	    --jobs $(JOBS)
 
 signoff: cells
 	signoff run $(CONFIG)

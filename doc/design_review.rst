@@ -232,11 +232,17 @@ are recorded here in a table of the same form.
 -----------------
 
 The guarded restore stacks of the MERAC row template (section 7) were reviewed before they
-were drawn. The reviewer was given only the MERAC request, the MERAC architecture and that
-section, wrote its own ngspice decks with the kit's models, and worked cases at ss_cold
-and ss. Its five findings are listed below. Every failing case was then written as a
-candidate file in tests/cases/feasibility/ and reproduced by the feasibility bench, which
-keeps it as a listed miss.
+were drawn, with the source at 0.50 um as then planned. The reviewer was given only the
+MERAC request, the MERAC architecture and that section, wrote its own ngspice decks with
+the kit's models, and worked cases at ss_cold and ss. Its five findings are listed below.
+The failing cases of T1, T3, T4 and T5 were then written as candidate files in
+tests/cases/feasibility/ and are run by the feasibility bench on the extracted cells,
+which keeps them as listed misses. T2 is an energy figure and stays open in
+signoff/pending, with the mismatch part of T4.
+
+When the cells were drawn, the extracted wiring (about 2.5 fF on every output and 1.0 fF
+between the outputs of a pair) cost the slow corners their margin, and the source was
+shortened to 0.20 um. The fixes below state the window of the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +260,14 @@ keeps it as a listed miss.
        at ss and ss_cold, and 8 fF at 200 MHz fails there too. The characterisation plan
        still tabulates 500 MHz and 20 fF.
      - high
-     - A working window is stated: PC from 100 MHz to 250 MHz and at most 4 fF on every
-       rail (section 7.3). The characterisation tables are limited to it, with PC
-       transitions of 100, 200 and 250 MHz and a max_capacitance of 4 fF.
-     - The feasibility check runs the chosen gate at 100 MHz and 250 MHz with 4 fF at ss
-       and ss_cold, every start and pattern. The candidates scal_300mhz, scal_500mhz and
-       scal_8ff are listed misses. The tables are open as ``review:T1_rate_window``.
+     - A working window is stated for the extracted cells: PC from 100 MHz to 200 MHz
+       and at most 4 fF outside the cell on every rail (section 7.3). The
+       characterisation tables are limited to it, with PC transitions of 100, 150 and
+       200 MHz and a max_capacitance of 4 fF.
+     - The feasibility check runs the extracted cells at 100 MHz and 200 MHz with 4 fF,
+       and at 225 MHz as a margin, every start and pattern. The candidates cells_250mhz,
+       cells_300mhz, cells_500mhz and cells_8ff are listed misses. The tables are open
+       as ``review:T1_rate_window``.
    * - T2
      - The four-gate cascade draws 157 fJ per cycle at 100 MHz, 79 fJ at 200 MHz and
        32 fJ at 500 MHz at tt, against 6.9 to 13.8 fJ for four static inverters. Energy
@@ -269,9 +277,9 @@ keeps it as a listed miss.
      - high
      - No fix in this step, because the energy is reported and is not a pass mark here.
        Section 7.2 now states the conduction window and section 7.4 the energy beside
-       the static chain. A narrower bias window lowers the energy but loses the slow
-       corners at the rated load (T3), so a threshold-tracking shift is left to the
-       level shifters.
+       the static chain. The shorter source of the drawn cells raised the energy to
+       112.1 fJ at 200 MHz. A narrower bias window lowers it but loses the slow corners
+       (T3), so a threshold-tracking shift is left to the level shifters.
      - The energy run of section 7.4. Open as ``review:T2_energy``.
    * - T3
      - VBP 0.2 V above PC at ss and ss_cold with 4 fF: the P gate samples 0.45 V and
@@ -282,7 +290,7 @@ keeps it as a listed miss.
      - The bias window is stated (section 7.5): the shifters are held to a shift between
        -0.4 V and 0 V at every corner. The level shifters remain, to buffer PC onto VBP
        and VBN within that window at their stated load.
-     - The shift runs of section 7.5. The candidates scal_vbp_up and scal_vbn_down are
+     - The shift runs of section 7.5. The candidates cells_vbp_up and cells_vbn_down are
        listed misses. The shifter benches of step 6 take their limits from section 7.5.
    * - T4
      - The statement that the slow corners pass with 6 fF did not hold with mismatch: at
@@ -290,19 +298,22 @@ keeps it as a listed miss.
        to 0.31 V at the peak (2 of 30 at ss_cold). A fan-out of two with 6 fF at ss gives
        0.20 V. At the rated 4 fF, 0 of 30 samples failed at tt, ss and ss_cold.
      - medium
-     - Section 7.3 now says that 6 fF is a margin of the nominal devices only, and rates
-       the load at 4 fF. Mismatch at the rated load and at 6 fF joins the mismatch bench.
-     - The feasibility check runs 6 fF at ss and ss_cold with nominal devices. The
-       mismatch cases are open as ``review:T4_mismatch_load`` until the mismatch bench
-       (step 5) runs them.
+     - The load is rated at 4 fF. The margins of section 7.3 (5 fF and 225 MHz) are
+       stated for nominal devices only. Mismatch at the rated load and at the margins
+       joins the mismatch bench.
+     - The feasibility check runs 5 fF at ss and ss_cold with nominal devices, and the
+       candidate cells_6ff is a listed miss. The mismatch cases are open as
+       ``review:T4_mismatch_load`` until the mismatch bench (step 5) runs them.
    * - T5
      - A P gate's 0 rail floats at its own sampling point once the guard input from the
        N gate ahead falls before the peak. With the rated 4 fF split as 2.5 fF to ground
        and 1.5 fF to the other rail, the 0 rail reaches 0.126 V at tt against 0.10 V.
      - low
-     - The rated load may hold at most 1 fF between the two rails of a pair (section 7.3).
-     - The feasibility check runs 3 fF to ground with 1 fF between the rails at tt. The
-       candidate scal_coupled (2.5 fF and 1.5 fF) is a listed miss at 0.117 V.
+     - The rated load may hold at most 0.5 fF between the two rails of a pair outside
+       the cell (section 7.3). The drawn cells already hold 1.0 fF inside.
+     - The feasibility check runs 3.5 fF to ground with 0.5 fF between the rails at every
+       corner. The candidate cells_coupled (2.5 fF and 1.5 fF) is a listed miss, with its
+       0 rail at 0.127 V at ff.
 
 The reviewer also worked cases that did not fail. Starts from rest with a ramp of 2 or 10
 cycles, both rails forced high or low at four points of the cycle, input changes 0.23 of a
@@ -311,4 +322,4 @@ at every corner, fan-out of two at 4 fF, and 1 fF between the rails with 0.5 fF 
 gave correct outputs. The largest \|Vds\|, \|Vgs\| or \|Vgd\| at ff, from rest, at 100
 and 500 MHz with 2 and 20 fF was 1.36 V, under the 1.5 V rating, although the node r2 rose
 0.18 V above VDD and n1 and n2 fell 0.20 V below VSS. These figures are the reviewer's own
-runs and are not repeated by a project bench yet.
+runs with the 0.50 um source, and no project bench repeats them yet.

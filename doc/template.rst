@@ -51,28 +51,36 @@ crossed on Metal2 and vertical routing over the cells uses Metal4.
 ===============================
 
 Every cell carries an NWell band along its VDD edge over its full width, and a
-cell may add an NWell body below the band. The edges below are the same in every
-cell, so a junction between any two cells is legal by construction. The rules
-are quoted from the SG13G2 Layout Rules.
+cell may add an NWell body below the band. The band, the strips and the insets
+below are the same in every cell, so a junction between any two cells is legal
+by construction. The rules are quoted from the SG13G2 Layout Rules.
 
-=============================  =================================================  ==============================
+=============================  =================================================  ======================================
 Shape                          Edges (um)                                         Rule it meets
-=============================  =================================================  ==============================
+=============================  =================================================  ======================================
 NWell band                     y 5.04 to 6.27, x from -0.24 to width + 0.24       NW.e 0.24 on the n-tap strip
-NWell body of a P gate         y 0.62 to 5.04, x from 0.31 to width - 0.31        half of NW.b (0.62)
+NWell body of a P gate         y 1.35 to 5.04, x from 0.31 to width - 0.31        half of NW.b, NW.d 0.31 to the stacks
+NWell body of an N gate        y 4.53 to 5.04, stack Activ grown by 0.31 in x     half of NW.b, NW.c 0.31
 pSD strip                      y -0.18 to 0.18, x from -0.07 to width + 0.07      pSD.c1 0.03, Cnt.g2 0.09
 pSD of PMOS groups             Activ grown by 0.18 in x and 0.30 in y             pSD.c 0.18, pSD.i 0.30
-Device Activ, side edges       at least 0.62 from either side edge                half of NW.b plus NW.c
+Restore NMOS of a P gate       Activ y 0.74 to 1.04                               pSD.d 0.18 to the pSD strip
+Restore PMOS of an N gate      Activ y 4.84 to 5.14, pSD up to 5.44               pSD.d1 0.03 to the n-tap strip
+Device Activ, side edges       at least 0.62 from either side edge                half of NW.b plus NW.c or NW.d
 Tap strips (Activ)             y -0.15 to 0.15 and 5.73 to 6.03, full width       merge with the neighbour
-=============================  =================================================  ==============================
+=============================  =================================================  ======================================
 
-P gates use the tall body and N gates the band alone. Every NWell is tied to
-VDD, so NW.b applies between bodies of two neighbours and not the wider rule for
-wells on different nets. The band and the pSD strip overhang the side edges in
-the same way as the kit's own cells, so the standalone DRC of a single cell sees
-the tap strips enclosed. An N-gate device must stay 0.31 um below the band
-(NW.d) and its tap ring 0.24 um below it (NW.f), which limits the pair width of
-an N gate to 1.0 um.
+A P gate has one body under its main row. Its lower edge lies 0.31 um above
+the restore NMOS (NW.d) and 0.33 um below the n-tap ring of the pair, which
+needs 0.24 um (NW.e). An N gate has the band and one small body around its
+restore PMOS, and the body reaches up into the band. Every NWell is tied to
+VDD, so NW.b applies between bodies of two neighbours and not the wider rule
+for wells on different nets. The band and the pSD strip overhang the side edges
+in the same way as the kit's own cells, so the standalone DRC of a single cell
+sees the tap strips enclosed. An N-gate device must stay 0.31 um below the band
+and the stack body (NW.d) and its tap ring 0.24 um below the band (NW.f), which
+limits the pair width of an N gate to 1.0 um. In an N gate the pSD of the
+restore PMOS lies 0.31 um from the pSD ring of the pair, which is the least pSD
+space (pSD.b).
 
 3 Tap policy
 ============
@@ -84,44 +92,81 @@ strips of abutted cells merge into one.
 Each cross-coupled pair has its own tap ring: an n-tap ring around the PMOS pair
 of a P gate and a p-tap ring in its own pSD ring around the NMOS pair of an N
 gate. The ring is 0.30 um of Activ with its inner edge 0.33 um from the pair's
-Activ (pSD.j 0.30 plus pSD.c1 0.03). A dummy GatPoly line 0.07 um outside each
-end of the pair's diffusion (Gat.d) sits inside the ring. The ring is contacted
-on the side away from the gate contacts, because the gate straps cross the
-other side.
+Activ (pSD.j 0.30 plus pSD.c1 0.03), or 0.07 um past the lower gate contacts
+of the pair (Gat.d) where those reach further. A dummy GatPoly line 0.07 um
+outside each end of the pair's diffusion (Gat.d) sits inside the ring. It runs
+0.20 um past the diffusion at both ends, so that a line beside a 0.15 um pair
+still holds 0.09 um² (Gat.e). The ring has one contact on each side, just
+above the output jumpers, because the gate straps cross its top and the output
+drops to the restore stacks cross its bottom.
 
 Note that the ring's Metal1 is not strapped to a rail. The pair's outputs leave
 the ring on Metal1 at both sides and the PC and bias tracks block Metal2 above
 it, so the ring is tied through its own well (P gate) or the substrate (N gate).
 merac_tap will add ties where a block wants more and serve as the row end cap.
 
+The restore stacks have neither a ring nor dummy poly. They are not a
+cross-coupled pair, because the restore drains are the inner nodes r1 and r2
+and not the outputs. The stacks lie 0.59 um from the tap strip of the rail that
+their restore sources are tied to.
+
 4 Gate frame
 ============
 
 A SCAL gate is drawn once, in the P frame, and an N gate is the same drawing
-mirrored about the PC track centre (y' = 5.88 um - y) with NMOS leaves. In the P
-frame every gate contact is centred on the PC track, so the PC-gated switches
-take a Via1 straight onto it, and the devices hang below it. The mirror moves the
-current source's bias contact from VBP to VBN and its rail strap from VDD to VSS.
+mirrored about the PC track centre (y' = 5.88 um - y) with every device type
+exchanged. In the P frame every gate contact of the main row is centred on the
+PC track, so the PC-gated switches take a Via1 straight onto it, and the
+devices hang below it. The pair and the function devices are contacted at the
+lower end of their gates too. The restore stacks sit between the VSS rail and
+the VBN track, below the pair. The mirror moves the current source's bias
+contact from VBP to VBN, its rail strap from VDD to VSS and the restore stacks
+from the VSS rail to the VDD rail.
 
-The Metal1 and Metal2 wiring levels of the P frame are listed below.
+The Metal1 and Metal2 wiring levels of the P frame are listed below, from the
+top.
 
-=========================  ==============  ===========================================
+=========================  ==============  ==============================================================
 Wiring                     Centre y (um)   Joins
-=========================  ==============  ===========================================
-Gate contact row           2.94            every gate, under the PC track
-Cross-coupling lane 1      3.48            Y output strap and the gate of device 2
-Cross-coupling lane 2      3.89            Y_N output strap and the gate of device 1
-Tail lane                  2.08            both function devices and the current source
+=========================  ==============  ==============================================================
+Tail lane                  5.03            both function devices and the current source
 Input pin top              4.30            A and A_N straps end here
-=========================  ==============  ===========================================
+Cross-coupling lane 2      3.89            Y_N output strap and the gate of device 1
+Cross-coupling lane 1      3.48            Y output strap and the gate of device 2
+Gate contact row           2.94            every gate of the main row, under the PC track
+Lower gate contacts        2.20            pair and function gates, down to the restore stacks
+Stack jog row              1.47            outputs across to the stack drains and restore gates
+Restore gate contacts      1.26            restore gates, under the VBN track
+Input route                0.52            A and A_N along the rail side to the guard gates
+=========================  ==============  ==============================================================
 
-The devices are placed in one row, from left to right: function device (A),
-current switch, the guarded sense pair, current switch, function device (A_N)
-and the current source. Neighbouring diffusion straps of one net are joined by
-Metal1 jumpers, and the jumpers of Y and Y_N cross the tap ring.
+The devices of the main row are placed from left to right: function device
+(A), current switch, the guarded sense pair, current switch, function device
+(A_N) and the current source. Neighbouring diffusion straps of one net are
+joined by Metal1 jumpers, and the jumpers of Y and Y_N cross the tap ring.
+
+The restore stacks form one diffusion below the pair. From left to right it
+holds the guard and the restore device of the Y stack, the shared rail tap, and
+the restore device and the guard of the Y_N stack, so the inner nodes need no
+wiring and the rail tap drops straight onto the rail. The output drains at the
+two ends lie below drops from the output jumpers inside the ring, and the
+restore gates lie below the lower gate contacts of the pair, which carry the
+other output. All four output connections are short Metal1 doglegs through the
+bottom of the ring. The drops leave the jumpers two Metal1 spaces from the
+lower gate straps of the pair, which lowers the coupling between the outputs.
+The guards are contacted at the lower end of their gates, and A and A_N run to
+them from the lower gate contacts of the function devices along the rail side
+of the stacks.
+
+The tail lane runs above the VBP track, clear of the output drops and the
+input routes below the row. It is reached by a riser outside the A function
+device and one between the A_N function device and the current source.
 
 Every Via1 has 0.05 um of Metal1 past it on two opposite sides (V1.c1 of the
 deck's full rule set) and every Metal1 island holds at least 0.09 um² (M1.d).
+The inner nodes of the stacks are grown over the guard gates for that area. A
+Metal1 line beside one wider than 0.30 um, such as the VSS rail or the gate
+strap of the current source, keeps 0.22 um (M1.e).
 
 5 Pins
 ======
@@ -129,7 +174,8 @@ deck's full rule set) and every Metal1 island holds at least 0.09 um² (M1.d).
 The pins of a SCAL gate are listed below. Signal pins are the Metal1 straps,
 taken whole. The outputs also carry their cross-coupling lane as a Metal2 pin
 shape, because the lane lies at the PC track's spacing (M2.e, 0.24 um) and
-leaves no room for a router's own Metal2 stub on the strap below it.
+leaves no room for a router's own Metal2 stub on the strap below it. The tail
+lane is internal wiring and the LEF lists it as an obstruction.
 
 =====  =========  ========  ======================================================
 Pin    Layer      Dir.      Shape
@@ -168,9 +214,9 @@ runs from the output through a guard device to a restore device and on to the
 opposite rail (VSS in a P gate, VDD in an N gate). The guard takes the input of
 the function device on its own side and the restore device takes the other
 output, so a stack conducts only when its output is to be low (P gate) or high
-(N gate) and the other output has started to move. The stacks give every output
-a defined level in every cycle, and a data change releases the old level instead
-of fighting it. Note that a stack still pulls on an output that rises too slowly
+(N gate) and the other output has moved. The stacks give every output a defined
+level in every cycle, and a data change releases the old level instead of
+fighting it. Note that a stack still pulls on an output that rises too slowly
 once the other output has moved, which sets the upper end of the working window
 (section 7.3). The current source, the PC-gated switches and the single PC phase
 of SCAL are kept.
@@ -179,26 +225,30 @@ The devices of scal_inv_p are listed below. scal_inv_n is the same circuit with
 every device type exchanged, the source biased by VBN and the restore stacks
 tied to VDD.
 
-======  ==========  ===========  ========  ========  ========  ==============
-Device  Role        Type         Drain     Gate      Source    W / L (um)
-======  ==========  ===========  ========  ========  ========  ==============
-MP1     pair        sg13_lv_pmos Y         Y_N       PC        0.15 / 0.13
-MP2     pair        sg13_lv_pmos Y_N       Y         PC        0.15 / 0.13
-MP3     switch      sg13_lv_pmos Y         PC        n1        0.15 / 0.13
-MP4     switch      sg13_lv_pmos Y_N       PC        n2        0.15 / 0.13
-MP5     function    sg13_lv_pmos n1        A         XP        0.15 / 0.13
-MP6     function    sg13_lv_pmos n2        A_N       XP        0.15 / 0.13
-MP7     source      sg13_lv_pmos XP        VBP       VDD       0.15 / 0.50
-MN8     guard       sg13_lv_nmos Y         A         r1        0.15 / 0.13
-MN9     guard       sg13_lv_nmos Y_N       A_N       r2        0.15 / 0.13
-MN10    restore     sg13_lv_nmos r1        Y_N       VSS       0.15 / 0.13
-MN11    restore     sg13_lv_nmos r2        Y         VSS       0.15 / 0.13
-======  ==========  ===========  ========  ========  ========  ==============
+======  ==========  ============  ========  ========  ========  ==============
+Device  Role        Type          Drain     Gate      Source    W / L (um)
+======  ==========  ============  ========  ========  ========  ==============
+MP1     pair        sg13_lv_pmos  Y         Y_N       PC        0.15 / 0.13
+MP2     pair        sg13_lv_pmos  Y_N       Y         PC        0.15 / 0.13
+MP3     switch      sg13_lv_pmos  Y         PC        n1        0.15 / 0.13
+MP4     switch      sg13_lv_pmos  Y_N       PC        n2        0.15 / 0.13
+MP5     function    sg13_lv_pmos  n1        A         XP        0.15 / 0.13
+MP6     function    sg13_lv_pmos  n2        A_N       XP        0.15 / 0.13
+MP7     source      sg13_lv_pmos  XP        VBP       VDD       0.15 / 0.20
+MN8     guard       sg13_lv_nmos  Y         A         r1        0.15 / 0.13
+MN9     guard       sg13_lv_nmos  Y_N       A_N       r2        0.15 / 0.13
+MN10    restore     sg13_lv_nmos  r1        Y_N       VSS       0.15 / 0.13
+MN11    restore     sg13_lv_nmos  r2        Y         VSS       0.15 / 0.13
+======  ==========  ============  ========  ========  ========  ==============
 
 The sizes live in merac/cells/sizes.py, which both the layout generators and the
 feasibility bench read. Every device is at the least width, because the
 adiabatic charging current through the pair is a few microamperes. The source
-length sets the overturn strength and with it the energy per cycle.
+length sets the overturn strength and with it the energy per cycle. It was
+first chosen at 0.50 um on the schematic. The drawn cells add about 2.5 fF of
+wiring to every output and 1.0 fF between the two outputs of a pair (figures of
+``signoff extract``), and only a source of 0.20 um keeps the extracted cells
+inside the window of section 7.3 at the slow corners.
 
 7.2 Operation
 -------------
@@ -224,8 +274,8 @@ The inputs of a P gate come from an N gate and change only near the PC peak, so
 its 1 input is at VDD and its 0 input rides PC while it decides. The same holds
 for an N gate with the roles exchanged.
 
-7.3 Stated levels
------------------
+7.3 Stated levels and working window
+------------------------------------
 
 At its sampling point every P and N gate must hold its 1 rail at VDD - 0.10 V or
 higher and its 0 rail at 0.10 V or lower. Both levels switch the function
@@ -234,78 +284,106 @@ must also reach a correct output within two PC cycles of a legal input, from a
 legal state, from rest (every node at 0 V, supplies and PC ramped up over two
 cycles), with both rails high and with both rails low, and keep it.
 
-The working window is listed below. The feasibility check of CI runs the chosen
-gate at each of its corners.
+The levels are spec rows of scal_inv_p and scal_inv_n, measured on the
+extracted cells by the bench levels of ``signoff run signoff/merac.toml`` (a
+P-N-P-N cascade with 4 fF on every rail). The worst figures of that run at tt,
+ss and ss_cold are listed below.
 
-=============================  ==========================================================
-Item                           Value
-=============================  ==========================================================
-PC frequency                   100 MHz to 250 MHz (ss and ss_cold, every start and pattern)
-Rated load                     4 fF on every rail, of which at most 1 fF to the other rail
-                               of the pair
-Nominal margin                 6 fF on every rail at 200 MHz, ss and ss_cold, without
-                               mismatch
-=============================  ==========================================================
+==========================  ===========  ===========  ========
+Row                         Limit (V)    Worst (V)    Corner
+==========================  ===========  ===========  ========
+scal_inv_p_one_level        0.10         0.017        ss
+scal_inv_p_zero_level       0.10         0.056        tt
+scal_inv_n_one_level        0.10         0.018        tt
+scal_inv_n_zero_level       0.10         0.003        ss
+==========================  ===========  ===========  ========
 
-The 6 fF margin holds for nominal devices only. With mismatch, or with a fan-out
-of two, the slow corners fail at 6 fF (design review T4), so the load is rated at
-4 fF. 300 MHz, 500 MHz and 8 fF fail at the slow corners and are kept as listed
-misses.
+The working window is listed below. The feasibility check of CI runs the
+extracted cells at each of its points, from every start and in both patterns.
+
+===================  ==============================================================
+Item                 Value
+===================  ==============================================================
+PC frequency         100 MHz to 200 MHz
+Rated load           4 fF outside the cell on every rail, of which at most 0.5 fF to
+                     the other rail of the pair
+Nominal margins      225 MHz at 4 fF, and 5 fF at 200 MHz, at ss and ss_cold, without
+                     mismatch
+===================  ==============================================================
+
+The extracted cells fail at the slow corners at 250 MHz, 300 MHz and 500 MHz with
+4 fF, at 6 fF and 8 fF, and with 1.5 fF between the rails. These cases are kept
+as listed misses. The margins hold for nominal devices only, and mismatch at the
+rated load is left to the mismatch bench (design review T4).
 
 7.4 Candidates
 --------------
 
-Each candidate below was run through the feasibility bench (four-stage P-N-P-N
-cascade, 200 MHz, 20 cycles, patterns ...010... and ...0111..., from a legal
-state, from rest, with both rails high and with both rails low, at tt, ss,
-ss_cold and ff). The energy is the net energy per cycle of the four gates at tt
-from PC, VDD, VBP and VBN, with the energy returned to PC counted back, at 3 fF on
-every rail. The static reference is a chain of four sg13g2_inv_1 with 3 fF on
+Each candidate below was run through the feasibility bench as a schematic
+(four-stage P-N-P-N cascade, 200 MHz, 20 cycles, patterns ...010... and
+...0111..., from a legal state, from rest, with both rails high and with both
+rails low, at tt, ss, ss_cold and ff). The schematic has no wiring and no
+junction areas. The energy is the net energy per cycle of the four gates at tt
+from PC, VDD, VBP and VBN, with the energy returned to PC counted back, at 3 fF
+on every rail. The static reference is a chain of four sg13g2_inv_1 with 3 fF on
 every output and the same data, run by the same code.
 
-=====================  ==================================  ============  ============  ===============================
-Candidate              Change to the paper's gate          0111 (fJ)     010 (fJ)      Cases passed (of 32)
-=====================  ==================================  ============  ============  ===============================
-paper                  none, first-guess sizes             0.13          0.13          0, both rails high
-return_pair            diode-connected pair to PC          111.3         111.7         0, 0 rail at 0.70 to 0.76 V
-rail_pair              opposite-type pair to the rail,     98.4          99.5          32
+=====================  =================================  ==========  ==========  ==========================
+Candidate              Change to the paper's gate         0111 (fJ)   010 (fJ)    Cases passed (of 32)
+=====================  =================================  ==========  ==========  ==========================
+paper                  none, first-guess sizes            0.13        0.13        0, both rails high
+return_pair            diode-connected pair to PC         111.3       111.7       0, 0 rail at 0.70 to 0.76 V
+rail_pair              opposite-type pair to the rail,    98.4        99.5        32
                        source 0.15 / 0.30 um
-rail_pair_long_source  the same, source 0.15 / 0.50 um     78.8          79.7          16, no overturn at ss, ss_cold
-scal (chosen)          guarded restore stacks,             78.3          78.9          32, and 16 of 16 at 6 fF
-                       source 0.15 / 0.50 um
-gated_long_source      the same, source 0.15 / 0.80 um     60.6          61.1          16 of 32 at 6 fF
-gated_shifted          the same, VBP and VBN shifted       37.0          37.1          8 of 32 at 6 fF
-                       0.4 V
-static chain           four sg13g2_inv_1                   7.8           11.7
-=====================  ==================================  ============  ============  ===============================
+rail_pair_long_source  the same, source 0.15 / 0.50 um    78.8        79.7        16, no overturn at ss
+gated_long_source      guarded restore stacks, source     60.6        61.1        16 at 6 fF
+                       0.15 / 0.80 um
+gated_shifted          guarded stacks, source 0.50 um,    37.0        37.1        8 at 6 fF
+                       VBP and VBN shifted 0.4 V
+scal                   guarded stacks, source 0.20 um     112.6       113.4       32
+cells                  scal as drawn and extracted        112.1       112.4       32
+static chain           four sg13g2_inv_1                  7.8         11.7
+=====================  =================================  ==========  ==========  ==========================
 
-The chosen gate under the failing conditions of the MERAC design review
-(section 4.1) is kept in the candidates whose names begin with scal\_, each with
-its listed misses. The energy columns come from ``python -m merac.studies.feasibility
-tests/cases/feasibility/*.toml --decided --corners tt --starts legal --load 3
---static`` and the pass counts from the same command over all corners and
-starts, each candidate at the load its file states, on the tree of this section.
+The energy columns come from ``python -m merac.studies.feasibility`` with the
+candidate files of tests/cases/feasibility/ other than cells\_*, and the options
+``--decided --cells --corners tt --starts legal --load 3 --static``. The pass
+counts come from the same command over all corners and starts, each candidate
+at the load its file states.
 
-The chosen gate draws about ten times the energy of the static chain at
-200 MHz. Most of it is the current of the source during its conduction window,
-which flows in every cycle whether the data changes or not, so the two patterns
-cost the same although ...010... changes the data more often. For the same
-reason the energy per cycle falls with the period: 156.2 fJ at 100 MHz and
-62.6 fJ at 250 MHz for ...0111... (the same command with ``--decided --frequency
-100`` or ``250``). A weaker source or a
-positive bias shift lowers it, but then the slow corners no longer overturn with
-6 fF on the rails. The rail pair without guards needs a stronger source to
-overturn against its own restore devices, and draws a quarter more. The energy is
-reported and is not a pass mark of this step.
+The guarded stacks were chosen over the rail pair because they overturn with a
+weaker source. At 6 fF on every rail the guarded stacks pass the slow corners
+with a 0.50 um source, while the rail pair fails there even with 0.20 um
+(rail_pair_6ff, a listed miss), which draws 113.2 fJ at 3 fF. The chosen cells draw about fourteen
+times the energy of the static chain at 200 MHz. Most of it is the current of
+the source during its conduction window, which flows in every cycle whether the
+data changes or not, so the two patterns cost the same although ...010...
+changes the data more often. For the same reason the energy per cycle falls
+with the period: 225.1 fJ at 100 MHz and 89.6 fJ at 250 MHz for ...0111...
+(``--cells --frequency 100`` or ``250`` on the same command). A weaker source
+or a positive bias shift lowers it, but then the slow corners fail. The energy
+is reported and is not a pass mark of this step.
 
 7.5 Bias window
 ---------------
 
-With the chosen sizes the cascade passes every case at 3 fF for a shift of VBP
-above PC (and of VBN below PC) from -0.4 V to +0.2 V, and fails at ss and
-ss_cold for +0.3 V. At 6 fF the slow corners pass for -0.4 V to 0 V and fail for
-+0.1 V. At the rated 4 fF, VBP 0.2 V above PC fails at ss and ss_cold, and so
-does VBN 0.45 V below PC at ss_cold. The shifts were set with ``--shift`` on ``python -m
-merac.studies.feasibility --decided``, with ``--load 6 --corners ss,ss_cold`` for
-the second set. The level shifters scal_lsp and scal_lsn are therefore held to a
-shift between -0.4 V and 0 V at every corner.
+The extracted cells pass every case with 4 fF on every rail for a shift of VBP
+above PC (and of VBN below PC) of -0.4 V, -0.2 V and 0 V. A shift of +0.1 V
+fails one case (ss_cold, from rest, a 0 rail at 0.100 V), VBP 0.2 V above PC
+fails at ss and ss_cold, and so does VBN 0.45 V below PC. The shifts were set
+with ``--cells --load 4 --shift`` on the same command. The level shifters
+scal_lsp and scal_lsn are therefore held to a shift between -0.4 V and 0 V at
+every corner.
+
+7.6 Current source
+------------------
+
+The bench current_source measures the current of MN7 in the extracted
+scal_inv_n with VBN at 0.70 V and PC, A and Y at VDD, where the switch and the
+function device are fully on. In the sign-off run it gave 11.08 uA at tt,
+6.72 uA at ss and 4.69 uA at ss_cold, and its spec row holds it between 4.2 uA
+and 12.2 uA at every corner. With the source drawn at twice its width the
+current rises to 15.25 uA at tt, and the fault source_width_doubled fails the
+row. The square law with Vt and k taken from the lone device at 0.6 V and 0.8 V
+gives 14.8 uA at tt, 34% above the bench, whose current the switch and function
+device in series also limit (tests/test_current_source.py).

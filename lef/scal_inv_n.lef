@@ -6,7 +6,7 @@ MACRO scal_inv_n
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN scal_inv_n 0 0 ;
-  SIZE 9.6 BY 5.88 ;
+  SIZE 10.08 BY 5.88 ;
   SYMMETRY X Y ;
   SITE merac_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 1.58 1.155 3.02 ;
+        RECT 0.925 1.58 1.185 3.02 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.335 1.58 7.595 3.02 ;
+        RECT 7.665 1.58 7.925 3.02 ;
     END
   END A_N
   PIN PC
@@ -30,7 +30,7 @@ MACRO scal_inv_n
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.74 9.6 3.14 ;
+        RECT 0 2.74 10.08 3.14 ;
     END
   END PC
   PIN VBN
@@ -38,7 +38,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.16 9.6 1.36 ;
+        RECT 0 1.16 10.08 1.36 ;
     END
   END VBN
   PIN VBP
@@ -46,7 +46,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.52 9.6 4.72 ;
+        RECT 0 4.52 10.08 4.72 ;
     END
   END VBP
   PIN VDD
@@ -55,7 +55,7 @@ MACRO scal_inv_n
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.66 9.6 6.1 ;
+        RECT 0 5.66 10.08 6.1 ;
     END
   END VDD
   PIN VSS
@@ -64,7 +64,7 @@ MACRO scal_inv_n
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
+        RECT 0 -0.22 10.08 0.22 ;
     END
   END VSS
   PIN Y
@@ -72,9 +72,9 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.165 2.255 3.425 3.59 ;
+        RECT 3.315 2.255 3.575 3.39 ;
       LAYER Metal2 ;
-        RECT 3.15 2.3 4.9 2.5 ;
+        RECT 3.3 2.3 5.11 2.5 ;
     END
   END Y
   PIN Y_N
@@ -82,33 +82,55 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.065 1.845 5.325 3.59 ;
+        RECT 5.275 1.845 5.535 3.39 ;
       LAYER Metal2 ;
-        RECT 3.59 1.89 5.34 2.09 ;
+        RECT 3.74 1.89 5.55 2.09 ;
     END
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 8.795 0.22 9.055 3.23 ;
-      RECT 8.355 1.115 8.615 3.02 ;
-      RECT 3.605 1.845 3.865 3.02 ;
-      RECT 4.625 2.255 4.885 3.02 ;
-      RECT 1.915 2.67 2.175 3.02 ;
-      RECT 6.315 2.67 6.575 3.02 ;
-      RECT 4.115 2.795 4.375 3.23 ;
-      RECT 0.64 3.23 0.9 3.945 ;
-      RECT 1.15 3.23 1.92 3.59 ;
-      RECT 2.17 3.23 3.165 3.59 ;
-      RECT 3.425 3.23 3.61 3.59 ;
-      RECT 3.86 3.23 4.63 3.59 ;
-      RECT 4.88 3.23 5.065 3.59 ;
-      RECT 5.325 3.23 6.32 3.59 ;
-      RECT 6.57 3.23 7.34 3.59 ;
-      RECT 7.59 3.23 8.36 3.945 ;
-      RECT 8.61 3.23 9.055 3.39 ;
-      RECT 2.755 4.01 5.735 4.27 ;
+      RECT 9.22 0.22 9.48 3.23 ;
+      RECT 0.485 0.705 0.745 3.23 ;
+      RECT 8.21 0.705 8.48 3.23 ;
+      RECT 8.78 1.115 9.04 3.02 ;
+      RECT 3.755 1.845 4.015 3.02 ;
+      RECT 4.835 2.255 5.095 3.02 ;
+      RECT 2.005 2.67 2.265 3.02 ;
+      RECT 6.585 2.67 6.845 3.02 ;
+      RECT 2.84 2.7 3.1 3.05 ;
+      RECT 5.75 2.7 6.01 3.05 ;
+      RECT 4.295 2.795 4.555 3.23 ;
+      RECT 0.485 3.23 0.9 3.39 ;
+      RECT 1.21 3.23 1.98 3.39 ;
+      RECT 2.29 3.23 3.315 3.39 ;
+      RECT 3.575 3.23 3.73 3.39 ;
+      RECT 4.04 3.23 4.81 3.39 ;
+      RECT 5.12 3.23 5.275 3.39 ;
+      RECT 5.535 3.23 6.56 3.39 ;
+      RECT 6.87 3.23 7.64 3.39 ;
+      RECT 7.95 3.23 8.72 3.39 ;
+      RECT 9.1 3.23 9.48 3.39 ;
+      RECT 3.135 3.39 3.395 5.07 ;
+      RECT 5.455 3.39 5.715 4.28 ;
+      RECT 0.925 3.6 1.185 5.28 ;
+      RECT 3.755 3.6 4.015 4.28 ;
+      RECT 4.835 3.6 5.095 4.28 ;
+      RECT 7.665 3.6 7.925 5.28 ;
+      RECT 3.755 4.28 4.25 4.54 ;
+      RECT 4.56 4.28 5.095 4.54 ;
+      RECT 5.415 4.28 5.715 4.54 ;
+      RECT 3.99 4.54 4.25 4.7 ;
+      RECT 4.56 4.54 4.82 4.7 ;
+      RECT 5.415 4.54 5.675 5.07 ;
+      RECT 3.575 4.72 3.81 4.91 ;
+      RECT 5 4.72 5.235 4.91 ;
+      RECT 3.575 4.91 3.965 5.07 ;
+      RECT 4.275 4.91 4.535 5.66 ;
+      RECT 4.845 4.91 5.235 5.07 ;
+      RECT 0.925 5.28 3.68 5.44 ;
+      RECT 5.13 5.28 7.925 5.44 ;
     LAYER Metal2 ;
-      RECT 0.625 3.7 8.12 3.9 ;
+      RECT 0.47 0.75 8.495 0.95 ;
   END
 END scal_inv_n
 

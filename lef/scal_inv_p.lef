@@ -6,7 +6,7 @@ MACRO scal_inv_p
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN scal_inv_p 0 0 ;
-  SIZE 9.6 BY 5.88 ;
+  SIZE 10.08 BY 5.88 ;
   SYMMETRY X Y ;
   SITE merac_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 2.86 1.155 4.3 ;
+        RECT 0.925 2.86 1.185 4.3 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.335 2.86 7.595 4.3 ;
+        RECT 7.665 2.86 7.925 4.3 ;
     END
   END A_N
   PIN PC
@@ -30,7 +30,7 @@ MACRO scal_inv_p
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.74 9.6 3.14 ;
+        RECT 0 2.74 10.08 3.14 ;
     END
   END PC
   PIN VBN
@@ -38,7 +38,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.16 9.6 1.36 ;
+        RECT 0 1.16 10.08 1.36 ;
     END
   END VBN
   PIN VBP
@@ -46,7 +46,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.52 9.6 4.72 ;
+        RECT 0 4.52 10.08 4.72 ;
     END
   END VBP
   PIN VDD
@@ -55,7 +55,7 @@ MACRO scal_inv_p
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.66 9.6 6.1 ;
+        RECT 0 5.66 10.08 6.1 ;
     END
   END VDD
   PIN VSS
@@ -64,7 +64,7 @@ MACRO scal_inv_p
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
+        RECT 0 -0.22 10.08 0.22 ;
     END
   END VSS
   PIN Y
@@ -72,9 +72,9 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.165 2.29 3.425 3.625 ;
+        RECT 3.315 2.49 3.575 3.625 ;
       LAYER Metal2 ;
-        RECT 3.15 3.38 4.9 3.58 ;
+        RECT 3.3 3.38 5.11 3.58 ;
     END
   END Y
   PIN Y_N
@@ -82,33 +82,55 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.065 2.29 5.325 4.035 ;
+        RECT 5.275 2.49 5.535 4.035 ;
       LAYER Metal2 ;
-        RECT 3.59 3.79 5.34 3.99 ;
+        RECT 3.74 3.79 5.55 3.99 ;
     END
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 2.755 1.61 5.735 1.87 ;
-      RECT 0.64 1.935 0.9 2.65 ;
-      RECT 7.59 1.935 8.36 2.65 ;
-      RECT 1.15 2.29 1.92 2.65 ;
-      RECT 2.17 2.29 3.165 2.65 ;
-      RECT 3.425 2.29 3.61 2.65 ;
-      RECT 3.86 2.29 4.63 2.65 ;
-      RECT 4.88 2.29 5.065 2.65 ;
-      RECT 5.325 2.29 6.32 2.65 ;
-      RECT 6.57 2.29 7.34 2.65 ;
-      RECT 8.61 2.49 9.055 2.65 ;
-      RECT 4.115 2.65 4.375 3.085 ;
-      RECT 8.795 2.65 9.055 5.66 ;
-      RECT 1.915 2.86 2.175 3.21 ;
-      RECT 3.605 2.86 3.865 4.035 ;
-      RECT 4.625 2.86 4.885 3.625 ;
-      RECT 6.315 2.86 6.575 3.21 ;
-      RECT 8.355 2.86 8.615 4.765 ;
+      RECT 4.275 0.22 4.535 0.97 ;
+      RECT 0.925 0.44 3.68 0.6 ;
+      RECT 5.13 0.44 7.925 0.6 ;
+      RECT 0.925 0.6 1.185 2.28 ;
+      RECT 7.665 0.6 7.925 2.28 ;
+      RECT 3.135 0.81 3.395 2.49 ;
+      RECT 3.575 0.81 3.965 0.97 ;
+      RECT 4.845 0.81 5.235 0.97 ;
+      RECT 5.415 0.81 5.675 1.34 ;
+      RECT 3.575 0.97 3.81 1.16 ;
+      RECT 5 0.97 5.235 1.16 ;
+      RECT 3.99 1.18 4.25 1.34 ;
+      RECT 4.56 1.18 4.82 1.34 ;
+      RECT 3.755 1.34 4.25 1.6 ;
+      RECT 4.56 1.34 5.095 1.6 ;
+      RECT 5.415 1.34 5.715 1.6 ;
+      RECT 3.755 1.6 4.015 2.28 ;
+      RECT 4.835 1.6 5.095 2.28 ;
+      RECT 5.455 1.6 5.715 2.49 ;
+      RECT 0.485 2.49 0.9 2.65 ;
+      RECT 1.21 2.49 1.98 2.65 ;
+      RECT 2.29 2.49 3.315 2.65 ;
+      RECT 3.575 2.49 3.73 2.65 ;
+      RECT 4.04 2.49 4.81 2.65 ;
+      RECT 5.12 2.49 5.275 2.65 ;
+      RECT 5.535 2.49 6.56 2.65 ;
+      RECT 6.87 2.49 7.64 2.65 ;
+      RECT 7.95 2.49 8.72 2.65 ;
+      RECT 9.1 2.49 9.48 2.65 ;
+      RECT 0.485 2.65 0.745 5.175 ;
+      RECT 4.295 2.65 4.555 3.085 ;
+      RECT 8.21 2.65 8.48 5.175 ;
+      RECT 9.22 2.65 9.48 5.66 ;
+      RECT 2.84 2.83 3.1 3.18 ;
+      RECT 5.75 2.83 6.01 3.18 ;
+      RECT 2.005 2.86 2.265 3.21 ;
+      RECT 3.755 2.86 4.015 4.035 ;
+      RECT 4.835 2.86 5.095 3.625 ;
+      RECT 6.585 2.86 6.845 3.21 ;
+      RECT 8.78 2.86 9.04 4.765 ;
     LAYER Metal2 ;
-      RECT 0.625 1.98 8.12 2.18 ;
+      RECT 0.47 4.93 8.495 5.13 ;
   END
 END scal_inv_p
 

@@ -25,7 +25,7 @@ M2_TRACKS = {
 BAND_BOTTOM = 5.04                      # NWell band lower edge, same in every cell
 WELL_OVERHANG = 0.24                    # NWell past the side and VDD edges (NW.e on the tap strip)
 BODY_INSET = 0.31                       # half of NW.b, from the side and VSS edges
-BODY_BOTTOM = 0.62                      # tall P-gate body
+BODY_FLOOR = 0.62                       # lowest body edge, clear of the p-tap strip (NW.f)
 TAP_HALF = 0.15                         # tap strip Activ, each side of the rail centre
 PSD_STRIP_HALF = 0.18
 PSD_OVERHANG = 0.07
@@ -43,11 +43,22 @@ def site_count(width):
     return sites
 
 
-def shapes(width, body):
-    """Template shapes of one cell as (layer, left, bottom, right, top) in um."""
+def check_body(width, left, bottom, right):
+    if left < BODY_INSET - 1e-6 or right > width - BODY_INSET + 1e-6:
+        raise MeracError(f"NWell body from x {left} to {right} um comes closer than "
+                         f"{BODY_INSET} um to a side edge of a {width} um cell")
+    if not BODY_FLOOR - 1e-6 <= bottom < BAND_BOTTOM:
+        raise MeracError(f"NWell body bottom y {bottom} um is not between {BODY_FLOOR} "
+                         f"and {BAND_BOTTOM} um")
+
+
+def shapes(width, bodies=()):
+    """Template shapes of one cell as (layer, left, bottom, right, top) in um.
+
+    Each body is (left, bottom, right) and reaches up to the band."""
     site_count(width)
-    if body not in ("band", "tall"):
-        raise MeracError(f"NWell body '{body}' is not band or tall")
+    for body in bodies:
+        check_body(width, *body)
     out = []
 
     # Rails and tracks
@@ -68,8 +79,8 @@ def shapes(width, body):
 
     # NWell
     out.append(("NWell", -WELL_OVERHANG, BAND_BOTTOM, width + WELL_OVERHANG, WELL_TOP))
-    if body == "tall":
-        out.append(("NWell", BODY_INSET, BODY_BOTTOM, width - BODY_INSET, BAND_BOTTOM))
+    for left, bottom, right in bodies:
+        out.append(("NWell", left, bottom, right, BAND_BOTTOM))
 
     out.append(("prBoundary", 0.0, 0.0, width, HEIGHT))
     return out

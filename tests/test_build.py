@@ -5,9 +5,16 @@ import klayout.db as db
 import pytest
 
 from merac import build
+from merac.cells import scal
+from merac.cells.sizes import SCAL
+from merac.tech import LAYERS, MeracError
 
 CELLS = ("scal_inv_p", "scal_inv_n")
 LABELS = {"A", "A_N", "Y", "Y_N", "PC", "VBP", "VBN", "VDD", "VSS"}
+
+# Devices of each role in one gate, and (PMOS, NMOS) of each cell
+ROLES = {"pair": 2, "switch": 2, "function": 2, "source": 1, "guard": 2, "restore": 2}
+TYPES = {"scal_inv_p": (7, 4), "scal_inv_n": (4, 7)}
 
 
 def outputs(folder, name):
@@ -57,10 +64,38 @@ def test_flat_with_labels(builds, name):
     assert labels == LABELS
 
 
+@pytest.mark.parametrize("name", CELLS)
+def test_devices(builds, name):
+    _, folders = builds
+    layout = db.Layout()
+    layout.read(str(outputs(folders[0], name)[0]))
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS[layer]))).merged()
+
+    gates = (region("Activ") & region("GatPoly")).merged()
+    pmos = gates.inside(region("pSD") & region("NWell"))
+    nmos = gates.outside(region("pSD")).outside(region("NWell"))
+    assert (pmos.count(), nmos.count()) == TYPES[name]
+    assert pmos.count() + nmos.count() == gates.count()
+
+    drawn = sorted((p.bbox().height(), p.bbox().width()) for p in gates.each())
+    stated = sorted((round(w * 1000), round(l * 1000))
+                    for role, count in ROLES.items() for w, l in [SCAL[name][role]] * count)
+    assert drawn == stated
+
+
 # ---- Refused runs ------------------------------------------------------------
 def test_unknown_cell(tmp_path, capsys):
     assert build.main(["scal_nand_p", "--out", str(tmp_path)]) == 1
     assert "unknown cell 'scal_nand_p'" in capsys.readouterr().err
+
+
+def test_stack_sizes_differ():
+    sizes = dict(SCAL["scal_inv_p"], restore=(0.30, 0.13))
+    with pytest.raises(MeracError, match="guard .* and restore .* differ"):
+        scal.scal_gate("scal_inv_p", "p", sizes)
 
 
 def test_wrong_kit(tmp_path, capsys):

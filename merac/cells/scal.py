@@ -20,7 +20,7 @@ PORTS = {
     "VSS": "INOUT",
 }
 
-SIDE_MARGIN = 620               # NWell body inset plus NW.c, kept in both polarities
+SIDE_MARGIN = 620               # NWell body inset plus NW.c or NW.d, kept by every device
 RING_CLEAR = 250                # switch Activ to the outer edge of the pair's tap ring
 
 
@@ -47,11 +47,7 @@ class Placer:
         drawn.left += x
         drawn.right += x
         drawn.terminals = {key: box.transformed(move) for key, box in drawn.terminals.items()}
-        for device in drawn.devices:
-            device.activ = device.activ.transformed(move)
-            device.bars = [bar.transformed(move) for bar in device.bars]
-            device.pad = device.pad.transformed(move)
-            device.poly = device.poly.transformed(move)
+        drawn.devices = [device.moved(move) for device in drawn.devices]
         return drawn
 
 
@@ -63,19 +59,28 @@ def scal_gate(name, polarity, sizes):
     placer = Placer(layout, top, frame)
     canvas = placer.canvas
 
-    # Widths of the nested primitives
+    # Sizes
     pair_w, pair_l = sizes["pair"]
     switch_w, switch_l = sizes["switch"]
     function_w, function_l = sizes["function"]
     source_w, source_l = sizes["source"]
+    stack_w, stack_l = sizes["guard"]
+    if sizes["restore"] != sizes["guard"]:
+        raise MeracError(f"{name}: guard {sizes['guard']} and restore {sizes['restore']} differ, "
+                         f"but a restore stack is one diffusion of one size")
+    stack_polarity = primitives.opposite(polarity)
+
+    # Widths of the nested primitives
+    def activ_width(w, l, gate="top"):
+        return primitives.leaf_shape(primitives.device_leaf(polarity, w, l, gate)).activ.width()
+
     pair = placer.extent("SensePair", polarity=polarity, w=pair_w, l=pair_l, guarded=True)
-    switch_activ = primitives.leaf_shape(primitives.device_leaf(polarity, switch_w, switch_l)).activ.width()
-    function_activ = primitives.leaf_shape(
-        primitives.device_leaf(polarity, function_w, function_l)).activ.width()
+    switch_activ = activ_width(switch_w, switch_l)
+    function_activ = activ_width(function_w, function_l, "both")
     switch_gap = (pair.right - pair.left) + 2 * RING_CLEAR
     function_gap = 2 * switch_activ + switch_gap + 2 * ACTIV_SPACE
 
-    # Placement, left to right
+    # Main row, left to right
     x_function = SIDE_MARGIN
     x_switch = x_function + function_activ + ACTIV_SPACE
     x_pair = x_switch + switch_activ + RING_CLEAR - pair.left
@@ -87,18 +92,45 @@ def scal_gate(name, polarity, sizes):
     x_source = function.right + ACTIV_SPACE
     source = placer.place("CurrentSource", x_source, polarity=polarity, w=source_w, l=source_l)
 
+    # Restore stacks under the pair, the Y drain straight below the pair's Y drop
+    stack = placer.extent("RestoreStack", polarity=stack_polarity, w=stack_w, l=stack_l)
+    x_stack = pair.terminals["Y.drop"].left - stack.terminals["Y"].left
+    stack = placer.place("RestoreStack", x_stack, polarity=stack_polarity, w=stack_w, l=stack_l)
+
     # Diffusion jumpers
     primitives.jumper(canvas, function.terminals["n1"], switch.terminals["n1"])
     primitives.jumper(canvas, switch.terminals["Y"], pair.terminals["Y"])
     primitives.jumper(canvas, pair.terminals["Y_N"], switch.terminals["Y_N"])
     primitives.jumper(canvas, switch.terminals["n2"], function.terminals["n2"])
-    tail = primitives.jumper(canvas, function.terminals["tail_right"], source.terminals["tail"])
+    primitives.jumper(canvas, function.terminals["tail_right"], source.terminals["tail"])
 
-    # Tail node lane
+    # Tail node lane above the bias track
+    # The right riser reaches back to the function strap, because the source
+    # strap sits higher and the jumper alone would leave a neck under M1.a.
+    reach = primitives.VIA1 // 2 + primitives.VIA1_M1_END
     lane_y = primitives.TAIL_LANE_Y
-    primitives.bar_drop(canvas, function.terminals["tail_left"], lane_y)
-    primitives.bar_drop(canvas, tail, lane_y)
-    canvas.lane(lane_y, function.terminals["tail_left"].center().x, tail.center().x)
+    tail_left = primitives.bar_riser(canvas, function.devices[0], "left", lane_y + reach)
+    centre = (function.devices[1].pad.right + source.devices[0].pad.left) // 10 * 5
+    half = primitives.M1_WIDTH // 2
+    tail_right = function.terminals["tail_right"]
+    bottom = min(tail_right.bottom, source.terminals["tail"].bottom)
+    canvas.box("Metal1", min(centre - half, tail_right.right), bottom, centre + half, lane_y + reach)
+    for x in (tail_left.center().x, centre):
+        canvas.via1(x, lane_y)
+    canvas.lane(lane_y, tail_left.center().x, centre)
+
+    # Outputs down to the restore stacks
+    jog_y = primitives.STACK_JOG_Y
+    for upper, lower in ((pair.terminals["Y.drop"], stack.terminals["Y"]),
+                         (pair.terminals["Y_N.low"], stack.terminals["Y_N.gate"]),
+                         (pair.terminals["Y.low"], stack.terminals["Y.gate"]),
+                         (pair.terminals["Y_N.drop"], stack.terminals["Y_N"])):
+        primitives.dogleg(canvas, upper, lower, jog_y)
+
+    # Inputs along the rail side to the guard gates
+    for upper, lower in ((function.terminals["A.low"], stack.terminals["A.gate"]),
+                         (function.terminals["A_N.low"], stack.terminals["A_N.gate"])):
+        primitives.dogleg(canvas, upper, lower, lower.bottom, lower.height())
 
     # Implant groups outside the ring
     if polarity == "p":
@@ -109,13 +141,26 @@ def scal_gate(name, polarity, sizes):
 
     # Cell width
     right = max(source.right + primitives.M1_SPACE // 2,
-                source.devices[0].activ.right + SIDE_MARGIN)
+                source.devices[0].activ.right + SIDE_MARGIN,
+                stack.devices[-1].activ.right + SIDE_MARGIN)
     site = nm(template.SITE_WIDTH)
     width = -(-right // site) * site
 
+    # NWell body: under the main row of a P gate and clear of its NMOS stacks,
+    # or around the PMOS stacks of an N gate
+    stack_activ = db.Box()
+    for device in stack.devices:
+        stack_activ += device.activ.transformed(frame)
+    if polarity == "p":
+        bodies = [(nm(template.BODY_INSET), stack_activ.top + primitives.NW_SPACE,
+                   width - nm(template.BODY_INSET))]
+    else:
+        body = stack_activ.enlarged(primitives.NW_ENCLOSURE, primitives.NW_ENCLOSURE)
+        bodies = [(body.left, body.bottom, body.right)]
+
     # Template
     for layer, left, bottom, right_edge, top_edge in template.shapes(
-            width / 1000, "tall" if polarity == "p" else "band"):
+            width / 1000, [tuple(value / 1000 for value in body) for body in bodies]):
         top.shapes(layout.layer(*primitives.LAYERS[layer])).insert(
             db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
 

@@ -10,13 +10,14 @@ TOPOLOGY = "gated_rail_pair"
 SHIFT_P = 0.0
 SHIFT_N = 0.0
 
-# The source length sets the overturn strength and the energy per cycle.
-# 0.50 um passes the slow corners at 6 fF on every rail, 0.80 um only at 4 fF.
+# The source length sets the overturn strength and the energy per cycle. The
+# extracted cells need 0.20 um at the slow corners, where 0.50 um was enough for
+# the schematic, because the wiring adds about 2.5 fF to every output.
 GATE = {
     "pair":     (0.15, 0.13),
     "switch":   (0.15, 0.13),
     "function": (0.15, 0.13),
-    "source":   (0.15, 0.50),
+    "source":   (0.15, 0.20),
     "guard":    (0.15, 0.13),
     "restore":  (0.15, 0.13),
 }

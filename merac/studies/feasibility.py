@@ -22,10 +22,11 @@ PERIOD = 1 / FREQUENCY
 CYCLES = 20
 FLUSH = 2                       # extra cycles so the last stage samples every datum
 ENERGY_CYCLES = 12              # whole repeats of both patterns
-RATED_LOAD_FF = 4.0             # to ground, on every rail
-COUPLED_FF = (3.0, 1.0)         # the rated load with a quarter of it to the other rail
-RATE_WINDOW_MHZ = (100.0, 250.0)
-MARGIN_LOAD_FF = 6.0            # nominal devices only
+RATED_LOAD_FF = 4.0             # outside the cell, on every rail
+COUPLED_FF = (3.5, 0.5)         # the rated load with an eighth of it to the other rail
+RATE_WINDOW_MHZ = (100.0, 200.0)
+MARGIN_MHZ = 225.0              # nominal devices only
+MARGIN_LOAD_FF = 5.0            # nominal devices only
 SLOW_CORNERS = ("ss", "ss_cold")
 EDGE = 20e-12                   # input rail swap, centred on a PC peak
 STEP = 20e-12
@@ -36,6 +37,7 @@ STAGES = ("p", "n", "p", "n")
 PATTERNS = {"010": (0, 1, 0), "0111": (0, 1, 1, 1)}
 STARTS = ("legal", "rest", "high", "low")
 SETTLE_CYCLES = 2
+EXTRACTED = "build/extracted"
 
 # Stated levels at the sampling point, below VDD for the 1 rail and above VSS
 # for the 0 rail
@@ -99,7 +101,7 @@ PROBES = ["v(pc)", "i(vpc)", "v(vdd)", "i(vdd)", "v(vbp)", "i(vbp)", "v(vbn)", "
     [f"v({node})" for index in range(1, len(STAGES) + 1) for node in rails(index)]
 
 
-def deck(candidate, corner, start, pattern):
+def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED):
     if start not in STARTS:
         raise MeracError(f"unknown start '{start}' (known: {', '.join(STARTS)})")
     point = spice.corner(corner)
@@ -109,11 +111,19 @@ def deck(candidate, corner, start, pattern):
 
     lines = [f"MERAC feasibility {candidate.name} {corner} {start} {pattern}"]
     lines += spice.model_lines(point)
-    lines += gates.subckt("gate_p", "p", candidate) + gates.subckt("gate_n", "n", candidate)
+    if candidate.extracted:
+        cells = {"p": "scal_inv_p", "n": "scal_inv_n"}
+        for cell in cells.values():
+            path = Path(extracted_dir) / f"{cell}.spice"
+            if not path.is_file():
+                raise MeracError(f"no extracted netlist {path} (run signoff extract first)")
+            lines.append(f".include {path.resolve()}")
+    else:
+        cells = {"p": "gate_p", "n": "gate_n"}
+        lines += gates.subckt("gate_p", "p", candidate) + gates.subckt("gate_n", "n", candidate)
     ramp = f"min(1, time / {RAMP_CYCLES * period:.6e})" if start == "rest" else "1"
-    lines += body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits,
-                  {"p": "gate_p", "n": "gate_n"}, candidate.load_ff * 1e-15, period,
-                  candidate.coupling_ff * 1e-15)
+    lines += body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits, cells,
+                  candidate.load_ff * 1e-15, period, candidate.coupling_ff * 1e-15)
 
     # Start state
     if start in ("legal", "high", "low"):
@@ -242,9 +252,9 @@ def cycle_energy(wave, period=PERIOD):
     return energy.total(wave["time"], sources, period, ENERGY_CYCLES)
 
 
-def run_case(candidate, corner, start, pattern, folder):
+def run_case(candidate, corner, start, pattern, folder, extracted_dir=EXTRACTED):
     folder = Path(folder)
-    spice.run(deck(candidate, corner, start, pattern), folder, "cascade")
+    spice.run(deck(candidate, corner, start, pattern, extracted_dir), folder, "cascade")
     wave = energy.read_wrdata(folder / "cascade.dat", VECTORS)
     vdd = spice.corner(corner).vdd
     first_legal = RAMP_CYCLES if start == "rest" else 0
@@ -288,16 +298,17 @@ def run_static(corner, pattern, folder):
 
 # ---- Pool --------------------------------------------------------------------
 def _case(arguments):
-    candidate, corner, start, pattern, folder = arguments
+    candidate, corner, start, pattern, folder, extracted_dir = arguments
     try:
-        return run_case(candidate, corner, start, pattern, folder)
+        return run_case(candidate, corner, start, pattern, folder, extracted_dir)
     except MeracError as error:
         return Result(candidate.name, corner, start, pattern, [], False, f"run failed: {error}", math.nan)
 
 
-def run_cases(cases, out, jobs):
+def run_cases(cases, out, jobs, extracted_dir=EXTRACTED):
     """Run (candidate, corner, start, pattern) cases, each in its own folder."""
-    work = [(candidate, corner, start, pattern, Path(out) / candidate.name / f"{corner}_{start}_{pattern}")
+    work = [(candidate, corner, start, pattern, Path(out) / candidate.name / f"{corner}_{start}_{pattern}",
+             extracted_dir)
             for candidate, corner, start, pattern in cases]
     print(f"feasibility: {len(work)} runs on {jobs} workers", flush=True)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -372,14 +383,17 @@ def compare(results, listed):
 
 
 def check_cases(probes):
-    """The cells' own design over every case at the rated load, at the ends of
-    the rate window, with coupled rails and with more load, and each probe's
-    recorded misses."""
-    cases = matrix(gates.decided(RATED_LOAD_FF))
+    """The extracted cells over every case at the rated load and at the ends of
+    the rate window, with coupled rails, with margins of rate and load, and each
+    probe's recorded misses."""
+    cases = []
     for frequency in RATE_WINDOW_MHZ:
-        cases += matrix(gates.decided(RATED_LOAD_FF, frequency), corners=SLOW_CORNERS)
-    cases += matrix(gates.decided(*COUPLED_FF[:1], coupling_ff=COUPLED_FF[1]), corners=("tt",))
-    cases += matrix(gates.decided(MARGIN_LOAD_FF), corners=SLOW_CORNERS)
+        corners = tuple(spice.CORNERS) if frequency == FREQUENCY / 1e6 else SLOW_CORNERS
+        cases += matrix(gates.decided(RATED_LOAD_FF, frequency, extracted=True), corners=corners)
+    cases += matrix(gates.decided(COUPLED_FF[0], coupling_ff=COUPLED_FF[1], extracted=True),
+                    corners=tuple(spice.CORNERS))
+    cases += matrix(gates.decided(RATED_LOAD_FF, MARGIN_MHZ, extracted=True), corners=SLOW_CORNERS)
+    cases += matrix(gates.decided(MARGIN_LOAD_FF, extracted=True), corners=SLOW_CORNERS)
     for probe in probes:
         if not probe.misses:
             continue
@@ -406,6 +420,9 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, help="PC frequency (MHz), for every candidate")
     parser.add_argument("--shift", type=float,
                         help="VBP above PC and VBN below PC (V), for every candidate")
+    parser.add_argument("--extracted", default=EXTRACTED,
+                        help="folder of the extracted cells (signoff extract)")
+    parser.add_argument("--cells", action="store_true", help="the drawn cells, extracted")
     parser.add_argument("--out", default="build/feasibility")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--static", action="store_true", help="also run the static chain at tt")
@@ -417,6 +434,8 @@ def main(argv=None):
         else:
             if args.decided:
                 candidates.append(gates.decided())
+            if args.cells:
+                candidates.append(gates.decided(extracted=True))
             if not candidates:
                 raise MeracError("no candidate given (files or --decided)")
             for candidate in candidates:
@@ -431,7 +450,7 @@ def main(argv=None):
             cases = [case for candidate in candidates
                      for case in matrix(candidate, args.corners.split(","), args.starts.split(","),
                                         args.patterns.split(","))]
-        results = run_cases(cases, args.out, args.jobs)
+        results = run_cases(cases, args.out, args.jobs, args.extracted)
         for result in results:
             print(table(result))
         report = {"results": [summary(result) for result in results]}

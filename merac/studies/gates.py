@@ -34,6 +34,7 @@ class Candidate:
     load_ff: float = 3.0
     coupling_ff: float = 0.0
     frequency_mhz: float = 200.0
+    extracted: bool = False
 
     @property
     def period(self):
@@ -63,7 +64,12 @@ class Candidate:
                                      f"{MIN_W} um by {MIN_L} um minimum")
 
 
+CONDITIONS = {"load_ff": 3.0, "coupling_ff": 0.0, "frequency_mhz": 200.0}
+
+
 def load(path):
+    """A candidate file: a topology with its sizes, or design = "cells" for the
+    drawn cells as extracted, each under the bench conditions it states."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -71,11 +77,26 @@ def load(path):
         raise MeracError(f"candidate file not found: {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise MeracError(f"{path}: {error}") from None
-    known = {"topology", "shift_p", "shift_n", "sizes", "about", "misses", "load_ff",
-             "coupling_ff", "frequency_mhz"}
+    known = {"design", "topology", "shift_p", "shift_n", "sizes", "about", "misses"} | set(CONDITIONS)
     unknown = sorted(set(data) - known)
     if unknown:
         raise MeracError(f"{path}: unknown key {', '.join(unknown)}")
+    conditions = {key: float(data.get(key, default)) for key, default in CONDITIONS.items()}
+
+    if "design" in data:
+        if data["design"] != "cells":
+            raise MeracError(f"{path}: design '{data['design']}' is not cells")
+        clash = sorted({"topology", "sizes"} & set(data))
+        if clash:
+            raise MeracError(f"{path}: design = \"cells\" takes no {', '.join(clash)}")
+        candidate = decided(extracted=True, **conditions)
+        candidate.name = path.stem
+        candidate.shift_p = float(data.get("shift_p", candidate.shift_p))
+        candidate.shift_n = float(data.get("shift_n", candidate.shift_n))
+        candidate.about = data.get("about", "")
+        candidate.misses = data.get("misses", {})
+        return candidate
+
     missing = sorted({"topology", "shift_p", "shift_n", "sizes"} - set(data))
     if missing:
         raise MeracError(f"{path}: missing key {', '.join(missing)}")
@@ -83,15 +104,15 @@ def load(path):
              for polarity, roles in data["sizes"].items()}
     return Candidate(path.stem, data["topology"], float(data["shift_p"]),
                      float(data["shift_n"]), sizes, data.get("about", ""),
-                     data.get("misses", {}), float(data.get("load_ff", 3.0)),
-                     float(data.get("coupling_ff", 0.0)), float(data.get("frequency_mhz", 200.0)))
+                     data.get("misses", {}), **conditions)
 
 
-def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0):
-    """The topology and sizes that the cells are drawn with, named by the bench
-    conditions that differ from the default."""
+def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0, extracted=False):
+    """The topology and sizes that the cells are drawn with, as a schematic
+    ("scal") or as the extracted cells ("cells"), named by the bench conditions
+    that differ from the default."""
     from merac.cells import sizes
-    name = "scal"
+    name = "cells" if extracted else "scal"
     if load_ff != 3.0:
         name += f"_{load_ff:g}fF"
     if coupling_ff:
@@ -100,7 +121,8 @@ def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0):
         name += f"_{frequency_mhz:g}MHz"
     return Candidate(name, sizes.TOPOLOGY, sizes.SHIFT_P, sizes.SHIFT_N,
                      {"p": sizes.SCAL["scal_inv_p"], "n": sizes.SCAL["scal_inv_n"]},
-                     load_ff=load_ff, coupling_ff=coupling_ff, frequency_mhz=frequency_mhz)
+                     load_ff=load_ff, coupling_ff=coupling_ff, frequency_mhz=frequency_mhz,
+                     extracted=extracted)
 
 
 # ---- Netlists ----------------------------------------------------------------

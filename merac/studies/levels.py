@@ -16,7 +16,7 @@ DECK = Path("benches/levels/cascade.sp")
 DATA = "levels.dat"
 BITS = [0, 1, 1, 1] * 3 + [0, 1, 0] * 2 + [0, 1]
 FIRST_JUDGED = 2
-LOAD = 3e-15
+LOAD = 4e-15
 FIGURES = ("p_one_drop_v", "p_zero_v", "n_one_drop_v", "n_zero_v", "wrong_samples")
 
 

@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# cells_500mhz.toml : extracted cells at 500 MHz with the rated load
+# ------------------------------------------------------------------------------
+design   = "cells"
+load_ff  = 4.0
+frequency_mhz= 500.0
+
+# ---- Listed misses -----------------------------------------------------------
+[misses]
+"tt/legal/0111" = "stage 1 1 rail at 0.965 V and 0 rail at 0.132 V at the PC peak"
+"ss/legal/010"  = "stage 1 never overturns at ss"

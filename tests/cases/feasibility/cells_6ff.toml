@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# cells_6ff.toml : extracted cells with 6 fF on every rail
+# ------------------------------------------------------------------------------
+design   = "cells"
+load_ff  = 6.0
+
+# ---- Listed misses -----------------------------------------------------------
+[misses]
+"ss/legal/0111"      = "stage 1 1 rail at 0.973 V at the PC peak"
+"ss_cold/legal/0111" = "stage 3 1 rail at 0.908 V and 0 rail at 0.210 V at the PC peak"

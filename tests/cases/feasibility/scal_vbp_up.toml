@@ -1,28 +1,0 @@
-# ------------------------------------------------------------------------------
-# scal_vbp_up.toml : chosen gate with VBP 0.2 V above PC
-# ------------------------------------------------------------------------------
-topology = "gated_rail_pair"
-shift_p  = 0.2
-shift_n  = 0.0
-load_ff  = 4.0
-
-[sizes.p]
-pair     = [0.15, 0.13]
-switch   = [0.15, 0.13]
-function = [0.15, 0.13]
-source   = [0.15, 0.50]
-guard    = [0.15, 0.13]
-restore  = [0.15, 0.13]
-
-[sizes.n]
-pair     = [0.15, 0.13]
-switch   = [0.15, 0.13]
-function = [0.15, 0.13]
-source   = [0.15, 0.50]
-guard    = [0.15, 0.13]
-restore  = [0.15, 0.13]
-
-# ---- Listed misses -----------------------------------------------------------
-[misses]
-"ss/legal/010"       = "stage 1 never overturns at ss"
-"ss_cold/legal/0111" = "stage 1 1 rail at 0.553 V and 0 rail at 0.530 V at the PC peak"
