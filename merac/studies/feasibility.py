@@ -57,6 +57,16 @@ def rails(stage):
     return f"y{stage}", f"y{stage}_n"
 
 
+def swaps(bits, period, high=1):
+    """PWL points of a data source that changes at the PC peaks."""
+    points = [f"0 {high * bits[0]}"]
+    for index in range(1, len(bits)):
+        swap = (index - 0.5) * period
+        points += [f"{swap - EDGE / 2:.6e} {high * bits[index - 1]}",
+                   f"{swap + EDGE / 2:.6e} {high * bits[index]}"]
+    return " ".join(points)
+
+
 def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling=0.0):
     """Sources, first-stage input and the cascade; vdd is a number or a
     parameter in braces."""
@@ -74,12 +84,8 @@ def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling
 
     # First-stage input as an N gate output: the 1 rail at VDD and the 0 rail
     # riding PC, swapped at PC peaks
-    points = [f"0 {bits[0]}"]
-    for index in range(1, len(bits)):
-        swap = (index - 0.5) * period
-        points += [f"{swap - EDGE / 2:.6e} {bits[index - 1]}", f"{swap + EDGE / 2:.6e} {bits[index]}"]
     lines += [
-        f"vdata data 0 pwl({' '.join(points)})",
+        f"vdata data 0 pwl({swaps(bits, period)})",
         "ba a 0 v = v(data) * v(vdd) + (1 - v(data)) * v(pc)",
         "ban a_n 0 v = (1 - v(data)) * v(vdd) + v(data) * v(pc)",
     ]
@@ -274,12 +280,7 @@ def static_deck(corner, pattern):
     lines = [f"MERAC feasibility static chain {corner} {pattern}"]
     lines += spice.model_lines(point)
     lines += [f".include {cells}", f"vdd vdd 0 {point.vdd}", "vss vss 0 0"]
-    points = [f"0 {point.vdd * bits[0]}"]
-    for index in range(1, CYCLES):
-        swap = (index - 0.5) * PERIOD
-        points += [f"{swap - EDGE / 2:.6e} {point.vdd * bits[index - 1]}",
-                   f"{swap + EDGE / 2:.6e} {point.vdd * bits[index]}"]
-    lines.append(f"vin s0 0 pwl({' '.join(points)})")
+    lines.append(f"vin s0 0 pwl({swaps(bits, PERIOD, point.vdd)})")
     for index in range(1, len(STAGES) + 1):
         lines += [f"x{index} s{index} s{index - 1} vdd vss sg13g2_inv_1",
                   f"c{index} s{index} 0 {STATIC_LOAD:.3e}"]
