@@ -85,3 +85,14 @@ def test_figures_read():
 def test_garbled_figure():
     with pytest.raises(MeracError, match="is not a number"):
         spice.figures("source_current_ua = 8.1.3\n")
+
+
+# ---- Runs --------------------------------------------------------------------
+def test_run_is_single_threaded(tmp_path):
+    spice.run("one resistor\nr1 a 0 1k\nv1 a 0 1\n.op\n.end\n", tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+
+
+def test_failed_run_stops(tmp_path):
+    with pytest.raises(MeracError, match="ngspice"):
+        spice.run("broken deck\nx1 a b no_such_subcircuit\n.op\n.end\n", tmp_path)

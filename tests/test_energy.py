@@ -2,17 +2,14 @@
 # test_energy.py : energy per cycle and its reference points
 # ------------------------------------------------------------------------------
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from merac import energy
-from merac.tech import KIT, MeracError, pdk_root, require_tool
+from merac import energy, spice
+from merac.tech import MeracError
 
 CASES = Path(__file__).parent / "cases" / "energy"
 TOLERANCE = 0.05
@@ -40,15 +37,7 @@ def deck_values(name):
 
 
 def simulate(name, folder, vectors):
-    ngspice = require_tool("ngspice")
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    shutil.copy(CASES / f"{name}.sp", folder)
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    log = folder / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, f"ngspice stopped with code {result.returncode} (see {log})"
+    spice.run((CASES / f"{name}.sp").read_text(), folder, name)
     return energy.read_wrdata(folder / f"{name}.dat", vectors)
 
 
