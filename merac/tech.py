@@ -27,6 +27,7 @@ LAYERS = {
     "pSD":            (14, 0),
     "Via1":           (19, 0),
     "NWell":          (31, 0),
+    "nBuLay.block":   (32, 21),
     "prBoundary":     (189, 4),
 }
 

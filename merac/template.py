@@ -32,6 +32,11 @@ PSD_OVERHANG = 0.07
 CONTACT = 0.16
 WELL_TOP = HEIGHT + 0.39
 
+# The kit generates nBuLay under every NWell wider than about 3 um. Across two
+# rows the P gate bodies would leave separate nBuLay islands closer than NBL.b,
+# so every cell blocks it, wide enough for NBLB.a in a one-site cell.
+BLOCK_OVERHANG = 0.52
+
 
 from merac.tech import MeracError
 
@@ -81,6 +86,7 @@ def shapes(width, bodies=()):
     out.append(("NWell", -WELL_OVERHANG, BAND_BOTTOM, width + WELL_OVERHANG, WELL_TOP))
     for left, bottom, right in bodies:
         out.append(("NWell", left, bottom, right, BAND_BOTTOM))
+    out.append(("nBuLay.block", -BLOCK_OVERHANG, VSS_Y, width + BLOCK_OVERHANG, WELL_TOP))
 
     out.append(("prBoundary", 0.0, 0.0, width, HEIGHT))
     return out
