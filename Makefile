@@ -8,7 +8,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 BUILD    := build
-CELLS    := scal_inv_p scal_inv_n
+CELLS    := scal_inv_p scal_inv_n scal_xnor2_p in_cmos2dr out_dr2cmos
 CONFIG   := signoff/merac.toml
 JOBS     ?= $(shell nproc)
 

@@ -16,7 +16,8 @@ request and the architecture. They worked concrete cases through it, with the ki
 models in ngspice and by calculation, recomputed its budgets and reported only faults
 that they could show with a failing case. The architecture was then fixed. Each test
 named below comes with the step of the order of work (the MERAC architecture, section 13)
-given in its row. The tests of R1, R3, R6 and R8 exist so far.
+given in its row. The tests of R1, R3, R6 and R8 exist so far, and S3 is covered for
+scal_xnor2_p with nominal devices.
 
 2 Findings of the architecture review
 =====================================
@@ -198,9 +199,12 @@ for its part of the work. Each case stands open in signoff/pending under the key
      - Every legal vector is applied directly after a correctly stored opposite output,
        in both directions, and judged at the first sampling point after the change
        (section 9.3).
-     - Not built yet. Comes with the mismatch benches (step 5), with a scal_xnor2_p case
-       whose 10 branch is too weak to overturn, which must count as a wrong evaluation.
-       Open as ``review:S3_mismatch_overturn``.
+     - Covered for scal_xnor2_p with nominal devices by its function bench (MERAC central
+       cells, section 2), which applies each of the eight changes of output in turn and
+       judges the extracted cell at the first PC peak after it, at tt, ss and ss_cold.
+       tests/test_xnor.py plants a 10 branch too weak to overturn (MP10 at 10 um) on the
+       schematic, and both of its vectors are counted wrong. The mismatch part comes with
+       the mismatch benches (step 5), open as ``review:S3_mismatch_overturn``.
    * - S4
      - VBP and VBN are one net per block, and the shifters have no stated load limit. A
        block with 1 pF on VBP needs about 0.4 mA peak to follow a 0.6 V peak-to-peak swing
@@ -265,9 +269,10 @@ shortened to 0.20 um. The fixes below state the window of the extracted cells.
        characterisation tables are limited to it, with PC transitions of 100, 150 and
        200 MHz and a max_capacitance of 4 fF.
      - The feasibility check runs the extracted cells at 100 MHz and 200 MHz with 4 fF,
-       and at 225 MHz as a margin, every start and pattern. The candidates cells_250mhz,
-       cells_300mhz, cells_500mhz and cells_8ff are listed misses. The tables are open
-       as ``review:T1_rate_window``.
+       and at 225 MHz as a margin, every start and pattern. The candidates cells_300mhz,
+       cells_500mhz and cells_8ff are listed misses. cells_250mhz has passed at every
+       corner since the cells were compacted (section 4 of the MERAC row template), and
+       the window is left as stated. The tables are open as ``review:T1_rate_window``.
    * - T2
      - The four-gate cascade draws 157 fJ per cycle at 100 MHz, 79 fJ at 200 MHz and
        32 fJ at 500 MHz at tt, against 6.9 to 13.8 fJ for four static inverters. Energy
@@ -301,9 +306,10 @@ shortened to 0.20 um. The fixes below state the window of the extracted cells.
      - The load is rated at 4 fF. The margins of section 7.3 (5 fF and 225 MHz) are
        stated for nominal devices only. Mismatch at the rated load and at the margins
        joins the mismatch bench.
-     - The feasibility check runs 5 fF at ss and ss_cold with nominal devices, and the
-       candidate cells_6ff is a listed miss. The mismatch cases are open as
-       ``review:T4_mismatch_load`` until the mismatch bench (step 5) runs them.
+     - The feasibility check runs 5 fF at ss and ss_cold with nominal devices. The
+       candidate cells_6ff was a listed miss and has passed since the cells were
+       compacted. The mismatch cases are open as ``review:T4_mismatch_load`` until the
+       mismatch bench (step 5) runs them.
    * - T5
      - A P gate's 0 rail floats at its own sampling point once the guard input from the
        N gate ahead falls before the peak. With the rated 4 fF split as 2.5 fF to ground
@@ -323,3 +329,62 @@ gave correct outputs. The largest \|Vds\|, \|Vgs\| or \|Vgd\| at ff, from rest, 
 and 500 MHz with 2 and 20 fF was 1.36 V, under the 1.5 V rating, although the node r2 rose
 0.18 V above VDD and n1 and n2 fell 0.20 V below VSS. These figures are the reviewer's own
 runs with the 0.50 um source, and no project bench repeats them yet.
+
+4.2 nBuLay block in the row template
+------------------------------------
+
+The kit's DRC deck generates nBuLay under every NWell more than about 3 um wide (NWell
+sized down by 1.495 um and up by 0.495 um, less the nBuLay block layer). The bands of two
+rows that share a VDD rail merge into a strip 2.46 um tall, which generates none, but each
+P gate body generates an island of its own. Two P gates in neighbouring rows, offset in x,
+left islands 0.26 um apart in x and 0.32 um in y, and the sign-off abutment array failed
+NBL.b (1.5 um). Whether a 500-junction sample met that placement depended on the cell list.
+The change adds the nBuLay block layer (32/21) to the template over the full height of
+every cell, so that no MERAC NWell carries nBuLay.
+
+A reviewer who had no part in the change was given the request, the architecture and the
+change. It ran the kit's DRC on abutted arrays, extracted the cells with and without the
+block, and simulated the P gate's well current on the extracted cascade at ff. Its
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - NBLB.a (1.50 um least block width) fails on a cell of one or two sites with the
+       block drawn 0.24 um past each side: 0.96 um and 1.44 um wide, checked alone by the
+       per-cell DRC with the kit's maximal deck.
+     - high
+     - The block reaches 0.52 um past each side edge, so a one-site cell holds a block
+       1.52 um wide.
+     - The drc check of every drawn cell in `signoff run`. The filler cells of one and two
+       sites come with the static-cell work and are checked there.
+   * - B2
+     - A one-site cell fails pSD.k (the p-tap implant strip is 0.62 by 0.36 um, 0.223
+       um², under 0.25 um²) and M2.d twice (the VBN and VBP tracks are 0.096 um², under
+       0.144 um²), with or without the block.
+     - medium
+     - Not a fault of this change. A one-site filler is checked between taps (`tap` in
+       the sign-off configuration, with a merac_tap of three sites or more) or drawn two
+       sites wide; the choice is made with the filler cells.
+     - Open in signoff/pending with cell:merac_fill_1.
+   * - B3
+     - The MERAC row template listed no block layer.
+     - low
+     - Section 2 of the MERAC row template gives the block's edges.
+     - None needed.
+
+The reviewer found no other fault. The netlists from `signoff extract` and the LEF views
+were byte-identical with and without the block, because Magic ignores 32/21 on input and
+the kit's LVS deck reads only drawn nBuLay. No MERAC cell or leaf draws nBuLay itself, so
+the block rules NBLB.c and NBLB.d cannot apply. On the extracted cascade at ff (1.32 V,
+-40 °C, 200 MHz) the well current of a scal_inv_p peaked at 1.54 uA, and the outputs
+stayed between -29 mV and 1.319 V, so no PMOS junction was forward biased. The kit's
+documents give no NWell sheet resistance. A 0.3 V shift of the well under the farthest
+PMOS, at most 0.9 squares from a tap, would need about 200 kohm per square.

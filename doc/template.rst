@@ -59,14 +59,16 @@ by construction. The rules are quoted from the SG13G2 Layout Rules.
 Shape                          Edges (um)                                         Rule it meets
 =============================  =================================================  ======================================
 NWell band                     y 5.04 to 6.27, x from -0.24 to width + 0.24       NW.e 0.24 on the n-tap strip
-NWell body of a P gate         y 1.35 to 5.04, x from 0.31 to width - 0.31        half of NW.b, NW.d 0.31 to the stacks
+NWell body of a P gate         y 1.35 to 5.04 (xnor 1.40), 0.31 in from sides     half of NW.b, NW.d 0.31 to the stacks
 NWell body of an N gate        y 4.53 to 5.04, stack Activ grown by 0.31 in x     half of NW.b, NW.c 0.31
 pSD strip                      y -0.18 to 0.18, x from -0.07 to width + 0.07      pSD.c1 0.03, Cnt.g2 0.09
 pSD of PMOS groups             Activ grown by 0.18 in x and 0.30 in y             pSD.c 0.18, pSD.i 0.30
 Restore NMOS of a P gate       Activ y 0.74 to 1.04                               pSD.d 0.18 to the pSD strip
 Restore PMOS of an N gate      Activ y 4.84 to 5.14, pSD up to 5.44               pSD.d1 0.03 to the n-tap strip
 Device Activ, side edges       at least 0.62 from either side edge                half of NW.b plus NW.c or NW.d
+NWell body of a static cell    from 0.31 below its PMOS up to the band            half of NW.b, NW.c 0.31
 Tap strips (Activ)             y -0.15 to 0.15 and 5.73 to 6.03, full width       merge with the neighbour
+nBuLay block (32/21)           y 0 to 6.27, x from -0.52 to width + 0.52          NBLB.a 1.50 in a one-site cell
 =============================  =================================================  ======================================
 
 A P gate has one body under its main row. Its lower edge lies 0.31 um above
@@ -81,6 +83,14 @@ and the stack body (NW.d) and its tap ring 0.24 um below the band (NW.f), which
 limits the pair width of an N gate to 1.0 um. In an N gate the pSD of the
 restore PMOS lies 0.31 um from the pSD ring of the pair, which is the least pSD
 space (pSD.b).
+
+The kit's DRC deck generates nBuLay under every NWell wider than about 3 um. In
+two rows that share a VDD rail the bands merge into a strip too thin for it,
+but each P gate body generates an island of its own, and two P gates offset in
+x across the rail leave islands closer than NBL.b (1.5 um). Every cell therefore
+draws the nBuLay block layer over its full height, so no MERAC NWell carries
+nBuLay. Its overhang of 0.52 um keeps a one-site cell's block at the least block
+width (design review, section 4.2).
 
 3 Tap policy
 ============
@@ -100,10 +110,16 @@ still holds 0.09 um² (Gat.e). The ring has one contact on each side, just
 above the output jumpers, because the gate straps cross its top and the output
 drops to the restore stacks cross its bottom.
 
-Note that the ring's Metal1 is not strapped to a rail. The pair's outputs leave
-the ring on Metal1 at both sides and the PC and bias tracks block Metal2 above
-it, so the ring is tied through its own well (P gate) or the substrate (N gate).
-merac_tap will add ties where a block wants more and serve as the row end cap.
+The left contact of the ring is strapped on Metal1 straight up to the upper
+rail of the P frame, which is VDD, the rail of the n-tap ring. The N gate is
+the same drawing mirrored about the PC track, so there the strap reaches VSS,
+the rail of its p-tap ring. The strap passes left of the cross-coupling
+straps and crosses only the Metal2 tracks. merac_tap will add ties where a
+block wants more and serve as the row end cap.
+
+A pair whose shared source is a supply, such as the latch of a sampling cell,
+is drawn with its source strapped to the same upper rail instead of a Via1 onto
+the PC track (SensePair parameter source = "rail").
 
 The restore stacks have neither a ring nor dummy poly. They are not a
 cross-coupled pair, because the restore drains are the inner nodes r1 and r2
@@ -116,12 +132,20 @@ their restore sources are tied to.
 A SCAL gate is drawn once, in the P frame, and an N gate is the same drawing
 mirrored about the PC track centre (y' = 5.88 um - y) with every device type
 exchanged. In the P frame every gate contact of the main row is centred on the
-PC track, so the PC-gated switches take a Via1 straight onto it, and the
-devices hang below it. The pair and the function devices are contacted at the
-lower end of their gates too. The restore stacks sit between the VSS rail and
-the VBN track, below the pair. The mirror moves the current source's bias
-contact from VBP to VBN, its rail strap from VDD to VSS and the restore stacks
-from the VSS rail to the VDD rail.
+PC track or 0.74 um below it, and the devices hang below the track. The restore
+stacks sit between the VSS rail and the VBN track, below the pair, and the
+current source sits between the VBP track and the VDD rail. The mirror moves
+the current source's bias contact from VBP to VBN, its rail strap from VDD to
+VSS and the restore stacks from the VSS rail to the VDD rail.
+
+The main row holds three diffusions. From left to right it holds the tree from
+XP to n1 followed by the Y switch, the pair in its ring, and the Y_N switch
+followed by the tree from n2 to XP. A switch and the tree device next to it
+share n1 or n2, and the two pair devices share their source, which a Via1 on
+its strap and a Metal2 tab below the track take onto PC. That landing spreads
+over both pair gates for the area of M1.d. The evaluation tree is given to its
+primitive as one series-parallel description per output (section 7.1), and the
+restore stacks are derived from the same description.
 
 The Metal1 and Metal2 wiring levels of the P frame are listed below, from the
 top.
@@ -129,59 +153,145 @@ top.
 =========================  ==============  ==============================================================
 Wiring                     Centre y (um)   Joins
 =========================  ==============  ==============================================================
-Tail lane                  5.03            both function devices and the current source
-Input pin top              4.30            A and A_N straps end here
-Cross-coupling lane 2      3.89            Y_N output strap and the gate of device 1
+Tail lane                  5.03            XP of the right tree half to the left half and the source
+Source bias contact        4.62            current source gate, Via1 onto the VBP track
+Cross-coupling lane 2      4.21            Y_N output strap and the gate of device 1
 Cross-coupling lane 1      3.48            Y output strap and the gate of device 2
-Gate contact row           2.94            every gate of the main row, under the PC track
-Lower gate contacts        2.20            pair and function gates, down to the restore stacks
-Stack jog row              1.47            outputs across to the stack drains and restore gates
+Gate contact row           2.94            switch gates (Via1 onto PC) and the pair gates
+Pair source                2.57            Via1 on the shared source strap, Metal2 tab up to PC
+Lower gate contacts        2.20            tree and pair gates, down to the restore stacks
+Stack jog row              1.47            outputs across to the stack drains
 Restore gate contacts      1.26            restore gates, under the VBN track
 Input route                0.52            A and A_N along the rail side to the guard gates
 =========================  ==============  ==============================================================
 
-The devices of the main row are placed from left to right: function device
-(A), current switch, the guarded sense pair, current switch, function device
-(A_N) and the current source. Neighbouring diffusion straps of one net are
-joined by Metal1 jumpers, and the jumpers of Y and Y_N cross the tap ring.
+The tree devices are contacted only at the lower end of their gates and the
+switches only at the upper end. The strap that a switch shares with a tree
+device therefore has no room for the Metal1 area of M1.d, and it is drawn
+without contact, because the shared diffusion already joins the two devices.
+XP at the left end of the row rises straight to the current source above it,
+and XP at the right end reaches it over the tail lane. The source's bias
+contact is shifted right by one M1.b from that riser.
 
 The restore stacks form one diffusion below the pair. From left to right it
 holds the guard and the restore device of the Y stack, the shared rail tap, and
 the restore device and the guard of the Y_N stack, so the inner nodes need no
-wiring and the rail tap drops straight onto the rail. The output drains at the
-two ends lie below drops from the output jumpers inside the ring, and the
-restore gates lie below the lower gate contacts of the pair, which carry the
-other output. All four output connections are short Metal1 doglegs through the
-bottom of the ring. The drops leave the jumpers two Metal1 spaces from the
-lower gate straps of the pair, which lowers the coupling between the outputs.
+wiring and the rail tap drops straight onto the rail. The stack has the pitch
+of the pair, so the restore gates lie straight below the lower gate contacts of
+the pair, which carry the other output, and the rail tap lies below the pair's
+source. The output drains at the two ends are reached by short Metal1 doglegs
+from drops beside the pair, through the bottom of the ring. The drops leave the
+pair's diffusion two Metal1 spaces from its lower gate straps, which lowers the
+coupling between the outputs.
 The guards are contacted at the lower end of their gates, and A and A_N run to
-them from the lower gate contacts of the function devices along the rail side
-of the stacks.
+them from the lower gate contacts of the tree along the rail side of the stacks.
 
-The tail lane runs above the VBP track, clear of the output drops and the
-input routes below the row. It is reached by a riser outside the A function
-device and one between the A_N function device and the current source.
+The Y_N cross-coupling lane lies one M2.b under the VBP track, 0.53 um above the
+Y lane, instead of next to it. That lowers the coupling between the outputs by
+about 0.2 fF and adds about as much to VBP.
 
 Every Via1 has 0.05 um of Metal1 past it on two opposite sides (V1.c1 of the
 deck's full rule set) and every Metal1 island holds at least 0.09 um² (M1.d).
-The inner nodes of the stacks are grown over the guard gates for that area. A
-Metal1 line beside one wider than 0.30 um, such as the VSS rail or the gate
-strap of the current source, keeps 0.22 um (M1.e).
+The inner nodes of the stacks are grown over the guard gates for that area, and
+the bias landing of the source is grown downward. A Metal1 line beside one
+wider than 0.30 um, such as the VSS rail, keeps 0.22 um (M1.e).
+
+4.1 Gates with parallel branches
+--------------------------------
+
+scal_xnor2_p has a different frame, because its ten restore devices and their
+four inputs do not fit under the pair. From left to right it holds the tree
+with the current source above it, four input columns, the restore row, and the
+two switches with the pair in its ring between them. The tree and the switches
+with the pair sit in two NWell bodies (y 1.40 um up to the band), and the
+restore row lies between them at the height of the inverter's stacks.
+
+The restore row is one NMOS diffusion, as in the inverters, and reads
+r1 -B_N- g1 -B- Y -A- g1 -A_N- r1 -Y_N- VSS -Y- r2 -A_N- g2 -A- Y_N -B_N- g2 -B- r2
+before it is mirrored into place. Gates of the same input are joined in
+GatPoly, A_N, A and B by nested bridges over the row and B_N by one bridge under
+it, so each input reaches the row through one contact. The tree is two
+diffusions, n1 -B- m1 -A- XP -A_N- m2 -B_N- n1 and m2 -B- n2 -B_N- m1. Its gates
+carry no contact on the row. The two B gates are joined over it and the two
+B_N gates under it, and each input is contacted below the tree, so every strap
+of the tree rises to its lane. The source is turned over so that its bias
+landing keeps clear of the m1 lane landings.
+
+The outputs are kept away from the bias tracks, because VBN and VBP follow PC
+and couple its swing onto a rail that is to hold its level. Over the restore
+row Y runs on Metal1 between the PC and VBP tracks, where the n1 lane lies
+below it, and Y_N runs on Metal2 midway between VBN and PC, so PC lies between
+the outputs over the whole cell. The Y_N strap of the restore row is capped by
+the A exit, so it lands one M2.b over VBN and rises to its lane on Metal2. The
+wiring levels of this frame are listed below, from the top.
+
+=========================  ==============  ========  ==============================================
+Lane                       Centre y (um)   Layer     Joins
+=========================  ==============  ========  ==============================================
+m2, n2                     5.03            Metal2    tree straps, and n2 to the Y_N switch
+m1                         4.21            Metal2    tree straps
+Y                          3.90            Metal1    restore row straps, up to the ring strap
+Y                          3.90            Metal2    past the ring strap down to the pair's Y lane
+n1                         3.48            Metal2    tree straps and the Y switch
+Y_N                        2.08            Metal2    restore row straps, midway between VBN and PC
+Y_N                        1.93            Metal1    from the restore row under the Y switch to the
+                                                     pair's lower Y_N contact
+Y_N landing                1.67            Metal2    the capped Y_N strap, rising to 2.08 um
+r1, r2 ties                0.75            Metal2    under the restore row
+=========================  ==============  ========  ==============================================
+
+The inputs run from their contacts under the tree on Metal1 rows to the
+columns, and from there to their exits from the restore row. The columns are
+the input pins. The tree hangs from its gate pads on the PC track, so a wider
+device reaches further down, and the contact rows (A_N, B, A, B_N) follow its
+Activ at 0.27, 0.61, 0.95 and 1.29 um below it. At the 0.45 um of the size
+table they lie at y 2.00, 1.66, 1.32 and 0.98 um. The B_N row must keep M1.e
+from the VSS rail, which limits the tree devices to 0.91 um, and the NWell body
+limits the switches to 1.01 um. The generator refuses wider devices. Widths of
+0.60, 0.70, 0.80 and 0.90 um for the tree and the switches together were built
+and passed the drc and lvs checks of ``signoff run signoff/merac.toml`` with
+the schematic changed to match.
+
+The couplings of the outputs are listed below beside those of scal_inv_p. They
+are sums of the capacitors between the named nets in the netlist that
+``signoff extract signoff/merac.toml`` writes to build/extracted.
+
+===================  ===========  ============
+Coupling (fF)        scal_inv_p   scal_xnor2_p
+===================  ===========  ============
+Y to VBN             0.05         0.05
+Y to VBP             0.02         0.16
+Y to PC              0.42         0.58
+Y_N to VBN           0.05         0.43
+Y_N to VBP           0.30         0.30
+Y_N to PC            0.19         0.56
+Y to Y_N             0.91         1.01
+Y in all             2.27         3.68
+Y_N in all           2.37         3.77
+===================  ===========  ============
+
+When the outputs ran beside the bias tracks over the restore row, Y_N carried
+1.69 fF to VBN, Y carried 0.86 fF to VBP, each output about 5.0 fF in all, and
+the function testbench failed at ss and ss_cold. Its figures on the cell as now
+drawn are given in the MERAC central cells, section 2.2.
+
+The cell is 19.20 um wide (40 sites).
 
 5 Pins
 ======
 
-The pins of a SCAL gate are listed below. Signal pins are the Metal1 straps,
-taken whole. The outputs also carry their cross-coupling lane as a Metal2 pin
-shape, because the lane lies at the PC track's spacing (M2.e, 0.24 um) and
-leaves no room for a router's own Metal2 stub on the strap below it. The tail
-lane is internal wiring and the LEF lists it as an obstruction.
+The pins of a SCAL gate are listed below. Signal pins are Metal1 straps, taken
+whole. The outputs also carry their cross-coupling lane as a Metal2 pin shape,
+because the lane lies at the PC or VBP track's spacing and leaves no room for a
+router's own Metal2 stub on the strap below it. The tail lane is internal
+wiring and the LEF lists it as an obstruction.
 
 =====  =========  ========  ======================================================
 Pin    Layer      Dir.      Shape
 =====  =========  ========  ======================================================
-A      Metal1     input     strap from the gate contact of the A function device
-A_N    Metal1     input     strap from the gate contact of the A_N function device
+A      Metal1     input     strap from the lower gate contact of the A tree device
+                            down to y = 1.57 um, between the VBN and PC tracks
+A_N    Metal1     input     the same strap of the A_N tree device
 Y      Metal1, 2  output    strap from the pair's Y diffusion and lane 1
 Y_N    Metal1, 2  output    strap from the pair's Y_N diffusion and lane 2
 PC     Metal2     clock     track 7
@@ -241,14 +351,37 @@ MN10    restore     sg13_lv_nmos  r1        Y_N       VSS       0.15 / 0.13
 MN11    restore     sg13_lv_nmos  r2        Y         VSS       0.15 / 0.13
 ======  ==========  ============  ========  ========  ========  ==============
 
+The function devices and the restore guards of a gate follow from one
+description of its evaluation tree, a string per output with '.' for devices in
+series from XP towards the output node and '+' for parallel branches. Leading
+devices that branches share are drawn once, as in a DCVS tree. The guards of
+each output are the dual of that output's string (series and parallel
+exchanged) in the opposite device type, in series with the restore device that
+the other output drives. The descriptions of the SCAL gates are listed below.
+
+============  ==========================  ==============================================
+Cell          Y side, Y_N side            Guards of Y, guards of Y_N
+============  ==========================  ==============================================
+scal_inv_p    A, A_N                      A; A_N
+scal_xnor2_p  A.B+A_N.B_N, A.B_N+A_N.B    (A or B) then (A_N or B_N); (A or B_N) then
+                                          (A_N or B)
+============  ==========================  ==============================================
+
+The primitives derive every device from the description. A tree that is one
+series path from n2 through XP to n1, with one guard device per output, is
+drawn in the frame of section 4. A two-input tree with parallel branches is
+drawn in the frame of section 4.1, and any other description is refused.
+
 The sizes live in merac/cells/sizes.py, which both the layout generators and the
-feasibility bench read. Every device is at the least width, because the
-adiabatic charging current through the pair is a few microamperes. The source
+feasibility bench read. Every device of the inverters is at the least width,
+because the adiabatic charging current through the pair is a few microamperes. The source
 length sets the overturn strength and with it the energy per cycle. It was
-first chosen at 0.50 um on the schematic. The drawn cells add about 2.5 fF of
-wiring to every output and 1.0 fF between the two outputs of a pair (figures of
-``signoff extract``), and only a source of 0.20 um keeps the extracted cells
-inside the window of section 7.3 at the slow corners.
+first chosen at 0.50 um on the schematic. The cells as first drawn added about
+2.5 fF of wiring to every output and 1.0 fF between the two outputs of a pair
+(figures of ``signoff extract``), and only a source of 0.20 um kept the extracted
+cells inside the window of section 7.3 at the slow corners. The compacted cells
+of section 4 carry 2.27 fF on Y, 2.37 fF on Y_N and 0.91 fF between them in
+scal_inv_p, with the source unchanged.
 
 7.2 Operation
 -------------
@@ -292,9 +425,9 @@ ss and ss_cold are listed below.
 ==========================  ===========  ===========  ========
 Row                         Limit (V)    Worst (V)    Corner
 ==========================  ===========  ===========  ========
-scal_inv_p_one_level        0.10         0.017        ss
-scal_inv_p_zero_level       0.10         0.056        tt
-scal_inv_n_one_level        0.10         0.018        tt
+scal_inv_p_one_level        0.10         0.014        ss
+scal_inv_p_zero_level       0.10         0.058        tt
+scal_inv_n_one_level        0.10         0.024        tt
 scal_inv_n_zero_level       0.10         0.003        ss
 ==========================  ===========  ===========  ========
 
@@ -311,10 +444,12 @@ Nominal margins      225 MHz at 4 fF, and 5 fF at 200 MHz, at ss and ss_cold, wi
                      mismatch
 ===================  ==============================================================
 
-The extracted cells fail at the slow corners at 250 MHz, 300 MHz and 500 MHz with
-4 fF, at 6 fF and 8 fF, and with 1.5 fF between the rails. These cases are kept
-as listed misses. The margins hold for nominal devices only, and mismatch at the
-rated load is left to the mismatch bench (design review T4).
+The extracted cells of section 4 fail with 4 fF at 300 MHz (ss and ss_cold)
+and 500 MHz (ss), at 8 fF (ss and ss_cold), and with 1.5 fF between the rails
+(ff). These cases are kept as listed misses. They pass at 250 MHz at ss and
+ss_cold, at 500 MHz at tt and at 6 fF at ss and ss_cold, where the cells as first
+drawn failed. The margins hold for nominal devices only, and mismatch at
+the rated load is left to the mismatch bench (design review T4).
 
 7.4 Candidates
 --------------
@@ -341,7 +476,7 @@ gated_long_source      guarded restore stacks, source     60.6        61.1      
 gated_shifted          guarded stacks, source 0.50 um,    37.0        37.1        8 at 6 fF
                        VBP and VBN shifted 0.4 V
 scal                   guarded stacks, source 0.20 um     112.6       113.4       32
-cells                  scal as drawn and extracted        112.1       112.4       32
+cells                  scal as drawn and extracted        112.0       112.3       32
 static chain           four sg13g2_inv_1                  7.8         11.7
 =====================  =================================  ==========  ==========  ==========================
 
@@ -359,7 +494,7 @@ times the energy of the static chain at 200 MHz. Most of it is the current of
 the source during its conduction window, which flows in every cycle whether the
 data changes or not, so the two patterns cost the same although ...010...
 changes the data more often. For the same reason the energy per cycle falls
-with the period: 225.1 fJ at 100 MHz and 89.6 fJ at 250 MHz for ...0111...
+with the period: 224.9 fJ at 100 MHz and 89.4 fJ at 250 MHz for ...0111...
 (``--cells --frequency 100`` or ``250`` on the same command). A weaker source
 or a positive bias shift lowers it, but then the slow corners fail. The energy
 is reported and is not a pass mark of this step.

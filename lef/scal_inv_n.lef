@@ -6,7 +6,7 @@ MACRO scal_inv_n
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN scal_inv_n 0 0 ;
-  SIZE 10.08 BY 5.88 ;
+  SIZE 7.68 BY 5.88 ;
   SYMMETRY X Y ;
   SITE merac_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.925 1.58 1.185 3.02 ;
+        RECT 0.925 3.6 1.185 4.31 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.665 1.58 7.925 3.02 ;
+        RECT 6.115 3.6 6.375 4.31 ;
     END
   END A_N
   PIN PC
@@ -30,7 +30,7 @@ MACRO scal_inv_n
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.74 10.08 3.14 ;
+        RECT 0 2.74 7.68 3.14 ;
     END
   END PC
   PIN VBN
@@ -38,7 +38,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.16 10.08 1.36 ;
+        RECT 0 1.16 7.68 1.36 ;
     END
   END VBN
   PIN VBP
@@ -46,7 +46,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.52 10.08 4.72 ;
+        RECT 0 4.52 7.68 4.72 ;
     END
   END VBP
   PIN VDD
@@ -55,7 +55,7 @@ MACRO scal_inv_n
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.66 10.08 6.1 ;
+        RECT 0 5.66 7.68 6.1 ;
     END
   END VDD
   PIN VSS
@@ -64,7 +64,7 @@ MACRO scal_inv_n
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 10.08 0.22 ;
+        RECT 0 -0.22 7.68 0.22 ;
     END
   END VSS
   PIN Y
@@ -72,9 +72,9 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.315 2.255 3.575 3.39 ;
+        RECT 2.795 2.255 3.055 3.39 ;
       LAYER Metal2 ;
-        RECT 3.3 2.3 5.11 2.5 ;
+        RECT 2.78 2.3 4.08 2.5 ;
     END
   END Y
   PIN Y_N
@@ -82,55 +82,50 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.275 1.845 5.535 3.39 ;
+        RECT 4.245 1.525 4.505 3.39 ;
       LAYER Metal2 ;
-        RECT 3.74 1.89 5.55 2.09 ;
+        RECT 3.22 1.57 4.52 1.77 ;
     END
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 9.22 0.22 9.48 3.23 ;
-      RECT 0.485 0.705 0.745 3.23 ;
-      RECT 8.21 0.705 8.48 3.23 ;
-      RECT 8.78 1.115 9.04 3.02 ;
-      RECT 3.755 1.845 4.015 3.02 ;
-      RECT 4.835 2.255 5.095 3.02 ;
-      RECT 2.005 2.67 2.265 3.02 ;
-      RECT 6.585 2.67 6.845 3.02 ;
-      RECT 2.84 2.7 3.1 3.05 ;
-      RECT 5.75 2.7 6.01 3.05 ;
-      RECT 4.295 2.795 4.555 3.23 ;
-      RECT 0.485 3.23 0.9 3.39 ;
-      RECT 1.21 3.23 1.98 3.39 ;
-      RECT 2.29 3.23 3.315 3.39 ;
-      RECT 3.575 3.23 3.73 3.39 ;
-      RECT 4.04 3.23 4.81 3.39 ;
-      RECT 5.12 3.23 5.275 3.39 ;
-      RECT 5.535 3.23 6.56 3.39 ;
-      RECT 6.87 3.23 7.64 3.39 ;
-      RECT 7.95 3.23 8.72 3.39 ;
-      RECT 9.1 3.23 9.48 3.39 ;
-      RECT 3.135 3.39 3.395 5.07 ;
-      RECT 5.455 3.39 5.715 4.28 ;
-      RECT 0.925 3.6 1.185 5.28 ;
-      RECT 3.755 3.6 4.015 4.28 ;
-      RECT 4.835 3.6 5.095 4.28 ;
-      RECT 7.665 3.6 7.925 5.28 ;
-      RECT 3.755 4.28 4.25 4.54 ;
-      RECT 4.56 4.28 5.095 4.54 ;
-      RECT 5.415 4.28 5.715 4.54 ;
-      RECT 3.99 4.54 4.25 4.7 ;
-      RECT 4.56 4.54 4.82 4.7 ;
-      RECT 5.415 4.54 5.675 5.07 ;
-      RECT 3.575 4.72 3.81 4.91 ;
-      RECT 5 4.72 5.235 4.91 ;
-      RECT 3.575 4.91 3.965 5.07 ;
-      RECT 4.275 4.91 4.535 5.66 ;
-      RECT 4.845 4.91 5.235 5.07 ;
-      RECT 0.925 5.28 3.68 5.44 ;
-      RECT 5.13 5.28 7.925 5.44 ;
+      RECT 1.415 0.22 1.675 0.97 ;
+      RECT 2.32 0.22 2.58 3.05 ;
+      RECT 0.665 0.705 0.875 0.81 ;
+      RECT 6.4 0.705 6.66 3.39 ;
+      RECT 0.64 0.81 1.035 0.97 ;
+      RECT 0.64 0.97 0.9 3.39 ;
+      RECT 1.08 1.155 1.37 1.505 ;
+      RECT 3.235 1.525 3.495 3.02 ;
+      RECT 3.805 2.255 4.065 3.02 ;
+      RECT 1.495 2.67 1.755 3.02 ;
+      RECT 5.545 2.67 5.805 3.02 ;
+      RECT 4.72 2.7 4.98 3.05 ;
+      RECT 3.39 3.205 3.91 3.415 ;
+      RECT 1.78 3.23 2.795 3.39 ;
+      RECT 3.055 3.23 3.21 3.39 ;
+      RECT 4.09 3.23 4.245 3.39 ;
+      RECT 4.505 3.23 5.52 3.39 ;
+      RECT 2.615 3.39 2.875 4.28 ;
+      RECT 4.425 3.39 4.685 4.28 ;
+      RECT 3.235 3.6 3.495 4.7 ;
+      RECT 3.805 3.6 4.065 4.7 ;
+      RECT 2.38 4.28 2.875 4.54 ;
+      RECT 4.425 4.28 4.92 4.54 ;
+      RECT 0.925 4.31 1.185 5.44 ;
+      RECT 6.115 4.31 6.375 5.44 ;
+      RECT 2.38 4.54 2.64 5.07 ;
+      RECT 4.66 4.54 4.92 5.07 ;
+      RECT 2.82 4.72 3.055 4.91 ;
+      RECT 4.245 4.72 4.48 4.91 ;
+      RECT 2.82 4.91 3.21 5.07 ;
+      RECT 3.52 4.91 3.78 5.66 ;
+      RECT 4.09 4.91 4.48 5.07 ;
+      RECT 1.185 5.28 2.925 5.44 ;
+      RECT 4.375 5.28 6.115 5.44 ;
     LAYER Metal2 ;
-      RECT 0.47 0.75 8.495 0.95 ;
+      RECT 0.625 0.75 6.675 0.95 ;
+      RECT 3.505 3.14 3.795 3.41 ;
   END
 END scal_inv_n
 

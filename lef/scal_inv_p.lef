@@ -6,7 +6,7 @@ MACRO scal_inv_p
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN scal_inv_p 0 0 ;
-  SIZE 10.08 BY 5.88 ;
+  SIZE 7.68 BY 5.88 ;
   SYMMETRY X Y ;
   SITE merac_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.925 2.86 1.185 4.3 ;
+        RECT 0.925 1.57 1.185 2.28 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.665 2.86 7.925 4.3 ;
+        RECT 6.115 1.57 6.375 2.28 ;
     END
   END A_N
   PIN PC
@@ -30,7 +30,7 @@ MACRO scal_inv_p
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 0 2.74 10.08 3.14 ;
+        RECT 0 2.74 7.68 3.14 ;
     END
   END PC
   PIN VBN
@@ -38,7 +38,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 1.16 10.08 1.36 ;
+        RECT 0 1.16 7.68 1.36 ;
     END
   END VBN
   PIN VBP
@@ -46,7 +46,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0 4.52 10.08 4.72 ;
+        RECT 0 4.52 7.68 4.72 ;
     END
   END VBP
   PIN VDD
@@ -55,7 +55,7 @@ MACRO scal_inv_p
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.66 10.08 6.1 ;
+        RECT 0 5.66 7.68 6.1 ;
     END
   END VDD
   PIN VSS
@@ -64,7 +64,7 @@ MACRO scal_inv_p
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 10.08 0.22 ;
+        RECT 0 -0.22 7.68 0.22 ;
     END
   END VSS
   PIN Y
@@ -72,9 +72,9 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.315 2.49 3.575 3.625 ;
+        RECT 2.795 2.49 3.055 3.625 ;
       LAYER Metal2 ;
-        RECT 3.3 3.38 5.11 3.58 ;
+        RECT 2.78 3.38 4.08 3.58 ;
     END
   END Y
   PIN Y_N
@@ -82,55 +82,50 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.275 2.49 5.535 4.035 ;
+        RECT 4.245 2.49 4.505 4.355 ;
       LAYER Metal2 ;
-        RECT 3.74 3.79 5.55 3.99 ;
+        RECT 3.22 4.11 4.52 4.31 ;
     END
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 4.275 0.22 4.535 0.97 ;
-      RECT 0.925 0.44 3.68 0.6 ;
-      RECT 5.13 0.44 7.925 0.6 ;
-      RECT 0.925 0.6 1.185 2.28 ;
-      RECT 7.665 0.6 7.925 2.28 ;
-      RECT 3.135 0.81 3.395 2.49 ;
-      RECT 3.575 0.81 3.965 0.97 ;
-      RECT 4.845 0.81 5.235 0.97 ;
-      RECT 5.415 0.81 5.675 1.34 ;
-      RECT 3.575 0.97 3.81 1.16 ;
-      RECT 5 0.97 5.235 1.16 ;
-      RECT 3.99 1.18 4.25 1.34 ;
-      RECT 4.56 1.18 4.82 1.34 ;
-      RECT 3.755 1.34 4.25 1.6 ;
-      RECT 4.56 1.34 5.095 1.6 ;
-      RECT 5.415 1.34 5.715 1.6 ;
-      RECT 3.755 1.6 4.015 2.28 ;
-      RECT 4.835 1.6 5.095 2.28 ;
-      RECT 5.455 1.6 5.715 2.49 ;
-      RECT 0.485 2.49 0.9 2.65 ;
-      RECT 1.21 2.49 1.98 2.65 ;
-      RECT 2.29 2.49 3.315 2.65 ;
-      RECT 3.575 2.49 3.73 2.65 ;
-      RECT 4.04 2.49 4.81 2.65 ;
-      RECT 5.12 2.49 5.275 2.65 ;
-      RECT 5.535 2.49 6.56 2.65 ;
-      RECT 6.87 2.49 7.64 2.65 ;
-      RECT 7.95 2.49 8.72 2.65 ;
-      RECT 9.1 2.49 9.48 2.65 ;
-      RECT 0.485 2.65 0.745 5.175 ;
-      RECT 4.295 2.65 4.555 3.085 ;
-      RECT 8.21 2.65 8.48 5.175 ;
-      RECT 9.22 2.65 9.48 5.66 ;
-      RECT 2.84 2.83 3.1 3.18 ;
-      RECT 5.75 2.83 6.01 3.18 ;
-      RECT 2.005 2.86 2.265 3.21 ;
-      RECT 3.755 2.86 4.015 4.035 ;
-      RECT 4.835 2.86 5.095 3.625 ;
-      RECT 6.585 2.86 6.845 3.21 ;
-      RECT 8.78 2.86 9.04 4.765 ;
+      RECT 3.52 0.22 3.78 0.97 ;
+      RECT 0.925 0.44 1.185 1.57 ;
+      RECT 1.185 0.44 2.925 0.6 ;
+      RECT 4.375 0.44 6.115 0.6 ;
+      RECT 6.115 0.44 6.375 1.57 ;
+      RECT 2.38 0.81 2.64 1.34 ;
+      RECT 2.82 0.81 3.21 0.97 ;
+      RECT 4.09 0.81 4.48 0.97 ;
+      RECT 4.66 0.81 4.92 1.34 ;
+      RECT 2.82 0.97 3.055 1.16 ;
+      RECT 4.245 0.97 4.48 1.16 ;
+      RECT 3.235 1.18 3.495 2.28 ;
+      RECT 3.805 1.18 4.065 2.28 ;
+      RECT 2.38 1.34 2.875 1.6 ;
+      RECT 4.425 1.34 4.92 1.6 ;
+      RECT 2.615 1.6 2.875 2.49 ;
+      RECT 4.425 1.6 4.685 2.49 ;
+      RECT 3.39 2.465 3.91 2.675 ;
+      RECT 0.64 2.49 0.9 4.91 ;
+      RECT 1.78 2.49 2.795 2.65 ;
+      RECT 3.055 2.49 3.21 2.65 ;
+      RECT 4.09 2.49 4.245 2.65 ;
+      RECT 4.505 2.49 5.52 2.65 ;
+      RECT 6.4 2.49 6.66 5.175 ;
+      RECT 2.32 2.83 2.58 5.66 ;
+      RECT 4.72 2.83 4.98 3.18 ;
+      RECT 1.495 2.86 1.755 3.21 ;
+      RECT 3.235 2.86 3.495 4.355 ;
+      RECT 3.805 2.86 4.065 3.625 ;
+      RECT 5.545 2.86 5.805 3.21 ;
+      RECT 1.08 4.375 1.37 4.725 ;
+      RECT 0.64 4.91 1.035 5.07 ;
+      RECT 1.415 4.91 1.675 5.66 ;
+      RECT 0.665 5.07 0.875 5.175 ;
     LAYER Metal2 ;
-      RECT 0.47 4.93 8.495 5.13 ;
+      RECT 3.505 2.47 3.795 2.74 ;
+      RECT 0.625 4.93 6.675 5.13 ;
   END
 END scal_inv_p
 

@@ -235,6 +235,24 @@ def test_listed_case_not_run():
     assert problems == ["paper/ff/low/010 is listed as a miss but was not run"]
 
 
+def test_former_misses_are_still_run(tmp_path):
+    path = tmp_path / "former.toml"
+    path.write_text('design = "cells"\n[misses]\n"ss/legal/010" = "fails"\n'
+                    '[passed]\n"tt/legal/0111" = "failed once"\n')
+    probe = gates.load(path)
+    keys = {(case[1], case[2], case[3]) for case in feasibility.check_cases([probe])
+            if case[0] is probe}
+    assert keys == {("ss", "legal", "010"), ("tt", "legal", "0111")}
+
+
+def test_case_both_missed_and_passed(tmp_path):
+    path = tmp_path / "both.toml"
+    path.write_text('design = "cells"\n[misses]\n"ss/legal/010" = "fails"\n'
+                    '[passed]\n"ss/legal/010" = "passes"\n')
+    with pytest.raises(MeracError, match="both a miss and passed"):
+        feasibility.check_cases([gates.load(path)])
+
+
 def test_pending_rows(tmp_path):
     path = tmp_path / "pending"
     path.write_text("merac:routed   not yet\n"

@@ -94,7 +94,7 @@ def test_unknown_parameter(name):
 
 
 def test_restore_stack_parameters():
-    assert list(primitives.PRIMITIVES["RestoreStack"][0]) == ["polarity", "w", "l"]
+    assert list(primitives.PRIMITIVES["RestoreStack"][0]) == ["polarity", "sides", "w", "l"]
     primitives.check_parameters("RestoreStack", {"polarity": "p", "w": 0.15, "l": 0.13})
     with pytest.raises(MeracError, match="unknown parameter gap"):
         primitives.check_parameters("RestoreStack", {"gap": 210})
@@ -105,10 +105,173 @@ def test_unknown_primitive():
         primitives.check_parameters("Mirror", {})
 
 
-def test_unknown_function(layout):
+# ---- Tree descriptions -------------------------------------------------------
+INVERTER = ["A", "A_N"]
+XNOR2 = ["A.B+A_N.B_N", "A.B_N+A_N.B"]
+
+
+@pytest.mark.parametrize("sides, message", [
+    (["A"], "two sides"),
+    (["A", "B", "C"], "two sides"),
+    (["A", ""], "empty"),
+    (["A..B", "A_N"], "'A..B' is not input names"),
+    (["A+", "A_N"], "'' is not input names"),
+    (["1A", "A_N"], "'1A' is not input names"),
+])
+def test_description_refused(sides, message):
+    with pytest.raises(MeracError, match=message):
+        primitives.parse_sides(sides)
+
+
+def test_tree_inverter():
+    assert primitives.tree_devices(INVERTER) == [("A", "XP", "n1"), ("A_N", "XP", "n2")]
+    assert primitives.series_path(primitives.tree_devices(INVERTER)) == [
+        ("A_N", "n2", "XP"), ("A", "XP", "n1")]
+
+
+def test_tree_xnor2():
+    # Devices MP5 to MP10 of cells/scal_xnor2_p.cdl, the leading A and A_N shared
+    assert sorted(primitives.tree_devices(XNOR2)) == sorted([
+        ("A", "XP", "m1"), ("A_N", "XP", "m2"), ("B", "m1", "n1"),
+        ("B_N", "m1", "n2"), ("B_N", "m2", "n1"), ("B", "m2", "n2")])
+
+
+def test_tree_series_sides():
+    devices = primitives.tree_devices(["A.B", "A_N"])
+    assert devices == [("A", "XP", "m1"), ("B", "m1", "n1"), ("A_N", "XP", "n2")]
+    assert [gate for gate, left, right in primitives.series_path(devices)] == ["A_N", "A", "B"]
+
+
+def test_tree_prefix_not_merged_into_output():
+    assert primitives.tree_devices(["A", "A.B"]) == [
+        ("A", "XP", "n1"), ("A", "XP", "m1"), ("B", "m1", "n2")]
+
+
+def test_stack_inverter():
+    assert primitives.stack_devices(INVERTER) == [
+        ("A", "Y", "r1"), ("Y_N", "r1", "rail"), ("A_N", "Y_N", "r2"), ("Y", "r2", "rail")]
+
+
+def test_stack_xnor2():
+    # Devices MN12 to MN21 of cells/scal_xnor2_p.cdl: the dual of each side
+    assert primitives.stack_devices(XNOR2) == [
+        ("A", "Y", "g1"), ("B", "Y", "g1"), ("A_N", "g1", "r1"), ("B_N", "g1", "r1"),
+        ("Y_N", "r1", "rail"),
+        ("A", "Y_N", "g2"), ("B_N", "Y_N", "g2"), ("A_N", "g2", "r2"), ("B", "g2", "r2"),
+        ("Y", "r2", "rail")]
+
+
+def test_stack_three_terms():
+    gates = [(drain, source) for gate, drain, source in primitives.stack_devices(["A+B+C", "D"])]
+    assert gates[:4] == [("Y", "g1_1"), ("g1_1", "g1_2"), ("g1_2", "r1"), ("r1", "rail")]
+
+
+@pytest.mark.parametrize("sides", [
+    ["A+B", "A_N"],
+    ["A.B+A_N.B_N", "A.B+A_N.B_N"],
+    ["A.B+A_N.B_N+C.D", "A.B_N+A_N.B"],
+    ["A.B+A.B_N", "A.B_N+A.B"],
+])
+def test_parallel_description_refused(layout, sides):
     canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
-    with pytest.raises(MeracError, match="function 'nand2'"):
-        primitives.draw_eval_tree(canvas, "p", "nand2", 0.5, 0.13, primitives.ACTIV_SPACE)
+    with pytest.raises(MeracError, match="cannot be placed: parallel branches are drawn only"):
+        primitives.draw_eval_tree(canvas, "p", sides, 0.45, 0.13, 0, 0.13, 0)
+    with pytest.raises(MeracError, match="cannot be placed"):
+        primitives.draw_restore_stack(canvas, "n", sides, 0.15, 0.13)
+
+
+def test_parallel_tree_without_switches(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    with pytest.raises(MeracError, match="drawn without its switches"):
+        primitives.draw_eval_tree(canvas, "p", XNOR2, 0.45, 0.13, 0.45, 0.13, 0)
+
+
+def test_dcvs_literals_any_names():
+    assert primitives.dcvs_literals(["P.Q+R.S", "P.S+R.Q"]) == ("P", "Q", "R", "S")
+    assert primitives.is_series(INVERTER) and not primitives.is_series(XNOR2)
+
+
+def gate_inputs(layout, cell, drawn, names):
+    """Input name of every gate from left to right, found through its poly net."""
+    poly = region(layout, cell, "GatPoly")
+    named = {name: poly.interacting(db.Region(drawn.terminals[f"{name}.contact"]))
+             for name in names}
+    found = []
+    for gate in sorted(gates(layout, cell).each(), key=lambda p: p.bbox().left):
+        hits = [name for name, net in named.items()
+                if not net.interacting(db.Region(gate)).is_empty()]
+        found.append(hits[0] if len(hits) == 1 else "-".join(hits) or "own")
+    return found
+
+
+def test_parallel_tree(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_eval_tree(canvas, "p", XNOR2, 0.45, 0.13, 0, 0.13, 0)
+    cell = canvas.cell
+    assert region(layout, cell, "Activ").count() == 2
+    assert len(drawn.devices) == 6
+    channels = sorted((p.bbox().width(), p.bbox().height()) for p in gates(layout, cell).each())
+    assert channels == [(130, 450)] * 6
+
+    # MP7, MP5, MP6, MP9 in the first diffusion, MP10 and MP8 in the second
+    assert gate_inputs(layout, cell, drawn, ("A", "A_N", "B", "B_N")) == [
+        "B", "A", "A_N", "B_N", "B", "B_N"]
+
+    # No gate contact on the row, one contact per input below it
+    activ = region(layout, cell, "Activ").bbox()
+    for name in ("A", "A_N", "B", "B_N"):
+        assert drawn.terminals[f"{name}.contact"].top < activ.bottom
+    assert (region(layout, cell, "Cont") & region(layout, cell, "GatPoly")).count() == 4
+
+
+@pytest.mark.parametrize("w", [0.45, 0.60, 0.70, 0.80, 0.91])
+def test_parallel_tree_width(layout, w):
+    # A wider row hangs further down from its pads on the PC track. Every gate
+    # keeps exactly the asked width, and no input contact reaches the diffusion.
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_eval_tree(canvas, "p", XNOR2, w, 0.13, 0, 0.13, 0)
+    cell = canvas.cell
+    channels = sorted((p.bbox().width(), p.bbox().height()) for p in gates(layout, cell).each())
+    assert channels == [(130, primitives.nm(w))] * 6
+    activ = region(layout, cell, "Activ")
+    metal = region(layout, cell, "Metal1")
+    for name in ("A", "A_N", "B", "B_N"):
+        contact = drawn.terminals[f"{name}.contact"]
+        head_top = contact.center().y + primitives.POLY_HEAD // 2
+        assert head_top <= activ.bbox().bottom - primitives.POLY_ACTIV_SPACE
+        assert metal.interacting(db.Region(contact)).interacting(activ).is_empty()
+
+
+def test_parallel_tree_too_wide(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    with pytest.raises(MeracError, match="no room for the input contacts .* widest is 0.91 um"):
+        primitives.draw_eval_tree(canvas, "p", XNOR2, 0.92, 0.13, 0, 0.13, 0)
+
+
+def test_parallel_stack(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_restore_stack(canvas, "n", XNOR2, 0.15, 0.13)
+    cell = canvas.cell
+    assert region(layout, cell, "Activ").count() == 1
+    assert len(drawn.devices) == 10
+
+    # The Y guards left of the shared rail tap, the Y_N guards right of it,
+    # each input one poly net, and the restore gates on their own contacts
+    found = gate_inputs(layout, cell, drawn, ("A", "A_N", "B", "B_N"))
+    assert found == ["B_N", "B", "A", "A_N", "own", "own", "A_N", "A", "B_N", "B"]
+    stated = primitives.stack_devices(XNOR2)
+    for side, guards in ((0, found[:4]), (1, found[6:])):
+        output = primitives.OUTPUTS[side]
+        nodes = {output, f"g{side + 1}", f"r{side + 1}"}
+        assert sorted(guards) == sorted(gate for gate, drain, source in stated
+                                        if drain in nodes and source != "rail")
+
+    # The rail tap is the only strap on the VSS rail, and it lies between the restore gates
+    metal = region(layout, cell, "Metal1")
+    tap = [p.bbox() for p in metal.each() if p.bbox().bottom == 0]
+    assert len(tap) == 1
+    restore = sorted(gate_x for gate_x in (primitives.gate_x(d) for d in drawn.devices[4:6]))
+    assert restore[0] < tap[0].center().x < restore[1]
 
 
 def test_bad_polarity():
@@ -137,6 +300,111 @@ def test_guard_ring(layout, polarity):
     assert activ_area(layout, guarded) > activ_area(layout, bare)
 
 
+# ---- Sense pair --------------------------------------------------------------
+def pair_metal(layout, polarity, **values):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_sense_pair(canvas, polarity, 0.15, 0.13, **values)
+    return drawn, region(layout, canvas.cell, "Metal1"), region(layout, canvas.cell, "Via1")
+
+
+def reaching_rail(metal):
+    return [p.bbox() for p in metal.each() if p.bbox().top == primitives.RAIL_Y]
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_ring_strap(layout, polarity):
+    drawn, metal, _ = pair_metal(layout, polarity)
+    contacts = region(layout, layout.top_cell(), "Cont")
+    strap = drawn.terminals["ring.strap"]
+    assert len(reaching_rail(metal)) == 1
+    assert reaching_rail(metal)[0] == strap
+    assert contacts.interacting(db.Region(strap)).count() == 1
+
+
+def test_bare_pair_has_no_strap(layout):
+    drawn, metal, _ = pair_metal(layout, "p", guarded=False)
+    assert "ring.strap" not in drawn.terminals
+    assert reaching_rail(metal) == []
+
+
+def test_pair_source_on_pc(layout):
+    drawn, metal, vias = pair_metal(layout, "p", source="pc")
+    first, second = drawn.devices
+    source = first.bars[1]
+    assert first.activ.right > second.activ.left and source == second.bars[0]
+    assert [p.bbox().center() for p in vias.each() if source.contains(p.bbox().center())] == \
+        [source.center()]
+    tab = region(layout, layout.top_cell(), "Metal2").interacting(db.Region(source))
+    assert tab.count() == 1 and tab.bbox().top == primitives.PAD_Y
+    assert len(reaching_rail(metal)) == 1
+
+
+def test_pair_source_on_rail(layout):
+    drawn, metal, vias = pair_metal(layout, "p", source="rail")
+    first, second = drawn.devices
+    assert first.activ.right < second.activ.left
+    assert not any(first.bars[1].contains(p.bbox().center()) for p in vias.each())
+    rail = reaching_rail(metal)
+    assert len(rail) == 2
+    source = [box for box in rail if box != drawn.terminals["ring.strap"]][0]
+    assert first.activ.right < source.center().x < second.activ.left
+
+
+@pytest.mark.parametrize("source", ["PC", "vdd", ""])
+def test_pair_source_refused(layout, source):
+    with pytest.raises(MeracError, match=f"source '{source}'"):
+        pair_metal(layout, "p", source=source)
+
+
+# ---- Evaluation tree and source ----------------------------------------------
+def contacted(layout, cell, bar):
+    return not (region(layout, cell, "Cont") & db.Region(bar)).is_empty()
+
+
+@pytest.mark.parametrize("gap", [0, 3000])
+def test_tree_chain(layout, gap):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_eval_tree(canvas, "p", INVERTER, 0.5, 0.13, 0.5, 0.13, gap)
+    terminals = drawn.terminals
+    activ = region(layout, canvas.cell, "Activ")
+    assert activ.count() == (1 if gap == 0 else 2)
+    assert gates(layout, canvas.cell).count() == 4
+
+    # Shared switch and tree straps carry no contact, the ends and XP do
+    for node in ("n1", "n2"):
+        assert not contacted(layout, canvas.cell, terminals[node])
+    for node in ("Y", "Y_N", "XP") + (("XP.left",) if gap else ()):
+        assert contacted(layout, canvas.cell, terminals[node])
+
+    # Switches on PC through Via1, tree gates contacted below the row
+    vias = [p.bbox() for p in region(layout, canvas.cell, "Via1").each()]
+    assert len(vias) == 2
+    for key in ("A.low", "A_N.low"):
+        assert terminals[key].top < activ.bbox().bottom
+    if gap:
+        assert terminals["XP.left"].right < terminals["Y"].left < terminals["Y_N"].left \
+            < terminals["XP"].left
+
+
+def test_tree_without_switches(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_eval_tree(canvas, "p", INVERTER, 0.5, 0.13, 0, 0.13, 0)
+    assert gates(layout, canvas.cell).count() == 2
+    assert region(layout, canvas.cell, "Via1").is_empty()
+    assert contacted(layout, canvas.cell, drawn.terminals["n1"])
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_current_source(layout, polarity):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_current_source(canvas, polarity, 0.15, 0.20)
+    vias = [p.bbox() for p in region(layout, canvas.cell, "Via1").each()]
+    assert [via.center().y for via in vias] == [primitives.SOURCE_BIAS_Y]
+    assert drawn.terminals["rail"].top == primitives.RAIL_Y
+    assert drawn.devices[0].activ.bottom > primitives.SOURCE_BIAS_Y
+    assert region(layout, canvas.cell, "Metal1").area() > 0
+
+
 # ---- Restore stack -----------------------------------------------------------
 @pytest.mark.parametrize("polarity", ["p", "n"])
 def test_restore_stack_devices(layout, polarity):
@@ -155,7 +423,7 @@ def test_restore_stack_well(layout, polarity, well):
 
 def test_restore_stack_terminals(layout):
     canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
-    drawn = primitives.draw_restore_stack(canvas, "n", 0.5, 0.13)
+    drawn = primitives.draw_restore_stack(canvas, "n", INVERTER, 0.5, 0.13)
     activ = region(layout, canvas.cell, "Activ")
     assert activ.count() == 1
     terminals = drawn.terminals

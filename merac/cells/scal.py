@@ -5,7 +5,7 @@ import klayout.db as db
 
 from merac import primitives, template
 from merac.cells.sizes import SCAL
-from merac.primitives import ACTIV_SPACE, Canvas, nm
+from merac.primitives import Canvas, nm
 from merac.tech import MeracError
 
 PORTS = {
@@ -20,8 +20,26 @@ PORTS = {
     "VSS": "INOUT",
 }
 
+XNOR_PORTS = {
+    "A":   "INPUT",
+    "A_N": "INPUT",
+    "B":   "INPUT",
+    "B_N": "INPUT",
+    "Y":   "OUTPUT",
+    "Y_N": "OUTPUT",
+    "PC":  "INPUT",
+    "VBP": "INPUT",
+    "VBN": "INPUT",
+    "VDD": "INOUT",
+    "VSS": "INOUT",
+}
+
+INVERTER = ("A", "A_N")
+XNOR2 = ("A.B+A_N.B_N", "A.B_N+A_N.B")
+
 SIDE_MARGIN = 620               # NWell body inset plus NW.c or NW.d, kept by every device
-RING_CLEAR = 250                # switch Activ to the outer edge of the pair's tap ring
+RING_MARGIN = 550               # NWell body inset plus NW.e, kept by the n-tap ring
+RING_CLEAR = 240                # tree Activ to the outer edge of the pair's tap ring
 
 
 class Placer:
@@ -39,11 +57,14 @@ class Placer:
         scratch.dbu = self.layout.dbu
         return primitives.draw(name, Canvas(scratch, scratch.create_cell(name)), **values)
 
-    def place(self, name, x, **values):
+    def place(self, name, x, mirror=False, **values):
+        """Place a primitive at x, or mirrored in x about x when mirror is set."""
         drawn = self.extent(name, **values)
         cell = primitives.create(self.layout, name, **values)
-        self.top.insert(db.CellInstArray(cell.cell_index(), self.frame * db.Trans(x, 0)))
-        move = db.Trans(x, 0)
+        move = db.Trans(db.Trans.M90, x, 0) if mirror else db.Trans(x, 0)
+        self.top.insert(db.CellInstArray(cell.cell_index(), self.frame * move))
+        if mirror:
+            drawn.left, drawn.right = -drawn.right, -drawn.left
         drawn.left += x
         drawn.right += x
         drawn.terminals = {key: box.transformed(move) for key, box in drawn.terminals.items()}
@@ -51,7 +72,7 @@ class Placer:
         return drawn
 
 
-def scal_gate(name, polarity, sizes):
+def scal_gate(name, polarity, sizes, sides=INVERTER):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -59,7 +80,9 @@ def scal_gate(name, polarity, sizes):
     placer = Placer(layout, top, frame)
     canvas = placer.canvas
 
-    # Sizes
+    # Tree shape and sizes
+    sides = list(sides)
+    primitives.series_path(primitives.tree_devices(sides))
     pair_w, pair_l = sizes["pair"]
     switch_w, switch_l = sizes["switch"]
     function_w, function_l = sizes["function"]
@@ -68,56 +91,50 @@ def scal_gate(name, polarity, sizes):
     if sizes["restore"] != sizes["guard"]:
         raise MeracError(f"{name}: guard {sizes['guard']} and restore {sizes['restore']} differ, "
                          f"but a restore stack is one diffusion of one size")
+    if switch_w != function_w:
+        raise MeracError(f"{name}: switch width {switch_w} um and function width {function_w} um "
+                         f"differ, but they share one diffusion")
     stack_polarity = primitives.opposite(polarity)
 
-    # Widths of the nested primitives
-    def activ_width(w, l, gate="top"):
-        return primitives.leaf_shape(primitives.device_leaf(polarity, w, l, gate)).activ.width()
-
+    # Main row: the XP-to-n1 half of the tree and the Y switch, the guarded
+    # pair, the Y_N switch and the n2-to-XP half, each half one diffusion
     pair = placer.extent("SensePair", polarity=polarity, w=pair_w, l=pair_l, guarded=True)
-    switch_activ = activ_width(switch_w, switch_l)
-    function_activ = activ_width(function_w, function_l, "both")
-    switch_gap = (pair.right - pair.left) + 2 * RING_CLEAR
-    function_gap = 2 * switch_activ + switch_gap + 2 * ACTIV_SPACE
-
-    # Main row, left to right
-    x_function = SIDE_MARGIN
-    x_switch = x_function + function_activ + ACTIV_SPACE
-    x_pair = x_switch + switch_activ + RING_CLEAR - pair.left
-    function = placer.place("EvalTree", x_function, polarity=polarity, function="inv",
-                            w=function_w, l=function_l, gap=function_gap)
-    switch = placer.place("SwitchPair", x_switch, polarity=polarity, w=switch_w, l=switch_l,
-                          gap=switch_gap)
+    gap = 2 * RING_CLEAR + pair.right - pair.left
+    tree = placer.place("EvalTree", SIDE_MARGIN, polarity=polarity, sides=sides, w=function_w,
+                        l=function_l, switch_w=switch_w, switch_l=switch_l, gap=gap)
+    left_end = max(device.activ.right for device in tree.devices
+                   if device.activ.right <= tree.terminals["Y"].right + gap // 2)
+    x_pair = left_end + RING_CLEAR - pair.left
     pair = placer.place("SensePair", x_pair, polarity=polarity, w=pair_w, l=pair_l, guarded=True)
-    x_source = function.right + ACTIV_SPACE
+
+    # Restore stacks under the pair, the restore gates straight below the pair's
+    # lower gate contacts, which carry the other output
+    stack = placer.extent("RestoreStack", polarity=stack_polarity, sides=sides, w=stack_w,
+                          l=stack_l)
+    x_stack = pair.terminals["Y_N.low"].left - stack.terminals["Y_N.gate"].left
+    stack = placer.place("RestoreStack", x_stack, polarity=stack_polarity, sides=sides,
+                         w=stack_w, l=stack_l)
+
+    # Source above the left end of the tree, clear of its XP riser
+    source = placer.extent("CurrentSource", polarity=polarity, w=source_w, l=source_l)
+    xp_left, xp_right = tree.terminals["XP.left"], tree.terminals["XP"]
+    x_source = xp_left.right + primitives.M1_SPACE - source.terminals["bias"].left
     source = placer.place("CurrentSource", x_source, polarity=polarity, w=source_w, l=source_l)
 
-    # Restore stacks under the pair, the Y drain straight below the pair's Y drop
-    stack = placer.extent("RestoreStack", polarity=stack_polarity, w=stack_w, l=stack_l)
-    x_stack = pair.terminals["Y.drop"].left - stack.terminals["Y"].left
-    stack = placer.place("RestoreStack", x_stack, polarity=stack_polarity, w=stack_w, l=stack_l)
+    # Outputs across the ring
+    primitives.jumper(canvas, tree.terminals["Y"], pair.terminals["Y"])
+    primitives.jumper(canvas, pair.terminals["Y_N"], tree.terminals["Y_N"])
 
-    # Diffusion jumpers
-    primitives.jumper(canvas, function.terminals["n1"], switch.terminals["n1"])
-    primitives.jumper(canvas, switch.terminals["Y"], pair.terminals["Y"])
-    primitives.jumper(canvas, pair.terminals["Y_N"], switch.terminals["Y_N"])
-    primitives.jumper(canvas, switch.terminals["n2"], function.terminals["n2"])
-    primitives.jumper(canvas, function.terminals["tail_right"], source.terminals["tail"])
-
-    # Tail node lane above the bias track
-    # The right riser reaches back to the function strap, because the source
-    # strap sits higher and the jumper alone would leave a neck under M1.a.
+    # XP: the left end straight up to the source, the right end over the tail lane
     reach = primitives.VIA1 // 2 + primitives.VIA1_M1_END
     lane_y = primitives.TAIL_LANE_Y
-    tail_left = primitives.bar_riser(canvas, function.devices[0], "left", lane_y + reach)
-    centre = (function.devices[1].pad.right + source.devices[0].pad.left) // 10 * 5
-    half = primitives.M1_WIDTH // 2
-    tail_right = function.terminals["tail_right"]
-    bottom = min(tail_right.bottom, source.terminals["tail"].bottom)
-    canvas.box("Metal1", min(centre - half, tail_right.right), bottom, centre + half, lane_y + reach)
-    for x in (tail_left.center().x, centre):
-        canvas.via1(x, lane_y)
-    canvas.lane(lane_y, tail_left.center().x, centre)
+    tail = source.terminals["tail"]
+    canvas.box("Metal1", xp_left.left, xp_left.bottom, xp_left.right, tail.top)
+    canvas.box("Metal1", xp_left.left, tail.bottom, tail.right, tail.top)
+    canvas.box("Metal1", xp_right.left, xp_right.bottom, xp_right.right, lane_y + reach)
+    for bar in (xp_left, xp_right):
+        canvas.via1(bar.center().x, lane_y)
+    canvas.lane(lane_y, xp_left.center().x, xp_right.center().x)
 
     # Outputs down to the restore stacks
     jog_y = primitives.STACK_JOG_Y
@@ -127,22 +144,21 @@ def scal_gate(name, polarity, sizes):
                          (pair.terminals["Y_N.drop"], stack.terminals["Y_N"])):
         primitives.dogleg(canvas, upper, lower, jog_y)
 
-    # Inputs along the rail side to the guard gates
-    for upper, lower in ((function.terminals["A.low"], stack.terminals["A.gate"]),
-                         (function.terminals["A_N.low"], stack.terminals["A_N.gate"])):
-        primitives.dogleg(canvas, upper, lower, lower.bottom, lower.height())
-
-    # Implant groups outside the ring
-    if polarity == "p":
-        primitives.psd_group(canvas, function.devices[:1] + switch.devices[:1])
-        primitives.psd_group(canvas, switch.devices[1:] + function.devices[1:] + source.devices)
+    # Inputs along the rail side to the guards
+    guard_y, guard_y_n = stack.terminals["Y.input"], stack.terminals["Y_N.input"]
+    inputs = []
+    for guard in (guard_y, guard_y_n):
+        name_in = _input(stack, guard)
+        pad = tree.terminals.get(name_in + ".low")
+        if pad is None:
+            raise MeracError(f"{name}: guard input {name_in} is not a gate of the tree")
+        primitives.dogleg(canvas, pad, guard, guard.bottom, guard.height())
+        inputs.append((name_in, pad))
 
     top.insert(db.CellInstArray(placer.wiring.cell_index(), frame))
 
     # Cell width
-    right = max(source.right + primitives.M1_SPACE // 2,
-                source.devices[0].activ.right + SIDE_MARGIN,
-                stack.devices[-1].activ.right + SIDE_MARGIN)
+    right = max(tree.right + SIDE_MARGIN, stack.devices[-1].activ.right + SIDE_MARGIN)
     site = nm(template.SITE_WIDTH)
     width = -(-right // site) * site
 
@@ -167,9 +183,11 @@ def scal_gate(name, polarity, sizes):
     # Pins
     ports = [(port, layer, db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
              for port, layer, left, bottom, right_edge, top_edge in template.pins(width / 1000)]
-    for port, key, owner in (("A", "A.pin", function), ("A_N", "A_N.pin", function),
-                             ("Y", "Y.pin", pair), ("Y_N", "Y_N.pin", pair)):
-        ports.append((port, "Metal1", owner.terminals[key].transformed(frame)))
+    for port, pad in inputs:
+        box = db.Box(pad.left, primitives.PIN_BOTTOM_Y, pad.right, pad.top)
+        ports.append((port, "Metal1", box.transformed(frame)))
+    for port, key in (("Y", "Y.pin"), ("Y_N", "Y_N.pin")):
+        ports.append((port, "Metal1", pair.terminals[key].transformed(frame)))
 
     # The cross-coupling lanes are pins too, because the PC track leaves no room
     # for a router's own Metal2 stub on the output straps below them.
@@ -187,9 +205,237 @@ def scal_gate(name, polarity, sizes):
     return layout
 
 
+def _landing(canvas, x, y):
+    """Via1 with its Metal1 ends along x, so the landing keeps M1.e to the rail."""
+    half = primitives.VIA1 // 2
+    canvas.box("Via1", x - half, y - half, x + half, y + half)
+    landing = db.Box(x - half - primitives.VIA1_M1_END, y - half - primitives.VIA1_M1_ENCLOSURE,
+                     x + half + primitives.VIA1_M1_END, y + half + primitives.VIA1_M1_ENCLOSURE)
+    canvas.box("Metal1", landing.left, landing.bottom, landing.right, landing.top)
+    return landing
+
+
+def _input(stack, pad):
+    """Input name of a guard gate pad of the restore stack."""
+    for key, box in stack.terminals.items():
+        if box == pad and key.endswith(".gate") and key not in ("Y.gate", "Y_N.gate"):
+            return key[:-len(".gate")]
+    raise MeracError("guard gate without an input name")
+
+
 def scal_inv_p():
     return scal_gate("scal_inv_p", "p", SCAL["scal_inv_p"])
 
 
 def scal_inv_n():
     return scal_gate("scal_inv_n", "n", SCAL["scal_inv_n"])
+
+
+# ---- Gates with parallel branches --------------------------------------------
+INPUT_WIDTH = 200               # input columns, which are also the pins
+INPUT_PITCH = INPUT_WIDTH + primitives.M1_SPACE
+BODY_BOTTOM = 1400              # NWell body under the tree, 0.24 um below the pair's ring
+
+
+def parallel_gate(name, polarity, sizes, sides):
+    """A SCAL gate whose tree has parallel branches, drawn in the P frame.
+
+    From the left: the tree with the current source above it, the input
+    columns, the guard row, and the pair in its ring between the two switches."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    frame = db.Trans() if polarity == "p" else db.Trans(db.Trans.M0, 0, nm(template.HEIGHT))
+    placer = Placer(layout, top, frame)
+    canvas = placer.canvas
+    literals = primitives.dcvs_literals(sides)
+    sides = list(sides)
+    pair_w, pair_l = sizes["pair"]
+    switch_w, switch_l = sizes["switch"]
+    function_w, function_l = sizes["function"]
+    source_w, source_l = sizes["source"]
+    stack_w, stack_l = sizes["guard"]
+    if sizes["restore"] != sizes["guard"]:
+        raise MeracError(f"{name}: guard {sizes['guard']} and restore {sizes['restore']} differ, "
+                         f"but a restore stack is one diffusion of one size")
+    stack_polarity = primitives.opposite(polarity)
+    half = primitives.M1_WIDTH // 2
+    space = primitives.M1_SPACE
+
+    # Tree at the left, the mirrored source over its left end. The source is
+    # turned so that its bias landing stays clear of the m1 lane landings.
+    tree = placer.extent("EvalTree", polarity=polarity, sides=sides, w=function_w,
+                         l=function_l, switch_w=0.0, switch_l=function_l, gap=0)
+    source = placer.extent("CurrentSource", polarity=polarity, w=source_w, l=source_l)
+    tail = source.terminals["tail"].center().x
+    left_strap = 2 * tree.terminals["m1"].center().x - tree.terminals["XP"].center().x
+    tree_x = SIDE_MARGIN + source.right - tail - left_strap
+    tree = placer.place("EvalTree", tree_x, polarity=polarity, sides=sides, w=function_w,
+                        l=function_l, switch_w=0.0, switch_l=function_l, gap=0)
+    left_strap += tree_x
+    source = placer.place("CurrentSource", left_strap + tail, mirror=True, polarity=polarity,
+                          w=source_w, l=source_l)
+    tree_activ = max(device.activ.right for device in tree.devices)
+    last_strap = max(device.bars[-1].center().x for device in tree.devices)
+
+    # Input columns right of the tree, each a Metal1 jog from its row under the
+    # tree to its exit from the guard row. Higher nets turn first, so no row or
+    # exit crosses another column.
+    a, b, a_n, b_n = literals
+    order = (a_n, b, a, b_n)
+    column = INPUT_WIDTH // 2
+    first_x = last_strap + half + space + column
+    columns = {literal: first_x + index * INPUT_PITCH for index, literal in enumerate(order)}
+
+    # Guard row mirrored, its exits facing the columns and its outputs the pair.
+    # The last column stands on the b_n contact of the guard row.
+    stack = placer.extent("RestoreStack", polarity=stack_polarity, sides=sides, w=stack_w,
+                          l=stack_l)
+    stack_activ_right = max(device.activ.right for device in stack.devices)
+    x_stack = max(columns[b_n] + stack.terminals[f"{b_n}.contact"].center().x,
+                  tree_activ + 2 * primitives.NW_ENCLOSURE + stack_activ_right)
+    columns[b_n] = x_stack - stack.terminals[f"{b_n}.contact"].center().x
+    stack = placer.place("RestoreStack", x_stack, mirror=True, polarity=stack_polarity,
+                         sides=sides, w=stack_w, l=stack_l)
+
+    # Switches and the guarded pair between them, in their own NWell body
+    pair = placer.extent("SensePair", polarity=polarity, w=pair_w, l=pair_l, guarded=True)
+    gap = 2 * RING_CLEAR + pair.right - pair.left
+    x_switch = x_stack + 2 * primitives.NW_ENCLOSURE
+    switches = placer.place("SwitchPair", x_switch, polarity=polarity, w=switch_w, l=switch_l,
+                            gap=gap)
+    left_switch, right_switch = switches.devices
+    x_pair = left_switch.activ.right + RING_CLEAR - pair.left
+    pair = placer.place("SensePair", x_pair, polarity=polarity, w=pair_w, l=pair_l, guarded=True)
+
+    # Input jogs and rows
+    tops = {}
+    for literal in order:
+        x = columns[literal]
+        exit_box = stack.terminals[f"{literal}.exit"]
+        contact = tree.terminals[f"{literal}.contact"]
+        canvas.box("Metal1", x - column, exit_box.bottom, exit_box.right, exit_box.top)
+        canvas.box("Metal1", contact.left, contact.bottom, x + column, contact.top)
+        bottom = min(exit_box.bottom, contact.bottom)
+        top_y = max(exit_box.top, contact.top)
+        if literal == b_n:
+            top_y = stack.terminals[f"{a}.exit"].bottom - space
+        canvas.box("Metal1", x - column, bottom, x + column, top_y)
+        tops[literal] = db.Box(x - column, bottom, x + column, top_y)
+
+        # A row that comes down just above its own exit is joined to it, because
+        # the guard row's contact pad stands out past the column and would leave a notch.
+        if 0 < contact.bottom - exit_box.top < space:
+            canvas.box("Metal1", min(exit_box.left, x - column), exit_box.top, x + column,
+                       contact.bottom)
+
+    # Outputs to the pair, clear of the bias tracks and with PC between them.
+    # Y runs on Metal1 between PC and VBP up to the ring strap, and Y_N on
+    # Metal2 midway between VBN and PC over the guard row, then on Metal1.
+    ring_strap = pair.terminals["ring.strap"]
+    pair_lane = pair.terminals["Y.lane"]
+    reach = primitives.VIA1 // 2 + primitives.VIA1_M1_END
+    hop = ring_strap.left - space - reach
+    straps = [stack.terminals[key] for key in ("Y.lane", "Y.gate")]
+    canvas.box("Metal1", min(strap.left for strap in straps), primitives.ROW_Y[0],
+               hop + reach, primitives.ROW_Y[1])
+    primitives.via_landing(canvas, hop, primitives.LANE_Y_HOP)
+    corner = pair.terminals["Y_N.lane"].left - primitives.M2_SPACE
+    lane = canvas.lane(primitives.LANE_Y_HOP, hop, hop)
+    canvas.box("Metal2", lane.left, lane.bottom, corner, lane.top)
+    canvas.box("Metal2", pair_lane.left, pair_lane.bottom, corner, lane.top)
+
+    # Y_N
+    pad = pair.terminals["Y_N.low"]
+    landing = stack.terminals["Y_N.lane"].center().x
+    rise = canvas.lane(primitives.LANE_Y_N, landing, landing)
+    turn = max(strap.right for strap in straps) + 2 * space + reach
+    primitives.via_landing(canvas, turn, primitives.LANE_Y_N_HOP)
+    lane = canvas.lane(primitives.LANE_Y_N_HOP, landing, turn)
+    canvas.box("Metal2", rise.left, rise.bottom, rise.right, lane.top)
+    high = min(primitives.ROW_Y_N[1], left_switch.bars[0].bottom - space)
+    low = high - primitives.M1_WIDTH
+    canvas.box("Metal1", turn - reach, low, pad.right, high)
+    canvas.box("Metal1", turn - reach, low, turn + reach, primitives.LANE_Y_N_HOP)
+    canvas.box("Metal1", pad.left, low, pad.right, pad.top)
+
+    # The lower Y contact of the pair is left unwired, grown for M1.d
+    pad = pair.terminals["Y.low"]
+    canvas.box("Metal1", pad.left, pad.top - primitives.M1_AREA_SIDE, pad.right, pad.top)
+
+    # Outputs across the ring
+    primitives.jumper(canvas, switches.terminals["Y"], pair.terminals["Y"])
+    primitives.jumper(canvas, pair.terminals["Y_N"], switches.terminals["Y_N"])
+
+    # n1 and n2 from the tree to the switch straps
+    reach = primitives.VIA1 // 2 + primitives.VIA1_M1_ENCLOSURE
+    for device, side, lane, start in ((left_switch, "left", primitives.LANE_N1,
+                                       tree.terminals["n1"].center().x),
+                                      (right_switch, "right", primitives.LANE_M2,
+                                       tree.terminals["n2"].center().x)):
+        riser = primitives.bar_riser(canvas, device, side, lane + reach)
+        primitives.via_landing(canvas, riser.center().x, lane)
+        canvas.lane(lane, start, riser.center().x)
+
+    # XP up to the source tail, across over the m1 strap
+    xp = tree.terminals["XP"]
+    tail_box = source.terminals["tail"]
+    canvas.box("Metal1", xp.left, xp.bottom, xp.right, tail_box.top)
+    canvas.box("Metal1", tail_box.left, tail_box.bottom, xp.right, tail_box.top)
+
+    top.insert(db.CellInstArray(placer.wiring.cell_index(), frame))
+
+    # Cell width
+    site = nm(template.SITE_WIDTH)
+    right_riser = right_switch.pad.right + space + primitives.M1_WIDTH
+    right = max(right_switch.activ.right + SIDE_MARGIN, right_riser + space)
+    width = -(-right // site) * site
+
+    # NWell bodies over the tree and over the pair, both clear of the guard row
+    if polarity != "p":
+        raise MeracError(f"{name}: a gate with parallel branches is drawn as a P gate only")
+    tree_left = min(source.left, min(device.activ.left for device in tree.devices))
+    guard_left = min(device.activ.left for device in stack.devices)
+    guard_right = max(device.activ.right for device in stack.devices)
+    bodies = [(tree_left - primitives.NW_ENCLOSURE, BODY_BOTTOM,
+               tree_activ + primitives.NW_ENCLOSURE),
+              (left_switch.activ.left - primitives.NW_ENCLOSURE, BODY_BOTTOM,
+               width - nm(template.BODY_INSET))]
+    if bodies[0][2] > guard_left - primitives.NW_SPACE or \
+            bodies[1][0] < guard_right + primitives.NW_SPACE:
+        raise MeracError(f"{name}: an NWell body comes closer than {primitives.NW_SPACE} nm "
+                         f"to the guard row")
+    lowest = min(device.activ.bottom for device in tree.devices + switches.devices)
+    if lowest - primitives.NW_ENCLOSURE < BODY_BOTTOM:
+        raise MeracError(f"{name}: the tree and switch Activ reaches down to y {lowest} nm, "
+                         f"below the NWell body at {BODY_BOTTOM} nm plus its enclosure")
+
+    # Template
+    for layer, left, bottom, right_edge, top_edge in template.shapes(
+            width / 1000, [tuple(value / 1000 for value in body) for body in bodies]):
+        top.shapes(layout.layer(*primitives.LAYERS[layer])).insert(
+            db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
+
+    # Pins
+    ports = [(port, layer, db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
+             for port, layer, left, bottom, right_edge, top_edge in template.pins(width / 1000)]
+    for literal in order:
+        ports.append((literal, "Metal1", tops[literal].transformed(frame)))
+    for port, key in (("Y", "Y.pin"), ("Y_N", "Y_N.pin")):
+        ports.append((port, "Metal1", pair.terminals[key].transformed(frame)))
+    for port in ("Y", "Y_N"):
+        ports.append((port, "Metal2", pair.terminals[port + ".lane"].transformed(frame)))
+    for port, layer, box in ports:
+        top.shapes(layout.layer(*primitives.LAYERS[layer + ".pin"])).insert(box)
+        top.shapes(layout.layer(*primitives.LAYERS[layer + ".text"])).insert(
+            db.Text(port, db.Trans(box.center().x, box.center().y)))
+
+    top.flatten(True)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
+            layout.delete_cell_rec(cell.cell_index())
+    return layout
+
+
+def scal_xnor2_p():
+    return parallel_gate("scal_xnor2_p", "p", SCAL["scal_xnor2_p"], XNOR2)

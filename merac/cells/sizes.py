@@ -25,4 +25,39 @@ GATE = {
 SCAL = {
     "scal_inv_p": dict(GATE),
     "scal_inv_n": dict(GATE),
+    # The guards and restores keep the inverter's size because wider ones fight
+    # the rising rail and stop the overturn at ss and ss_cold.
+    "scal_xnor2_p": {
+        "pair":     (0.15, 0.13),
+        "switch":   (0.45, 0.13),   # one diffusion with the function devices
+        "function": (0.45, 0.13),   # two in series, widened for the slow corners
+        "source":   (0.15, 0.20),
+        "guard":    (0.15, 0.13),
+        "restore":  (0.15, 0.13),
+    },
+}
+
+# ---- Interface cells ---------------------------------------------------------
+INTERFACE = {
+    "in_cmos2dr": {
+        # Sized on the extracted cell, where the pass gate drives about 2 fF of
+        # wiring on its output, so that Y and Y_N cross VDD/2 within 4 ps.
+        "first_n":  (0.55, 0.13),
+        "first_p":  (0.70, 0.13),
+        "pass_n":   (0.35, 0.13),
+        "pass_p":   (0.60, 0.13),
+        "out_n":    (0.30, 0.13),
+        "out_p":    (0.45, 0.13),
+    },
+    # The drawn cell carries about 5 fF of wiring on S_N, so the input pair and
+    # tail are widened and the loads shortened to write the latch before
+    # the PC peak and to let Q fall within 0.4 ns of it at the slow corners.
+    "out_dr2cmos": {
+        "input":    (0.45, 0.13),
+        "tail":     (0.60, 0.13),
+        "pair":     (0.15, 0.13),
+        "load":     (0.15, 0.25),
+        "out_n":    (0.30, 0.13),
+        "out_p":    (0.45, 0.13),
+    },
 }

@@ -67,10 +67,10 @@ def swaps(bits, period, high=1):
     return " ".join(points)
 
 
-def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling=0.0):
-    """Sources, first-stage input and the cascade; vdd is a number or a
+def supplies(vdd, ramp, shift_p, shift_n, period=PERIOD):
+    """VDD, the sinusoidal PC and the bias lines; vdd is a number or a
     parameter in braces."""
-    lines = [
+    return [
         f"bdd vdd_src 0 v = {vdd} * {ramp}",
         "vdd vdd vdd_src 0",
         "vss vss 0 0",
@@ -81,6 +81,11 @@ def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling
         f"bbn vbn_src 0 v = max(0, min(v(vdd), v(pc) - {shift_n}))",
         "vbn vbn vbn_src 0",
     ]
+
+
+def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling=0.0):
+    """Sources, first-stage input and the cascade."""
+    lines = supplies(vdd, ramp, shift_p, shift_n, period)
 
     # First-stage input as an N gate output: the 1 rail at VDD and the 0 rail
     # riding PC, swapped at PC peaks
@@ -386,7 +391,7 @@ def compare(results, listed):
 def check_cases(probes):
     """The extracted cells over every case at the rated load and at the ends of
     the rate window, with coupled rails, with margins of rate and load, and each
-    probe's recorded misses."""
+    probe's recorded misses and the former misses that now pass."""
     cases = []
     for frequency in RATE_WINDOW_MHZ:
         corners = tuple(spice.CORNERS) if frequency == FREQUENCY / 1e6 else SLOW_CORNERS
@@ -396,9 +401,10 @@ def check_cases(probes):
     cases += matrix(gates.decided(RATED_LOAD_FF, MARGIN_MHZ, extracted=True), corners=SLOW_CORNERS)
     cases += matrix(gates.decided(MARGIN_LOAD_FF, extracted=True), corners=SLOW_CORNERS)
     for probe in probes:
-        if not probe.misses:
-            continue
-        for key in probe.misses:
+        clash = sorted(set(probe.misses) & set(probe.passed))
+        if clash:
+            raise MeracError(f"{probe.name}: {', '.join(clash)} is both a miss and passed")
+        for key in list(probe.misses) + list(probe.passed):
             parts = key.split("/")
             if len(parts) != 3:
                 raise MeracError(f"{probe.name}: miss '{key}' is not CORNER/START/PATTERN")

@@ -35,6 +35,7 @@ class Candidate:
     coupling_ff: float = 0.0
     frequency_mhz: float = 200.0
     extracted: bool = False
+    passed: dict = field(default_factory=dict)
 
     @property
     def period(self):
@@ -77,7 +78,8 @@ def load(path):
         raise MeracError(f"candidate file not found: {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise MeracError(f"{path}: {error}") from None
-    known = {"design", "topology", "shift_p", "shift_n", "sizes", "about", "misses"} | set(CONDITIONS)
+    known = {"design", "topology", "shift_p", "shift_n", "sizes", "about", "misses", "passed"} | \
+        set(CONDITIONS)
     unknown = sorted(set(data) - known)
     if unknown:
         raise MeracError(f"{path}: unknown key {', '.join(unknown)}")
@@ -95,6 +97,7 @@ def load(path):
         candidate.shift_n = float(data.get("shift_n", candidate.shift_n))
         candidate.about = data.get("about", "")
         candidate.misses = data.get("misses", {})
+        candidate.passed = data.get("passed", {})
         return candidate
 
     missing = sorted({"topology", "shift_p", "shift_n", "sizes"} - set(data))
@@ -104,7 +107,7 @@ def load(path):
              for polarity, roles in data["sizes"].items()}
     return Candidate(path.stem, data["topology"], float(data["shift_p"]),
                      float(data["shift_n"]), sizes, data.get("about", ""),
-                     data.get("misses", {}), **conditions)
+                     data.get("misses", {}), passed=data.get("passed", {}), **conditions)
 
 
 def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0, extracted=False):

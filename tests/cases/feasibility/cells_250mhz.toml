@@ -5,7 +5,8 @@ design   = "cells"
 load_ff  = 4.0
 frequency_mhz= 250.0
 
-# ---- Listed misses -----------------------------------------------------------
-[misses]
-"ss/legal/0111"     = "stage 1 1 rail at 0.734 V and 0 rail at 0.256 V at the PC peak"
-"ss_cold/legal/010" = "stage 1 1 rail at 0.909 V and 0 rail at 0.111 V at the PC peak"
+# ---- Former misses -----------------------------------------------------------
+# Both failed on the cells as first drawn and pass on the compacted cells.
+[passed]
+"ss/legal/0111"     = "stage 1 1 rail at 0.734 V and 0 rail at 0.256 V at the PC peak, first cells"
+"ss_cold/legal/010" = "stage 1 1 rail at 0.909 V and 0 rail at 0.111 V at the PC peak, first cells"

@@ -8,4 +8,4 @@ frequency_mhz= 300.0
 # ---- Listed misses -----------------------------------------------------------
 [misses]
 "ss/legal/010"       = "stage 1 never overturns at ss"
-"ss_cold/legal/0111" = "stage 1 never overturns at ss_cold"
+"ss_cold/legal/0111" = "stage 1 right only from cycle 17 at ss_cold"

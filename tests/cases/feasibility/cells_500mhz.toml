@@ -7,5 +7,9 @@ frequency_mhz= 500.0
 
 # ---- Listed misses -----------------------------------------------------------
 [misses]
-"tt/legal/0111" = "stage 1 1 rail at 0.965 V and 0 rail at 0.132 V at the PC peak"
 "ss/legal/010"  = "stage 1 never overturns at ss"
+
+# ---- Former misses -----------------------------------------------------------
+# Failed on the cells as first drawn and passes on the compacted cells.
+[passed]
+"tt/legal/0111" = "stage 1 1 rail at 0.965 V and 0 rail at 0.132 V at the PC peak, first cells"

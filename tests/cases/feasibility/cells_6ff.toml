@@ -4,7 +4,8 @@
 design   = "cells"
 load_ff  = 6.0
 
-# ---- Listed misses -----------------------------------------------------------
-[misses]
-"ss/legal/0111"      = "stage 1 1 rail at 0.973 V at the PC peak"
-"ss_cold/legal/0111" = "stage 3 1 rail at 0.908 V and 0 rail at 0.210 V at the PC peak"
+# ---- Former misses -----------------------------------------------------------
+# Both failed on the cells as first drawn and pass on the compacted cells.
+[passed]
+"ss/legal/0111"      = "stage 1 1 rail at 0.973 V at the PC peak, first cells"
+"ss_cold/legal/0111" = "stage 3 1 rail at 0.908 V and 0 rail at 0.210 V at the PC peak, first cells"

@@ -6,5 +6,5 @@ load_ff  = 8.0
 
 # ---- Listed misses -----------------------------------------------------------
 [misses]
-"ss/legal/010"       = "stage 1 never overturns at ss"
-"ss_cold/legal/0111" = "stage 1 overturns only at cycle 17 at ss_cold"
+"ss/legal/010"       = "stage 1 1 rail at 0.596 V at the PC peak"
+"ss_cold/legal/0111" = "stage 1 1 rail at 0.672 V at the PC peak"

@@ -7,4 +7,4 @@ coupling_ff= 1.5
 
 # ---- Listed misses -----------------------------------------------------------
 [misses]
-"ff/legal/0111" = "stage 3 0 rail at 0.127 V at the PC peak"
+"ff/legal/0111" = "stage 3 0 rail at 0.128 V at the PC peak"

@@ -7,5 +7,5 @@ load_ff  = 4.0
 
 # ---- Listed misses -----------------------------------------------------------
 [misses]
-"ss/legal/010"       = "stage 1 never overturns at ss"
-"ss_cold/legal/0111" = "stage 1 never overturns at ss_cold"
+"ss/legal/010"       = "stage 1 1 rail at 0.923 V at the PC peak"
+"ss_cold/legal/0111" = "stage 1 right only from cycle 17 at ss_cold"

@@ -1,0 +1,271 @@
+..  ---------------------------------------------------------------------------
+..  cells.rst
+..  Central cells of the MERAC library
+..  ---------------------------------------------------------------------------
+
+=====================
+MERAC central cells
+=====================
+
+1 Cells
+=======
+
+The central cells are the SCAL gates scal_inv_p, scal_inv_n and scal_xnor2_p, the
+static input in_cmos2dr and the sampling latch out_dr2cmos. Every one of them sits on
+the row template and passes drc, abutment, lvs, pex, lef and original in the sign-off
+run. The SCAL gates follow the topology of the MERAC row template, section 7. The
+cells are listed below with their drawn size. The figures of this document come
+from ``signoff run signoff/merac.toml`` on the tree that added scal_xnor2_p,
+in_cmos2dr and out_dr2cmos (2026-12-19), and areas are its lvs figures
+(CELL.area_um2).
+
+==============  ==========================  =====  ===========  ============
+Cell            Function                    Sites  Width (um)   Area (um²)
+==============  ==========================  =====  ===========  ============
+scal_inv_p      Y = !A, P gate              16     7.68         45.16
+scal_inv_n      Y = !A, N gate              16     7.68         45.16
+scal_xnor2_p    Y = !(A ^ B), P gate        40     19.20        112.90
+in_cmos2dr      Y = A, Y_N = !A, static     12     5.76         33.87
+out_dr2cmos     Q = A at the PC peak        18     8.64         50.80
+==============  ==========================  =====  ===========  ============
+
+The kit's cells of the same tasks are smaller, because their row is 3.78 um tall and
+holds neither the Metal2 tracks nor a tap ring. sg13g2_inv_2 and sg13g2_buf_1 take
+7.26 um² each, and sg13g2_dfrbp_1 holds one bit in 52.6 um² (from their LEF). One bit
+of a SCAL pipeline, scal_inv_p with scal_inv_n, takes 90.32 um². The sign-off goal
+pipeline_bit_area_um2 (at most 52.6 um²) is not met, and section 4 states what
+bounds it.
+
+2 scal_xnor2_p
+==============
+
+2.1 Circuit
+-----------
+
+scal_xnor2_p is a SCAL P gate with the sense pair, PC-gated switches and current
+source of scal_inv_p. Its evaluation tree is a DCVS tree of two levels (A and A_N
+from XP, then B and B_N), described to the EvalTree primitive as A.B+A_N.B_N for the
+Y side and A.B_N+A_N.B for the Y_N side (MERAC row template, section 7.1). The guards
+of each output are the dual of its side in NMOS, in series with the restore device
+gated by the other output, so the Y stack conducts for A != B and the Y_N stack for
+A = B. The devices are listed below.
+
+======  ===========  =============  =====  =====  ======  ==============
+Device  Role         Type           Drain  Gate   Source  W / L (um)
+======  ===========  =============  =====  =====  ======  ==============
+MP1     pair         sg13_lv_pmos   Y      Y_N    PC      0.15 / 0.13
+MP2     pair         sg13_lv_pmos   Y_N    Y      PC      0.15 / 0.13
+MP3     switch       sg13_lv_pmos   Y      PC     n1      0.45 / 0.13
+MP4     switch       sg13_lv_pmos   Y_N    PC     n2      0.45 / 0.13
+MP5     function     sg13_lv_pmos   m1     A      XP      0.45 / 0.13
+MP6     function     sg13_lv_pmos   m2     A_N    XP      0.45 / 0.13
+MP7     function     sg13_lv_pmos   n1     B      m1      0.45 / 0.13
+MP8     function     sg13_lv_pmos   n2     B_N    m1      0.45 / 0.13
+MP9     function     sg13_lv_pmos   n1     B_N    m2      0.45 / 0.13
+MP10    function     sg13_lv_pmos   n2     B      m2      0.45 / 0.13
+MP11    source       sg13_lv_pmos   XP     VBP    VDD     0.15 / 0.20
+MN12    guard        sg13_lv_nmos   Y      A      g1      0.15 / 0.13
+MN13    guard        sg13_lv_nmos   Y      B      g1      0.15 / 0.13
+MN14    guard        sg13_lv_nmos   g1     A_N    r1      0.15 / 0.13
+MN15    guard        sg13_lv_nmos   g1     B_N    r1      0.15 / 0.13
+MN16    restore      sg13_lv_nmos   r1     Y_N    VSS     0.15 / 0.13
+MN17    guard        sg13_lv_nmos   Y_N    A      g2      0.15 / 0.13
+MN18    guard        sg13_lv_nmos   Y_N    B_N    g2      0.15 / 0.13
+MN19    guard        sg13_lv_nmos   g2     A_N    r2      0.15 / 0.13
+MN20    guard        sg13_lv_nmos   g2     B      r2      0.15 / 0.13
+MN21    restore      sg13_lv_nmos   r2     Y      VSS     0.15 / 0.13
+======  ===========  =============  =====  =====  ======  ==============
+
+Two tree devices lie in series where the inverter has one, so they are 0.45 um wide.
+In sizing runs on the schematic, with wiring estimated from the extracted inverter
+(decks not in the repository), 0.35 um was the least that passed 4 fF at 200 MHz at
+the slow corners, and 0.45 um also kept the inverter's margins of 225 MHz and 5 fF. The
+switches share a diffusion with the tree and take its width. Wider guards and
+restore devices fight the rising rail and stop the overturn at ss and ss_cold, so
+they keep the inverter's size.
+
+2.2 Function
+------------
+
+The function bench places scal_xnor2_p between two scal_inv_n drivers and a
+scal_inv_n load, with 4 fF on every rail, at 200 MHz. After three cycles of 00 it
+applies 01, 11, 10, 00, 10, 11, 01 and 00, so each of the eight ordered pairs of
+vectors with different outputs occurs once and every vector follows a correctly
+stored opposite output (design review S3). Each vector is judged at the first PC
+peak after it reaches the gate. One more vector follows the last judged one,
+because an input change at the sampling point releases the guard that holds the 0
+rail. The figures of the sign-off run are listed below.
+
+============================  ==================  =========  =========  =========
+Row                           Limit               tt         ss         ss_cold
+============================  ==================  =========  =========  =========
+scal_xnor2_p_one_level        at most 0.10 V      0.016      0.024      0.014
+scal_xnor2_p_zero_level       at most 0.10 V      0.067      0.027      0.036
+scal_xnor2_p_wrong_samples    0                   0          0          0
+============================  ==================  =========  =========  =========
+
+Every vector reaches its levels at every corner. The first drawing of the cell ran
+its Y_N lane beside the VBN track and Y beside VBP, 1.69 fF and 0.86 fF to lines that
+follow PC, and missed both levels at ss and ss_cold (0 rail 0.390 V at ss_cold). Its
+outputs now keep the PC track between them and away from the bias tracks, with 3.7 fF
+on each output in all, 0.43 fF from Y_N to VBN and 1.01 fF between the outputs
+(``signoff extract``).
+
+tests/test_xnor.py runs the same bench on the schematic with MP10, the one tree device
+that only the 10 branch uses, lengthened to 10 um. Both vectors 10 after 11 and 10
+after 00 are then counted wrong, while the nominal schematic gives none.
+
+3 in_cmos2dr
+============
+
+3.1 Circuit
+-----------
+
+in_cmos2dr turns a static CMOS signal into the dual-rail input of a P gate. Y follows
+A through two inverters. Y_N follows A through a pass gate that is always on and one
+inverter, so that both paths have about the same delay. The devices are listed below.
+
+======  ===========  =============  =====  =====  ======  ==============
+Device  Role         Type           Drain  Gate   Source  W / L (um)
+======  ===========  =============  =====  =====  ======  ==============
+MP1     first_p      sg13_lv_pmos   an     A      VDD     0.70 / 0.13
+MN2     first_n      sg13_lv_nmos   an     A      VSS     0.55 / 0.13
+MP3     out_p        sg13_lv_pmos   Y      an     VDD     0.45 / 0.13
+MN4     out_n        sg13_lv_nmos   Y      an     VSS     0.30 / 0.13
+MN5     pass_n       sg13_lv_nmos   ad     VDD    A       0.35 / 0.13
+MP6     pass_p       sg13_lv_pmos   ad     VSS    A       0.60 / 0.13
+MP7     out_p        sg13_lv_pmos   Y_N    ad     VDD     0.45 / 0.13
+MN8     out_n        sg13_lv_nmos   Y_N    ad     VSS     0.30 / 0.13
+======  ===========  =============  =====  =====  ======  ==============
+
+The sizes were balanced on the extracted cell. The pass gate drives about 2 fF of
+wiring on ad, and in the sizing runs the sizes that balanced the schematic left Y_N
+87 ps late on the extracted cell. The PC, VBP and VBN tracks pass through the cell unused.
+
+3.2 Skew and change time
+------------------------
+
+The skew is the time between the 50% crossings of Y and Y_N, taken as the worst over
+rising and falling A with a 50 ps input edge, into the inputs of a scal_inv_p and 4 fF
+on each rail. Its limit is 25 ps. A P gate decides near the PC trough, and the rails
+of in_cmos2dr must not both sit on one side of its switching level then. With the
+inputs changed at legal times the gate gave correct levels with up to 400 ps of skew
+on the schematic in a probe that is not in the repository, so the limit is set by
+what the sized cell reaches with room for wiring. In another such probe a cell whose
+pass gate had lost its PMOS showed 427 ps at tt.
+
+A P gate is closed while PC is above VDD/2, so in_cmos2dr may change A anywhere from a
+quarter to three quarters of the period (trough at 0). The change-time bench sweeps
+the change over that half period in nine even steps, both ends included, once with A
+rising and once with A falling, and judges the scal_inv_p that it drives at every PC
+peak. The sample at the peak inside the window keeps the old value, and the next one
+carries the new one.
+
+The figures of the sign-off run are listed below.
+
+============================  ==================  =========  =========  =========
+Row                           Limit               tt         ss         ss_cold
+============================  ==================  =========  =========  =========
+in_cmos2dr_skew               at most 25 ps       1.9 ps     3.1 ps     5.3 ps
+in_cmos2dr_wrong_samples      0                   0          0          0
+in_cmos2dr_p_one_level        at most 0.10 V      0.004      0.016      0.009
+in_cmos2dr_p_zero_level       at most 0.10 V      0.114      0.078      0.069
+============================  ==================  =========  =========  =========
+
+Every sample carries the right value. The 0 rail misses its level at tt after a change
+at three quarters of the period with A rising, which is the last legal point: the
+scal_inv_p then reads 0.114 V at the next peak. A probe with ideal static inputs in
+place of in_cmos2dr (not in the repository) gave 0.131 V, so the miss belongs to the
+P gate fed full-swing inputs at the edge of its window, and not to in_cmos2dr. A
+change up to 0.6875 of the period passed at every corner (``python -m
+merac.studies.interface phases`` on the run folders of the bench). The row stays open in signoff/pending with its figure.
+
+4 out_dr2cmos
+=============
+
+4.1 Circuit
+-----------
+
+out_dr2cmos reads the output pair of a P gate and holds a static Q. An NMOS input pair
+on a tail gated by PC writes a latch of an NMOS sense pair and two long PMOS loads, and
+an inverter from S_N drives Q, so Q equals A. The sense pair has its own p-tap ring,
+strapped on Metal1 to VSS, and dummy poly on both sides. The devices are listed below.
+
+======  ===========  =============  =====  =====  ======  ==============
+Device  Role         Type           Drain  Gate   Source  W / L (um)
+======  ===========  =============  =====  =====  ======  ==============
+MN1     input        sg13_lv_nmos   S_N    A      T       0.45 / 0.13
+MN2     input        sg13_lv_nmos   S      A_N    T       0.45 / 0.13
+MN3     tail         sg13_lv_nmos   T      PC     VSS     0.60 / 0.13
+MN4     pair         sg13_lv_nmos   S      S_N    VSS     0.15 / 0.13
+MN5     pair         sg13_lv_nmos   S_N    S      VSS     0.15 / 0.13
+MP6     load         sg13_lv_pmos   S      S_N    VDD     0.15 / 0.25
+MP7     load         sg13_lv_pmos   S_N    S      VDD     0.15 / 0.25
+MP8     out_p        sg13_lv_pmos   Q      S_N    VDD     0.45 / 0.13
+MN9     out_n        sg13_lv_nmos   Q      S_N    VSS     0.30 / 0.13
+======  ===========  =============  =====  =====  ======  ==============
+
+4.2 Operation
+-------------
+
+The latch can be written only while PC and the 1 rail of the P gate are both high. The
+1 rail of a P gate rides PC from the trough, where the gate decided, so the latch is
+written on the rising half of PC, once PC has passed the write point, and holds from
+then until the rising half of the next cycle. The 0 rail stays at VSS and never
+writes. Sizing cannot move the write to the peak itself, because the write current is
+greatest there. Q is therefore judged over the half cycle with PC below VDD/2,
+through the trough, and its delay is taken from PC rising through VDD/2. The delay
+limit of 2.0 ns leaves a tenth of the period at 200 MHz for Q to settle before that
+half cycle begins. For the models of step 3 the cell is a latch that is open while PC
+is high, with the P gate's output valid over the whole open time.
+
+The write point is the level of PC, as a fraction of VDD, at which a 1 input riding PC
+overturns a latch holding the other value (DC sweep). Its limit of 0.85 keeps at least
+0.15 VDD of drive at the peak.
+
+The figures of the sign-off run are listed below.
+
+============================  ==================  =========  =========  =========
+Row                           Limit               tt         ss         ss_cold
+============================  ==================  =========  =========  =========
+out_dr2cmos_one_level         at most 0.10 V      0.0004     0.0003     0.0003
+out_dr2cmos_zero_level        at most 0.10 V      0.0010     0.0010     0.0007
+out_dr2cmos_wrong_samples     0                   0          0          0
+out_dr2cmos_delay             0 to 2.0 ns         1.04 ns    1.53 ns    1.53 ns
+out_dr2cmos_write_point       at most 0.85 VDD    0.65       0.66       0.76
+============================  ==================  =========  =========  =========
+
+5 Area
+======
+
+One bit of a SCAL pipeline takes 90.32 um², 1.7 times the 52.6 um² of
+sg13g2_dfrbp_1. The width of a SCAL inverter is set by one row of three
+diffusions across the cell, listed below from left to right.
+
+=======================================  ==========
+Item                                     Width (um)
+=======================================  ==========
+Activ keep-out at the left edge          0.62
+Tree device and switch, one diffusion    1.44
+Space to the ring                        0.24
+Pair in its tap ring, with dummy poly    2.70
+Space to the ring                        0.24
+Switch and tree device, one diffusion    1.44
+Activ keep-out at the right edge         0.62
+Total                                    7.30
+=======================================  ==========
+
+Fifteen sites hold 7.20 um, so the cell takes sixteen. The height does not
+help. PMOS Activ of a P gate can lie only between y 1.66 um (0.31 um of NWell
+spacing above the restore NMOS row) and 5.40 um (below the pSD of the n-tap
+strip), and the ring alone takes 1.67 to 1.78 um of that. A row of switches
+under the ring collides with it, because the switch gates need their contact on
+the PC track and the poly must clear the ring by 0.07 um (Gat.d). Nine sites,
+which the goal would need, are out of reach while every pair keeps its own ring
+and the template keeps three Metal2 tracks. The pending row of the goal states
+these bounds.
+
+A trial layout with the whole tree beside the pair took 42.3 um² a cell, but it
+added about 0.7 fF to Y and failed the feasibility margins of 225 MHz and 5 fF
+at the slow corners on its extracted netlist, so it was not kept. That layout is
+not in the repository.

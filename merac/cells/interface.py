@@ -1,0 +1,295 @@
+# ------------------------------------------------------------------------------
+# interface.py : static-to-dual-rail and sampling interface cells
+# ------------------------------------------------------------------------------
+import klayout.db as db
+
+from merac import primitives, static, template
+from merac.cells.sizes import INTERFACE
+from merac.primitives import M1_SPACE, M1_WIDTH, Canvas, nm
+from merac.tech import LAYERS, MeracError
+
+IN_PORTS = {
+    "A":   "INPUT",
+    "Y":   "OUTPUT",
+    "Y_N": "OUTPUT",
+    "PC":  "INPUT",
+    "VBP": "INPUT",
+    "VBN": "INPUT",
+    "VDD": "INOUT",
+    "VSS": "INOUT",
+}
+
+OUT_PORTS = {
+    "A":   "INPUT",
+    "A_N": "INPUT",
+    "Q":   "OUTPUT",
+    "PC":  "INPUT",
+    "VBP": "INPUT",
+    "VBN": "INPUT",
+    "VDD": "INOUT",
+    "VSS": "INOUT",
+}
+
+SIDE_MARGIN = 620               # NWell body inset plus NW.c or NW.d, kept by every device
+RING_CLEAR = 250                # input Activ to the outer edge of the pair's tap ring
+EDGE_METAL = 90                 # half of M1.b and Gat.b, so neighbours may come as close
+
+# Least spaces between two neighbouring primitives, per layer
+SPACES = {
+    "Activ":   210,
+    "GatPoly": 180,
+    "Cont":    180,
+    "Metal1":  M1_SPACE,
+    "Via1":    220,
+    "Metal2":  210,
+}
+
+
+# ---- Placement ---------------------------------------------------------------
+class Cell:
+    """One interface cell: primitive variants, free wiring and the template."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.wiring = self.layout.create_cell(name + "_wiring")
+        self.canvas = Canvas(self.layout, self.wiring)
+        self.shapes = []
+
+    def sketch(self, name, frame=db.Trans(), **values):
+        """Drawn terminals and shapes of a primitive at x = 0, without placing it."""
+        scratch = db.Layout()
+        scratch.dbu = self.layout.dbu
+        cell = scratch.create_cell(name)
+        drawn = primitives.draw(name, Canvas(scratch, cell), **values)
+        regions = {}
+        for layer in SPACES:
+            index = scratch.find_layer(*LAYERS[layer])
+            region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+            regions[layer] = region.merged().transformed(frame)
+        return drawn, regions
+
+    def offset(self, regions, start):
+        """Least x offset from start at which a sketch keeps every space to the placed shapes."""
+        x = start
+        while x < start + 20000:
+            move = db.Trans(x, 0)
+            if all((placed[layer].sized(space - 1) & regions[layer].transformed(move)).is_empty()
+                   for placed in self.shapes for layer, space in SPACES.items()):
+                return x
+            x += 5
+        raise MeracError(f"{self.top.name}: no legal place found for a primitive")
+
+    def place(self, name, x=None, frame=db.Trans(), **values):
+        """Place a primitive at x, or packed to the right of the last one placed."""
+        drawn, regions = self.sketch(name, frame, **values)
+        if x is None:
+            left = min(region.bbox().left for region in regions.values() if not region.is_empty())
+            x = self.offset(regions, self.shapes[-1]["Activ"].bbox().left - left)
+        cell = primitives.create(self.layout, name, **values)
+        move = db.Trans(x, 0) * frame
+        self.top.insert(db.CellInstArray(cell.cell_index(), move))
+        self.shapes.append({layer: region.transformed(db.Trans(x, 0))
+                            for layer, region in regions.items()})
+        box = db.Box(drawn.left, 0, drawn.right, 0).transformed(move)
+        drawn.left, drawn.right = box.left, box.right
+        drawn.terminals = {key: value.transformed(move) for key, value in drawn.terminals.items()}
+        drawn.devices = [device.moved(move) for device in drawn.devices]
+        return drawn
+
+    def box(self, layer, box):
+        self.canvas.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def link(self, y, left, right):
+        """Metal1 line at centre y from one vertical strap across to another."""
+        box = db.Box(min(left.left, right.left), y - M1_WIDTH // 2,
+                     max(left.right, right.right), y + M1_WIDTH // 2)
+        self.box("Metal1", box)
+        return box
+
+    def finish(self, right, bodies, ports):
+        """Template, pins and labels on a width of whole sites; flattens the cell."""
+        self.top.insert(db.CellInstArray(self.wiring.cell_index(), db.Trans()))
+        site = nm(template.SITE_WIDTH)
+        width = -(-right // site) * site
+
+        for layer, left, bottom, right_edge, top_edge in template.shapes(
+                width / 1000, [tuple(value / 1000 for value in body) for body in bodies]):
+            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(
+                db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
+
+        pins = [(port, layer, db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
+                for port, layer, left, bottom, right_edge, top_edge in template.pins(width / 1000)]
+        pins += [(port, "Metal1", box) for port, box in ports]
+        for port, layer, box in pins:
+            self.top.shapes(self.layout.layer(*LAYERS[layer + ".pin"])).insert(box)
+            self.top.shapes(self.layout.layer(*LAYERS[layer + ".text"])).insert(
+                db.Text(port, db.Trans(box.center().x, box.center().y)))
+
+        self.top.flatten(True)
+        for cell in list(self.layout.each_cell()):
+            if cell.cell_index() != self.top.cell_index() and cell.parent_cells() == 0:
+                self.layout.delete_cell_rec(cell.cell_index())
+        return self.layout
+
+
+def sizes_of(name, roles):
+    sizes = INTERFACE[name]
+    missing = [role for role in roles if role not in sizes]
+    if missing:
+        raise MeracError(f"{name}: no size for {', '.join(missing)} in the INTERFACE table")
+    return {role: sizes[role] for role in roles}
+
+
+def well_bodies(*groups):
+    """One NWell body per PMOS group, each bridged to the next so the well stays whole."""
+    bodies = []
+    for devices in groups:
+        box = db.Box()
+        for device in devices:
+            box += device.activ
+        bodies.append([box.left - primitives.NW_ENCLOSURE, box.bottom - primitives.NW_ENCLOSURE,
+                       box.right + primitives.NW_ENCLOSURE])
+    bodies.sort()
+    for body, following in zip(bodies, bodies[1:]):
+        body[2] = max(body[2], following[0])
+    return [tuple(body) for body in bodies]
+
+
+def cell_right(drawn, devices):
+    return max(max(part.right for part in drawn) + EDGE_METAL,
+               max(device.activ.right for device in devices) + SIDE_MARGIN)
+
+
+# ---- in_cmos2dr --------------------------------------------------------------
+def in_cmos2dr():
+    name = "in_cmos2dr"
+    sizes = sizes_of(name, ("first_n", "first_p", "pass_n", "pass_p", "out_n", "out_p"))
+    first = dict(wn=sizes["first_n"][0], ln=sizes["first_n"][1],
+                 wp=sizes["first_p"][0], lp=sizes["first_p"][1])
+    passing = dict(wn=sizes["pass_n"][0], ln=sizes["pass_n"][1],
+                   wp=sizes["pass_p"][0], lp=sizes["pass_p"][1])
+    out = dict(wn=sizes["out_n"][0], ln=sizes["out_n"][1],
+               wp=sizes["out_p"][0], lp=sizes["out_p"][1])
+    cell = Cell(name)
+
+    # Y_N inverter, pass gate, then the two inverters of Y, left to right
+    drawn, _ = cell.sketch("Inverter", drain="left", tie="vdd", **out)
+    activ_left = min(device.activ.left for device in drawn.devices)
+    complement = cell.place("Inverter", x=SIDE_MARGIN - activ_left, drain="left", tie="vdd", **out)
+    gate = cell.place("PassGate", **passing)
+    buffer_in = cell.place("Inverter", drain="right", tie="vss", **first)
+    buffer_out = cell.place("Inverter", drain="right", **out)
+
+    # Gate ties across the pass gate's straps on Metal2
+    canvas = cell.canvas
+    for y, ends in ((static.TIE_VDD_Y, (gate.terminals["vdd"], complement.terminals["tie"])),
+                    (static.TIE_VSS_Y, (gate.terminals["vss"], buffer_in.terminals["tie"]))):
+        canvas.lane(y, ends[0].center().x, ends[1].center().x)
+
+    # Channel links, each clear of the rail brought in beside it
+    low = static.TIE_VDD_Y - static.VIA_REACH - M1_SPACE - M1_WIDTH // 2
+    high = static.TIE_VSS_Y + static.VIA_REACH + M1_SPACE + M1_WIDTH // 2
+    cell.link(low, complement.terminals["A"], gate.terminals["left"])
+    link_a = cell.link(high, gate.terminals["right"], buffer_in.terminals["A"])
+    cell.link(nm(template.M2_TRACKS["PC"][0]), buffer_in.terminals["Y"], buffer_out.terminals["A"])
+
+    # Implant and well of the PMOS row
+    parts = (complement, gate, buffer_in, buffer_out)
+    pmos = [part.devices[1] for part in parts]
+    devices = [device for part in parts for device in part.devices]
+    primitives.psd_group(canvas, pmos)
+    ports = [("Y_N", complement.terminals["Y"]), ("Y", buffer_out.terminals["Y"]),
+             ("A", gate.terminals["right"]), ("A", link_a), ("A", buffer_in.terminals["A"])]
+    return cell.finish(cell_right(parts, devices), well_bodies(pmos), ports)
+
+
+# ---- out_dr2cmos -------------------------------------------------------------
+def out_dr2cmos():
+    name = "out_dr2cmos"
+    sizes = sizes_of(name, ("input", "tail", "pair", "load", "out_n", "out_p"))
+    cell = Cell(name)
+    mirror = db.Trans(db.Trans.M0, 0, nm(template.HEIGHT))
+
+    # Sense pair beside the A_N input device, as in an N gate
+    pair_values = dict(polarity="n", w=sizes["pair"][0], l=sizes["pair"][1], guarded=True,
+                       source="rail")
+    pair, _ = cell.sketch("SensePair", **pair_values)
+    input_leaf = primitives.device_leaf("n", *sizes["input"])
+    input_shape = primitives.leaf_shape(input_leaf)
+    input_width = input_shape.activ.width()
+    x_pair = SIDE_MARGIN + input_width + RING_CLEAR - pair.left
+
+    # Loads on the VDD side, their first gate one space past the pair's first drop
+    load_values = dict(polarity="p", w=sizes["load"][0], l=sizes["load"][1])
+    loads, _ = cell.sketch("LoadPair", **load_values)
+    x_loads = x_pair + pair.terminals["Y.drop"].right + M1_SPACE - loads.terminals["Y_N.gate"].left
+
+    # Each load gate is reached from the pair's lower gate pad above it, so the
+    # two jogs must not meet under the pair
+    def jog(upper, lower, x):
+        return db.Box(upper.left + x_pair, 0, upper.right + x_pair, 0) + \
+            db.Box(lower.left + x, 0, lower.right + x, 0)
+
+    first = jog(pair.terminals["Y_N.low"], loads.terminals["Y_N.gate"], x_loads)
+    second = jog(pair.terminals["Y.low"], loads.terminals["Y.gate"], x_loads)
+    wide = loads.terminals["Y.gate"].width() > primitives.M1_WIDE
+    if first.right + (primitives.M1_WIDE_SPACE if wide else M1_SPACE) > second.left:
+        raise MeracError(f"{name}: load gates of L = {sizes['load'][1]} um are too long to "
+                         f"reach from under the sense pair")
+
+    # The A input device leaves the ring clear and lets S_N drop past the
+    # second load gate, which reaches beyond the pair when the loads are long
+    drop_right = x_loads + loads.terminals["Y.gate"].right + M1_SPACE + M1_WIDTH
+    bar_right = input_shape.bars[0].right - input_shape.activ.left
+    gap = max(pair.right - pair.left + 2 * RING_CLEAR,
+              drop_right - SIDE_MARGIN - input_width - bar_right)
+    inputs = cell.place("LatchInput", x=SIDE_MARGIN, frame=mirror, polarity="n",
+                        w=sizes["input"][0], l=sizes["input"][1], tail_w=sizes["tail"][0],
+                        tail_l=sizes["tail"][1], gap=gap)
+    pair = cell.place("SensePair", x=x_pair, frame=mirror, **pair_values)
+    loads = cell.place("LoadPair", x=x_loads, frame=mirror, **load_values)
+
+    # Output inverter against the tail, its NMOS source on the tail's VSS strap
+    out_values = dict(drain="right", wn=sizes["out_n"][0], ln=sizes["out_n"][1],
+                      wp=sizes["out_p"][0], lp=sizes["out_p"][1])
+    inverter, _ = cell.sketch("Inverter", **out_values)
+    x_inverter = inputs.terminals["rail"].right + M1_SPACE - inverter.terminals["A"].left
+    inverter = cell.place("Inverter", x=x_inverter, **out_values)
+
+    # Latch wiring in the P frame
+    frame_cell = cell.layout.create_cell(name + "_frame")
+    canvas = Canvas(cell.layout, frame_cell)
+    cell.top.insert(db.CellInstArray(frame_cell.cell_index(), mirror))
+
+    def framed(part, key):
+        return part.terminals[key].transformed(mirror)
+
+    primitives.jumper(canvas, framed(inputs, "S"), framed(pair, "Y"))
+    primitives.jumper(canvas, framed(pair, "Y_N"), framed(inputs, "S_N"))
+    jog_y = primitives.STACK_JOG_Y
+    for upper, lower in (("Y_N.low", "Y_N.gate"), ("Y.low", "Y.gate")):
+        primitives.dogleg(canvas, framed(pair, upper), framed(loads, lower), jog_y)
+    drop, bar = framed(pair, "Y.drop"), framed(loads, "Y")
+    primitives.dogleg(canvas, drop, bar, bar.bottom, bar.height())
+
+    # S_N drops from the jumper to the input device, clear of the second load gate
+    drop, bar = framed(pair, "Y_N.drop"), framed(loads, "Y_N")
+    left = max(drop.left, framed(loads, "Y.gate").right + M1_SPACE)
+    drop = db.Box(left, drop.bottom, left + M1_WIDTH, framed(inputs, "S_N").top)
+    primitives.dogleg(canvas, drop, bar, bar.bottom, bar.height())
+
+    # S_N across the tail to the inverter gate, below the inverter's PMOS pad
+    riser = db.Box(drop.left, bar.bottom, drop.right, drop.top).transformed(mirror)
+    pad = inverter.devices[1].low_pads[0]
+    cell.link(pad.bottom - M1_SPACE - M1_WIDTH // 2, riser, inverter.terminals["A"])
+
+    # Implant and well of the PMOS parts
+    primitives.psd_group(cell.canvas, inverter.devices[1:])
+    devices = inputs.devices + pair.devices + loads.devices + inverter.devices
+    ports = [("A", inputs.terminals["A.pin"]), ("A_N", inputs.terminals["A_N.pin"]),
+             ("Q", inverter.terminals["Y"])]
+    parts = (inputs, pair, loads, inverter)
+    return cell.finish(cell_right(parts, devices),
+                       well_bodies(loads.devices, inverter.devices[1:]), ports)

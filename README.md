@@ -15,7 +15,27 @@ kit's own device generator, klayout.db PCells of the library MERAC place and
 wire those leaves into primitives, and each cell is assembled from primitives
 on one row template, described in the MERAC row template.
 
-## 1 Commands
+## 1 Cells
+
+The cells drawn so far are listed below. Areas are the lvs figures
+(CELL.area_um2) of `signoff run signoff/merac.toml` in the CI run of the
+landing that drew the interface cells and the xnor (2026-12-19). The MERAC
+central cells describe their circuits and figures.
+
+| Cell          | Function                      | Sites | Area (um²) |
+|---------------|-------------------------------|-------|------------|
+| scal_inv_p    | SCAL P gate, Y = !A           | 16    | 45.16      |
+| scal_inv_n    | SCAL N gate, Y = !A           | 16    | 45.16      |
+| scal_xnor2_p  | SCAL P gate, Y = !(A ^ B)     | 40    | 112.90     |
+| in_cmos2dr    | static to dual rail           | 12    | 33.87      |
+| out_dr2cmos   | sampling latch, dual rail to static | 18 | 50.80   |
+
+The row is 5.88 um tall against the kit's 3.78 um, so the cells are larger
+than the kit's. One bit of a SCAL pipeline (scal_inv_p and scal_inv_n) takes
+90.32 um² against 52.6 um² for sg13g2_dfrbp_1. That goal is open in
+signoff/pending with what bounds it.
+
+## 2 Commands
 
 Two commands are needed on a fresh machine.
 
@@ -31,7 +51,7 @@ tt, ss, ss_cold and ff from every start state, together with the listed misses
 of the candidates in tests/cases/feasibility/. GDS, extraction output and
 waveforms stay in build/, which is never committed.
 
-## 2 Sign-off
+## 3 Sign-off
 
 The project needs the command `signoff`, which is installed on the machine and
 is the project's sign-off. It is configured in signoff/merac.toml, with the
@@ -41,7 +61,7 @@ that everything that failed is listed in signoff/pending, which also holds
 every cell, bench, study, block and fault of the specification that is not
 built yet.
 
-## 3 Tools
+## 4 Tools
 
 The flow uses Magic 8.3, KLayout with its Python module, netgen, ngspice 45 and
 the IHP SG13G2 kit under PDK_ROOT, all as found on the machine, and the Python
@@ -49,15 +69,15 @@ packages of requirements.txt in a virtual environment that `make` builds. Every 
 the IHP models sets PDK=ihp-sg13g2. No package named in the specification had
 to be replaced.
 
-## 4 Contents
+## 5 Contents
 
 | Path              | Holds                                                      |
 |-------------------|------------------------------------------------------------|
-| merac/            | template, leaves, primitives, cells and view writers       |
-| merac/studies/    | feasibility bench, stated-level figures, gate candidates   |
-| benches/          | sign-off decks of the stated levels and the source current |
+| merac/            | template, leaves, primitives, static stages, cells and view writers |
+| merac/studies/    | feasibility bench, function benches of the central cells, gate candidates |
+| benches/          | sign-off decks of the levels, the xnor, the interface cells and the source current |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
-| doc/              | row template, gate topology, design review                 |
+| doc/              | row template, gate topology, central cells, design review  |
 | signoff/          | sign-off configuration, limits and the pending list        |
 | tests/            | unit tests, own test inputs (cases/) and faults (faults/)  |
