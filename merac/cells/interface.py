@@ -4,6 +4,7 @@
 import klayout.db as db
 
 from merac import primitives, static, template
+from merac.cells.scal import finish
 from merac.cells.sizes import INTERFACE
 from merac.primitives import M1_SPACE, M1_WIDTH, Canvas, nm
 from merac.tech import LAYERS, MeracError
@@ -122,16 +123,7 @@ class Cell:
         pins = [(port, layer, db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
                 for port, layer, left, bottom, right_edge, top_edge in template.pins(width / 1000)]
         pins += [(port, "Metal1", box) for port, box in ports]
-        for port, layer, box in pins:
-            self.top.shapes(self.layout.layer(*LAYERS[layer + ".pin"])).insert(box)
-            self.top.shapes(self.layout.layer(*LAYERS[layer + ".text"])).insert(
-                db.Text(port, db.Trans(box.center().x, box.center().y)))
-
-        self.top.flatten(True)
-        for cell in list(self.layout.each_cell()):
-            if cell.cell_index() != self.top.cell_index() and cell.parent_cells() == 0:
-                self.layout.delete_cell_rec(cell.cell_index())
-        return self.layout
+        return finish(self.layout, self.top, pins)
 
 
 def sizes_of(name, roles):

@@ -72,6 +72,20 @@ class Placer:
         return drawn
 
 
+def finish(layout, top, ports):
+    """Pin shapes and labels of (port, layer, box), then one flat cell."""
+    for port, layer, box in ports:
+        top.shapes(layout.layer(*primitives.LAYERS[layer + ".pin"])).insert(box)
+        top.shapes(layout.layer(*primitives.LAYERS[layer + ".text"])).insert(
+            db.Text(port, db.Trans(box.center().x, box.center().y)))
+
+    top.flatten(True)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
+            layout.delete_cell_rec(cell.cell_index())
+    return layout
+
+
 def scal_gate(name, polarity, sizes, sides=INVERTER):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -193,16 +207,7 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     # for a router's own Metal2 stub on the output straps below them.
     for port in ("Y", "Y_N"):
         ports.append((port, "Metal2", pair.terminals[port + ".lane"].transformed(frame)))
-    for port, layer, box in ports:
-        top.shapes(layout.layer(*primitives.LAYERS[layer + ".pin"])).insert(box)
-        top.shapes(layout.layer(*primitives.LAYERS[layer + ".text"])).insert(
-            db.Text(port, db.Trans(box.center().x, box.center().y)))
-
-    top.flatten(True)
-    for cell in list(layout.each_cell()):
-        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
-            layout.delete_cell_rec(cell.cell_index())
-    return layout
+    return finish(layout, top, ports)
 
 
 def _landing(canvas, x, y):
@@ -425,16 +430,7 @@ def parallel_gate(name, polarity, sizes, sides):
         ports.append((port, "Metal1", pair.terminals[key].transformed(frame)))
     for port in ("Y", "Y_N"):
         ports.append((port, "Metal2", pair.terminals[port + ".lane"].transformed(frame)))
-    for port, layer, box in ports:
-        top.shapes(layout.layer(*primitives.LAYERS[layer + ".pin"])).insert(box)
-        top.shapes(layout.layer(*primitives.LAYERS[layer + ".text"])).insert(
-            db.Text(port, db.Trans(box.center().x, box.center().y)))
-
-    top.flatten(True)
-    for cell in list(layout.each_cell()):
-        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
-            layout.delete_cell_rec(cell.cell_index())
-    return layout
+    return finish(layout, top, ports)
 
 
 def scal_xnor2_p():
