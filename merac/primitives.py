@@ -480,8 +480,7 @@ def series_path(devices):
         links.setdefault(drain, []).append((gate, source))
     if any(len(ends) > 2 for ends in links.values()) or \
             len(links.get("n1", [])) != 1 or len(links.get("n2", [])) != 1:
-        raise MeracError("the tree is not one series path from n2 through XP to n1; "
-                         "parallel branches are not drawn yet")
+        raise MeracError("the tree is not one series path from n2 through XP to n1")
     path, node, previous = [], "n2", None
     while node != "n1":
         gate, following = [link for link in links[node] if link[1] != previous][0]
@@ -614,8 +613,8 @@ def draw_restore_stack(canvas, polarity, sides, w, l):
     devices = stack_devices(sides)
     guards = [(gate, drain) for gate, drain, source in devices if source != "rail"]
     if len(guards) != 2 or {drain for gate, drain in guards} != set(OUTPUTS):
-        raise MeracError("a restore stack with more than one guard device per output "
-                         "is not drawn yet")
+        raise MeracError("a series tree with more than one guard device per output "
+                         "has no restore-stack drawing")
     inputs = {drain: gate for gate, drain in guards}
 
     # Guards are contacted below, where their inputs arrive along the rail, and
