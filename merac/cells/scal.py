@@ -86,6 +86,14 @@ def finish(layout, top, ports):
     return layout
 
 
+def gate_sizes(name, sizes):
+    """(W, L) of pair, switch, function, source and restore stack."""
+    if sizes["restore"] != sizes["guard"]:
+        raise MeracError(f"{name}: guard {sizes['guard']} and restore {sizes['restore']} differ, "
+                         f"but a restore stack is one diffusion of one size")
+    return [sizes[role] for role in ("pair", "switch", "function", "source", "guard")]
+
+
 def scal_gate(name, polarity, sizes, sides=INVERTER):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -97,14 +105,8 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     # Tree shape and sizes
     sides = list(sides)
     primitives.series_path(primitives.tree_devices(sides))
-    pair_w, pair_l = sizes["pair"]
-    switch_w, switch_l = sizes["switch"]
-    function_w, function_l = sizes["function"]
-    source_w, source_l = sizes["source"]
-    stack_w, stack_l = sizes["guard"]
-    if sizes["restore"] != sizes["guard"]:
-        raise MeracError(f"{name}: guard {sizes['guard']} and restore {sizes['restore']} differ, "
-                         f"but a restore stack is one diffusion of one size")
+    ((pair_w, pair_l), (switch_w, switch_l), (function_w, function_l),
+     (source_w, source_l), (stack_w, stack_l)) = gate_sizes(name, sizes)
     if switch_w != function_w:
         raise MeracError(f"{name}: switch width {switch_w} um and function width {function_w} um "
                          f"differ, but they share one diffusion")
@@ -210,16 +212,6 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     return finish(layout, top, ports)
 
 
-def _landing(canvas, x, y):
-    """Via1 with its Metal1 ends along x, so the landing keeps M1.e to the rail."""
-    half = primitives.VIA1 // 2
-    canvas.box("Via1", x - half, y - half, x + half, y + half)
-    landing = db.Box(x - half - primitives.VIA1_M1_END, y - half - primitives.VIA1_M1_ENCLOSURE,
-                     x + half + primitives.VIA1_M1_END, y + half + primitives.VIA1_M1_ENCLOSURE)
-    canvas.box("Metal1", landing.left, landing.bottom, landing.right, landing.top)
-    return landing
-
-
 def _input(stack, pad):
     """Input name of a guard gate pad of the restore stack."""
     for key, box in stack.terminals.items():
@@ -255,14 +247,8 @@ def parallel_gate(name, polarity, sizes, sides):
     canvas = placer.canvas
     literals = primitives.dcvs_literals(sides)
     sides = list(sides)
-    pair_w, pair_l = sizes["pair"]
-    switch_w, switch_l = sizes["switch"]
-    function_w, function_l = sizes["function"]
-    source_w, source_l = sizes["source"]
-    stack_w, stack_l = sizes["guard"]
-    if sizes["restore"] != sizes["guard"]:
-        raise MeracError(f"{name}: guard {sizes['guard']} and restore {sizes['restore']} differ, "
-                         f"but a restore stack is one diffusion of one size")
+    ((pair_w, pair_l), (switch_w, switch_l), (function_w, function_l),
+     (source_w, source_l), (stack_w, stack_l)) = gate_sizes(name, sizes)
     stack_polarity = primitives.opposite(polarity)
     half = primitives.M1_WIDTH // 2
     space = primitives.M1_SPACE

@@ -1,14 +1,13 @@
 # ------------------------------------------------------------------------------
 # levels.py : stated-level bench of the extracted SCAL gates
 # ------------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from pathlib import Path
 
 from merac import energy
 from merac.cells import sizes
 from merac.studies import feasibility
+from merac.studies.command import bench_main
 from merac.studies.feasibility import PERIOD, STAGES, expected, interpolate, rails, sample_time
 from merac.tech import MeracError
 
@@ -78,25 +77,7 @@ def post(folder):
 
 # ---- Command -----------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="merac.studies.levels")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("write", help="write the sign-off deck")
-    write.add_argument("path", nargs="?", default=str(DECK))
-    commands.add_parser("post", help="print the figures of a run in $SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    try:
-        if args.command == "write":
-            Path(args.path).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.path).write_text(deck())
-        else:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeracError("SIGNOFF_DIR is not set")
-            post(folder)
-    except MeracError as error:
-        print(f"merac.studies.levels: error: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return bench_main("merac.studies.levels", DECK, deck, post, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # xnor.py : function bench of scal_xnor2_p
 # ------------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -10,6 +8,7 @@ from pathlib import Path
 from merac import energy
 from merac.cells import sizes
 from merac.studies import feasibility
+from merac.studies.command import bench_main
 from merac.studies.feasibility import EDGE, PERIOD, interpolate
 from merac.tech import MeracError
 
@@ -155,25 +154,7 @@ def post(folder):
 
 # ---- Command -----------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="merac.studies.xnor")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("write", help="write the sign-off deck")
-    write.add_argument("path", nargs="?", default=str(DECK))
-    commands.add_parser("post", help="print the figures of a run in $SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    try:
-        if args.command == "write":
-            Path(args.path).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.path).write_text(deck())
-        else:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeracError("SIGNOFF_DIR is not set")
-            post(folder)
-    except MeracError as error:
-        print(f"merac.studies.xnor: error: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return bench_main("merac.studies.xnor", DECK, deck, post, argv)
 
 
 if __name__ == "__main__":
