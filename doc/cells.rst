@@ -15,8 +15,8 @@ static input in_cmos2dr and the sampling latch out_dr2cmos. Every one of them si
 the row template and passes drc, abutment, lvs, pex, lef and original in the sign-off
 run. The SCAL gates follow the topology of the MERAC row template, section 7. The
 cells are listed below with their drawn size. The figures of this document come
-from ``signoff run signoff/merac.toml`` on the tree that added scal_xnor2_p,
-in_cmos2dr and out_dr2cmos (2026-12-19), and areas are its lvs figures
+from ``signoff run signoff/merac.toml`` in the CI run of commit deaf8fe
+(2026-12-19, spec/values.csv of that run), and areas are its lvs figures
 (CELL.area_um2).
 
 ==============  ==========================  =====  ===========  ============

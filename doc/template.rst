@@ -254,7 +254,8 @@ the schematic changed to match.
 
 The couplings of the outputs are listed below beside those of scal_inv_p. They
 are sums of the capacitors between the named nets in the netlist that
-``signoff extract signoff/merac.toml`` writes to build/extracted.
+``signoff extract signoff/merac.toml`` writes to build/extracted, on the cells of
+commit deaf8fe.
 
 ===================  ===========  ============
 Coupling (fF)        scal_inv_p   scal_xnor2_p
@@ -419,8 +420,8 @@ cycles), with both rails high and with both rails low, and keep it.
 
 The levels are spec rows of scal_inv_p and scal_inv_n, measured on the
 extracted cells by the bench levels of ``signoff run signoff/merac.toml`` (a
-P-N-P-N cascade with 4 fF on every rail). The worst figures of that run at tt,
-ss and ss_cold are listed below.
+P-N-P-N cascade with 4 fF on every rail). The worst figures of that run in the
+CI run of commit deaf8fe at tt, ss and ss_cold are listed below.
 
 ==========================  ===========  ===========  ========
 Row                         Limit (V)    Worst (V)    Corner

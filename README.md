@@ -18,8 +18,8 @@ on one row template, described in the MERAC row template.
 ## 1 Cells
 
 The cells drawn so far are listed below. Areas are the lvs figures
-(CELL.area_um2) of `signoff run signoff/merac.toml` in the CI run of the
-landing that drew the interface cells and the xnor (2026-12-19). The MERAC
+(CELL.area_um2) of `signoff run signoff/merac.toml` in the CI run of commit
+deaf8fe (2026-12-19). The MERAC
 central cells describe their circuits and figures.
 
 | Cell          | Function                      | Sites | Area (um²) |
