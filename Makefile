@@ -8,7 +8,9 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 STAMP    := $(VENV)/.installed
 BUILD    := build
-CELLS    := scal_inv_p scal_inv_n scal_xnor2_p in_cmos2dr out_dr2cmos
+CELLS    := scal_inv_p scal_inv_n scal_xnor2_p in_cmos2dr out_dr2cmos \
+            merac_inv_1 merac_inv_2 merac_buf_1 merac_buf_4 merac_tiehi merac_tielo \
+            merac_tap merac_fill_1 merac_fill_2 merac_fill_4 merac_fill_8
 CONFIG   := signoff/merac.toml
 JOBS     ?= $(shell nproc)
 

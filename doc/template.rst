@@ -95,27 +95,60 @@ width (design review, section 4.2).
 3 Tap policy
 ============
 
-Every cell is tapped by itself. A p-tap strip runs along the VSS edge and an
-n-tap strip along the VDD edge, with one contact centred on every site, so the
-strips of abutted cells merge into one.
+Every cell is tapped by itself, and a row needs merac_tap only at its two ends,
+where it serves as the end cap. The ties of the library are listed below.
 
-Each cross-coupled pair has its own tap ring: an n-tap ring around the PMOS pair
-of a P gate and a p-tap ring in its own pSD ring around the NMOS pair of an N
-gate. The ring is 0.30 um of Activ with its inner edge 0.33 um from the pair's
-Activ (pSD.j 0.30 plus pSD.c1 0.03), or 0.07 um past the lower gate contacts
-of the pair (Gat.d) where those reach further. A dummy GatPoly line 0.07 um
-outside each end of the pair's diffusion (Gat.d) sits inside the ring. It runs
-0.20 um past the diffusion at both ends, so that a line beside a 0.15 um pair
-still holds 0.09 um² (Gat.e). The ring has one contact on each side, just
-above the output jumpers, because the gate straps cross its top and the output
-drops to the restore stacks cross its bottom.
+=============  ====================================================  =========================
+Tie            Where                                                 Cells
+=============  ====================================================  =========================
+p-tap strip    Activ y -0.15 to 0.15 over the full width, one        every cell
+               contact centred on every site
+n-tap strip    Activ y 5.73 to 6.03 in the NWell band, as above      every cell
+Pair ring      n-tap ring round a PMOS pair, or p-tap ring in its    scal_inv_p, scal_inv_n,
+               own pSD round an NMOS pair, strapped to its rail      scal_xnor2_p, out_dr2cmos
+Tap columns    p-tap column from the p-tap strip up to y 2.40 and    merac_tap
+               n-tap column in an NWell body from y 3.54 up to the
+               n-tap strip, 0.34 um wide, each strapped to its rail
+=============  ====================================================  =========================
+
+The strips of abutted cells merge into one along the row. Every NWell of a cell
+reaches the band, so every PMOS sits in a well tied by the n-tap strip, and
+every NMOS sits in substrate tied by the p-tap strip of its own cell. The
+latch-up rules LU.a and LU.b of the SG13G2 Layout Rules allow 20 um from any
+source or drain diffusion to a tie of its well or substrate. No device of a
+MERAC cell lies farther than the row height (5.88 um) from either strip, so a
+row holds the rules at any length and there is no greatest distance between
+merac_tap cells.
+
+merac_tap is three sites wide. It is placed at both ends of every row (the end
+cap of the OpenROAD tapcell step) and wherever a block wants more ties, for
+example beside a macro. The band, the pSD strip and the nBuLay block of a cell
+reach 0.24, 0.07 and 0.52 um past its side edges, so the end cap of a row
+reaches 0.52 um past the row's end, and a block keeps its macros and die edge
+that far away. The sign-off configuration names merac_tap as the library's
+tap, so the drc check judges every row cell placed between two merac_tap
+cells. A one-site cell checked alone with the kit's maximal rule set fails
+pSD.k and M2.d (design review, section 4.2), which no row can show, because the
+strips and tracks of its neighbours continue through it.
+
+3.1 Pair rings
+--------------
+
+Each cross-coupled pair has its own tap ring. The ring is 0.30 um of Activ with
+its inner edge 0.33 um from the pair's Activ (pSD.j 0.30 plus pSD.c1 0.03), or
+0.07 um past the lower gate contacts of the pair (Gat.d) where those reach
+further. A dummy GatPoly line 0.07 um outside each end of the pair's diffusion
+(Gat.d) sits inside the ring. It runs 0.20 um past the diffusion at both ends,
+so that a line beside a 0.15 um pair still holds 0.09 um² (Gat.e). The ring has
+one contact on each side, just above the output jumpers, because the gate
+straps cross its top and the output drops to the restore stacks cross its
+bottom.
 
 The left contact of the ring is strapped on Metal1 straight up to the upper
 rail of the P frame, which is VDD, the rail of the n-tap ring. The N gate is
 the same drawing mirrored about the PC track, so there the strap reaches VSS,
 the rail of its p-tap ring. The strap passes left of the cross-coupling
-straps and crosses only the Metal2 tracks. merac_tap will add ties where a
-block wants more and serve as the row end cap.
+straps and crosses only the Metal2 tracks.
 
 A pair whose shared source is a supply, such as the latch of a sampling cell,
 is drawn with its source strapped to the same upper rail instead of a Via1 onto

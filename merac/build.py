@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from merac import primitives
-from merac.cells import CELLS, PORTS
+from merac.cells import CELLS, CLASSES, PORTS
 from merac.tech import MeracError, check_kit
 from merac.views.lef import write_lef
 
@@ -29,7 +29,7 @@ def build(cells, out, kit):
         layout.write(str(gds), options)
         lef = out / "views" / "lef" / f"{name}.lef"
         lef.parent.mkdir(parents=True, exist_ok=True)
-        write_lef(gds, name, lef, PORTS[name])
+        write_lef(gds, name, lef, PORTS[name], CLASSES.get(name, "CORE"))
         print(f"built {name}")
 
 

@@ -258,11 +258,11 @@ def psd_group(canvas, devices):
                box.right + PSD_ENCLOSURE_X, box.top + PSD_ENCLOSURE_Y)
 
 
-def device_leaf(polarity, w, l, gate="top"):
+def device_leaf(polarity, w, l, gate="top", fingers=1):
     if polarity not in ("p", "n"):
         raise MeracError(f"polarity '{polarity}' is not p or n")
     device = "sg13_lv_pmos" if polarity == "p" else "sg13_lv_nmos"
-    return Leaf(device, round(w, 3), round(l, 3), gate=gate)
+    return Leaf(device, round(w, 3), round(l, 3), nf=fingers, gate=gate)
 
 
 def opposite(polarity):

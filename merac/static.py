@@ -8,10 +8,11 @@
 import klayout.db as db
 
 from merac import template
-from merac.primitives import (ACTIV_SPACE, M1_SPACE, M1_WIDE, M1_WIDE_SPACE, M1_WIDTH, PIN_TOP_Y,
-                              PSD_ENCLOSURE_Y, RAIL_Y, TAIL_LANE_Y, VIA1, VIA1_M1_ENCLOSURE,
-                              VIA1_M1_END, Drawn, bar_riser, device_leaf, leaf_shape, nm,
-                              pad_riser, pad_via, place_device, place_leaf, primitive, psd_group)
+from merac.primitives import (ACTIV_SPACE, CONT, CONT_ACTIV_ENCLOSURE, M1_SPACE, M1_WIDE,
+                              M1_WIDE_SPACE, M1_WIDTH, PIN_TOP_Y, PSD_ENCLOSURE_Y, RAIL_Y,
+                              TAIL_LANE_Y, VIA1, VIA1_M1_ENCLOSURE, VIA1_M1_END, Drawn, bar_riser,
+                              device_leaf, leaf_shape, nm, pad_riser, pad_via, place_device,
+                              place_leaf, primitive, psd_group)
 from merac.tech import LAYERS, MeracError
 
 # ---- Rows --------------------------------------------------------------------
@@ -76,21 +77,22 @@ def place_centred(canvas, leaf, pad, y_activ, top=False):
     return place_leaf(canvas, leaf, shape.activ.left - centre, bottom)
 
 
-def column(canvas, wn, ln, wp, lp):
-    """NMOS and PMOS with their gates on x = 0 and their pads in the channel."""
-    n_leaf = device_leaf("n", wn, ln, gate="top")
-    p_leaf = device_leaf("p", wp, lp, gate="bottom")
+def column(canvas, wn, ln, wp, lp, fingers=1):
+    """NMOS and PMOS with their first gates on x = 0 and their pads in the channel."""
+    n_leaf = device_leaf("n", wn, ln, gate="top", fingers=fingers)
+    p_leaf = device_leaf("p", wp, lp, gate="bottom", fingers=fingers)
     nmos = place_centred(canvas, n_leaf, leaf_shape(n_leaf).pads[0], nmos_row(n_leaf))
     pmos = place_centred(canvas, p_leaf, leaf_shape(p_leaf).low_pads[0], pmos_row(p_leaf), top=True)
     return nmos, pmos
 
 
-def outboard(nmos, pmos, side):
+def outboard(nmos, pmos, side, least=0):
     """Strap clear of both gate pads on one side, spanning the channel."""
     n_pad, p_pad = nmos.pads[0], pmos.low_pads[0]
     index = 0 if side == "left" else -1
     n_bar, p_bar = nmos.bars[index], pmos.bars[index]
     space = M1_WIDE_SPACE if max(n_pad.width(), p_pad.width()) > M1_WIDE else M1_SPACE
+    space = max(space, least)
     if side == "left":
         right = min(n_pad.left, p_pad.left) - space
         left = right - STRAP_WIDTH
@@ -118,11 +120,15 @@ SIDES = ("left", "right")
 TIES = ("none", "vdd", "vss")
 
 
-def draw_inverter(canvas, wn, ln, wp, lp, drain="right", tie="none"):
+def draw_inverter(canvas, wn, ln, wp, lp, drain="right", tie="none", fingers=1, out_space=0.0):
     if drain not in SIDES:
         raise MeracError(f"Inverter drain side '{drain}' is not one of {', '.join(SIDES)}")
     if tie not in TIES:
         raise MeracError(f"Inverter tie '{tie}' is not one of {', '.join(TIES)}")
+    if fingers != 1:
+        if tie != "none":
+            raise MeracError(f"Inverter tie '{tie}' needs one finger, not {fingers}")
+        return draw_fingers(canvas, wn, ln, wp, lp, drain, fingers, nm(out_space))
     nmos, pmos = column(canvas, wn, ln, wp, lp)
     source = "left" if drain == "right" else "right"
     index = {"left": 0, "right": -1}
@@ -133,7 +139,7 @@ def draw_inverter(canvas, wn, ln, wp, lp, drain="right", tie="none"):
     canvas.box("Metal1", gate.left, gate.bottom, gate.right, gate.top)
 
     # Output strap
-    out = outboard(nmos, pmos, drain)
+    out = outboard(nmos, pmos, drain, nm(out_space))
     canvas.box("Metal1", out.left, out.bottom, out.right, out.top)
     join(canvas, out, nmos.bars[index[drain]])
     join(canvas, out, pmos.bars[index[drain]])
@@ -163,6 +169,152 @@ def draw_inverter(canvas, wn, ln, wp, lp, drain="right", tie="none"):
 
     box = extent([nmos, pmos], *boxes)
     return Drawn(left=box.left, right=box.right, devices=[nmos, pmos], terminals=terminals)
+
+
+# Fingers alternate source and drain from a source at the left end. The drains
+# can't pass between the gate pads, so Metal2 lanes under the VBN track and
+# over the VBP track take them to one output strap beyond the last strap.
+DRAIN_LANE_N_Y = 750
+DRAIN_LANE_P_Y = 5130
+
+
+def draw_fingers(canvas, wn, ln, wp, lp, drain, fingers, out_space):
+    nmos, pmos = column(canvas, wn, ln, wp, lp, fingers)
+    for device, lane in ((nmos, DRAIN_LANE_N_Y), (pmos, DRAIN_LANE_P_Y)):
+        for bar in device.bars[1::2]:
+            if not bar.bottom + VIA_REACH <= lane <= bar.top - VIA_REACH:
+                raise MeracError(f"Inverter of {fingers} fingers: a drain strap from y {bar.bottom} "
+                                 f"to {bar.top} nm can't hold a Via1 at the lane y {lane} nm")
+
+    # Gate strap over every pad
+    pads = nmos.pads + pmos.low_pads
+    gate = db.Box(min(pad.left for pad in pads), nmos.pads[0].bottom,
+                  max(pad.right for pad in pads), pmos.low_pads[0].top)
+    canvas.box("Metal1", gate.left, gate.bottom, gate.right, gate.top)
+
+    # Sources to the rails
+    for bar in nmos.bars[0::2]:
+        canvas.box("Metal1", bar.left, 0, bar.right, bar.top)
+    for bar in pmos.bars[0::2]:
+        canvas.box("Metal1", bar.left, bar.bottom, bar.right, RAIL_Y)
+
+    # Output strap clear of the gate strap and of the end source straps, which
+    # join a rail and run beside it for more than 1 um (M1.e)
+    ends = [nmos.bars[0], pmos.bars[0]] if drain == "left" else [nmos.bars[-1], pmos.bars[-1]]
+    space = max(M1_SPACE, out_space)
+    if drain == "left":
+        right = min(gate.left - space, min(bar.left for bar in ends) - M1_WIDE_SPACE)
+        left = right - STRAP_WIDTH
+    else:
+        left = max(gate.right + space, max(bar.right for bar in ends) + M1_WIDE_SPACE)
+        right = left + STRAP_WIDTH
+    out = db.Box(left, DRAIN_LANE_N_Y - VIA_REACH, right, DRAIN_LANE_P_Y + VIA_REACH)
+    canvas.box("Metal1", out.left, out.bottom, out.right, out.top)
+
+    # Drains onto the lanes
+    x_out = out.center().x
+    for device, lane in ((nmos, DRAIN_LANE_N_Y), (pmos, DRAIN_LANE_P_Y)):
+        xs = [bar.center().x for bar in device.bars[1::2]]
+        for x in xs + [x_out]:
+            canvas.via1(x, lane)
+        canvas.lane(lane, min(xs + [x_out]), max(xs + [x_out]))
+
+    box = extent([nmos, pmos], out)
+    return Drawn(left=box.left, right=box.right, devices=[nmos, pmos],
+                 terminals={"A": gate, "Y": out})
+
+
+# ---- Tie stage ---------------------------------------------------------------
+DIODES = ("n", "p")
+
+
+def draw_tie_stage(canvas, wn, ln, wp, lp, diode="n"):
+    """Diode-connected device holding the gates, the other device driving the output."""
+    if diode not in DIODES:
+        raise MeracError(f"TieStage diode '{diode}' is not one of {', '.join(DIODES)}")
+    nmos, pmos = column(canvas, wn, ln, wp, lp)
+
+    # Gate strap between the two pads
+    n_pad, p_pad = nmos.pads[0], pmos.low_pads[0]
+    gate = db.Box(min(n_pad.left, p_pad.left), n_pad.bottom, max(n_pad.right, p_pad.right), p_pad.top)
+    canvas.box("Metal1", gate.left, gate.bottom, gate.right, gate.top)
+
+    # Sources to the rails
+    canvas.box("Metal1", nmos.bars[0].left, 0, nmos.bars[0].right, nmos.bars[0].top)
+    canvas.box("Metal1", pmos.bars[0].left, pmos.bars[0].bottom, pmos.bars[0].right, RAIL_Y)
+
+    # Drain straps on the right, split in the channel: the diode's strap turns
+    # into the gate strap beside its own pad, the other one is the output
+    strap = outboard(nmos, pmos, "right")
+    if diode == "n":
+        link = db.Box(gate.right, n_pad.bottom, strap.left, n_pad.bottom + M1_WIDTH)
+        held = db.Box(strap.left, strap.bottom, strap.right, link.top)
+        out = db.Box(strap.left, link.top + M1_SPACE, strap.right, strap.top)
+        join(canvas, held, nmos.bars[-1])
+        join(canvas, out, pmos.bars[-1])
+    else:
+        link = db.Box(gate.right, p_pad.top - M1_WIDTH, strap.left, p_pad.top)
+        held = db.Box(strap.left, link.bottom, strap.right, strap.top)
+        out = db.Box(strap.left, strap.bottom, strap.right, link.bottom - M1_SPACE)
+        join(canvas, held, pmos.bars[-1])
+        join(canvas, out, nmos.bars[-1])
+    for box in (link, held, out):
+        canvas.box("Metal1", box.left, box.bottom, box.right, box.top)
+
+    box = extent([nmos, pmos], strap)
+    return Drawn(left=box.left, right=box.right, devices=[nmos, pmos],
+                 terminals={"gate": gate, "Y": out})
+
+
+# ---- Well tie ----------------------------------------------------------------
+# A p-tap column rises from the VSS strip and an n-tap column hangs from the
+# n-tap strip in an NWell body, each with a Metal1 strap on its own rail.
+TIE_COLUMN = 340                # Activ, two Cnt.c enclosures round one contact
+CONTACT_PITCH = 340             # Cnt.a plus Cnt.b
+PTAP_TOP = 2400
+BODY_BOTTOM = 3300
+NTAP_ENCLOSURE = 240            # NW.e
+TAP_PSD_ENCLOSURE = 30          # pSD.c1
+
+
+def draw_well_tie(canvas, width):
+    template.site_count(width / 1000)
+    inset = nm(template.BODY_INSET)
+    if width - 2 * inset < TIE_COLUMN + 2 * NTAP_ENCLOSURE:
+        raise MeracError(f"WellTie of {width} nm has no room for an n-tap column in its NWell body")
+    centre = width // 2
+    left, right = centre - TIE_COLUMN // 2, centre + TIE_COLUMN // 2
+    band = nm(template.BAND_BOTTOM)
+    columns = ((0, PTAP_TOP), (BODY_BOTTOM + NTAP_ENCLOSURE, RAIL_Y))
+
+    # Diffusion, implant and well
+    for bottom, top in columns:
+        canvas.box("Activ", left, bottom, right, top)
+    canvas.box("pSD", left - TAP_PSD_ENCLOSURE, 0, right + TAP_PSD_ENCLOSURE,
+               PTAP_TOP + TAP_PSD_ENCLOSURE)
+
+    # Contacts on the pitch of the strip contact at each rail, which the
+    # column's centre shares in a cell of an odd number of sites
+    if width // nm(template.SITE_WIDTH) % 2 == 0:
+        raise MeracError(f"WellTie of {width} nm is an even number of sites, so its column "
+                         f"misses the strip contacts")
+    half = CONT // 2
+    reach = half + CONT_ACTIV_ENCLOSURE
+    y = CONTACT_PITCH
+    while y + reach <= PTAP_TOP:
+        canvas.box("Cont", centre - half, y - half, centre + half, y + half)
+        y += CONTACT_PITCH
+    y = RAIL_Y - CONTACT_PITCH
+    while y - reach >= columns[1][0]:
+        canvas.box("Cont", centre - half, y - half, centre + half, y + half)
+        y -= CONTACT_PITCH
+    strap = (M1_WIDTH + 1) // 2
+    canvas.box("Metal1", centre - strap, 0, centre + strap, PTAP_TOP)
+    canvas.box("Metal1", centre - strap, BODY_BOTTOM + NTAP_ENCLOSURE, centre + strap, RAIL_Y)
+
+    # The cell draws the NWell body with the template, which checks its edges
+    body = db.Box(inset, BODY_BOTTOM, width - inset, band)
+    return Drawn(left=0, right=width, terminals={"body": body})
 
 
 # ---- Pass gate ---------------------------------------------------------------
@@ -195,15 +347,30 @@ def draw_pass_gate(canvas, wn, ln, wp, lp):
 # ---- Declarations ------------------------------------------------------------
 STRING = db.PCellDeclarationHelper.TypeString
 DOUBLE = db.PCellDeclarationHelper.TypeDouble
+INT = db.PCellDeclarationHelper.TypeInt
 
 Inverter = primitive("Inverter", {
+    "wn":        (DOUBLE, 0.30),
+    "ln":        (DOUBLE, 0.13),
+    "wp":        (DOUBLE, 0.45),
+    "lp":        (DOUBLE, 0.13),
+    "drain":     (STRING, "right"),
+    "tie":       (STRING, "none"),
+    "fingers":   (INT, 1),
+    "out_space": (DOUBLE, 0.0),
+}, draw_inverter)
+
+TieStage = primitive("TieStage", {
     "wn":    (DOUBLE, 0.30),
     "ln":    (DOUBLE, 0.13),
     "wp":    (DOUBLE, 0.45),
     "lp":    (DOUBLE, 0.13),
-    "drain": (STRING, "right"),
-    "tie":   (STRING, "none"),
-}, draw_inverter)
+    "diode": (STRING, "n"),
+}, draw_tie_stage)
+
+WellTie = primitive("WellTie", {
+    "width": (INT, 1440),
+}, draw_well_tie)
 
 PassGate = primitive("PassGate", {
     "wn": (DOUBLE, 0.30),

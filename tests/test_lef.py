@@ -114,6 +114,38 @@ def test_command_line(tmp_path, capsys):
     assert "without a direction: VDD" in capsys.readouterr().err
 
 
+# ---- Macro class -------------------------------------------------------------
+def test_class_written(tmp_path):
+    gds = _save(_layout()[0], tmp_path)
+    text = write_lef(gds, "CELL", tmp_path / "core.lef", DIRECTIONS).read_text()
+    assert "  CLASS CORE ;" in text
+    text = write_lef(gds, "CELL", tmp_path / "spacer.lef", DIRECTIONS, "CORE SPACER").read_text()
+    assert "  CLASS CORE SPACER ;" in text
+    assert "  CLASS CORE ;" not in text
+
+
+def test_class_refused(tmp_path):
+    gds = _save(_layout()[0], tmp_path)
+    with pytest.raises(MeracError, match="'BLOCK' is not one of CORE, CORE SPACER, CORE WELLTAP"):
+        write_lef(gds, "CELL", tmp_path / "cell.lef", DIRECTIONS, "BLOCK")
+    assert not (tmp_path / "cell.lef").exists()
+
+
+def test_class_option(tmp_path, capsys):
+    gds = _save(_layout()[0], tmp_path)
+    ports = [f"--dir={name}={direction}" for name, direction in DIRECTIONS.items()]
+    tap = ["--class", "CORE WELLTAP"]
+    assert main([str(gds), "CELL", str(tmp_path / "tap.lef"), *tap, *ports]) == 0
+    assert "  CLASS CORE WELLTAP ;" in (tmp_path / "tap.lef").read_text()
+
+    # argparse exits with code 2 on an unknown class instead of returning 1
+    with pytest.raises(SystemExit) as stop:
+        main([str(gds), "CELL", str(tmp_path / "pad.lef"), "--class", "PAD", *ports])
+    assert stop.value.code == 2
+    assert "invalid choice: 'PAD'" in capsys.readouterr().err
+    assert not (tmp_path / "pad.lef").exists()
+
+
 # ---- Rejected inputs ---------------------------------------------------------
 def _outside_label(layout, cell):
     _label(layout, cell, "Metal1", "B", 480, 5000)

@@ -61,3 +61,41 @@ INTERFACE = {
         "out_p":    (0.45, 0.13),
     },
 }
+
+# ---- Static cells ------------------------------------------------------------
+# The inverters and buffers carry the total widths of the kit's cells of the
+# same drive, each stage in one finger where the row height allows it. W is
+# per finger.
+STATIC = {
+    "merac_inv_1": {
+        "n":           (0.74, 0.13),
+        "p":           (1.12, 0.13),
+    },
+    "merac_inv_2": {
+        "n":           (1.48, 0.13),
+        "p":           (2.24, 0.13),
+    },
+    "merac_buf_1": {
+        "first_n":     (0.55, 0.13),
+        "first_p":     (0.84, 0.13),
+        "out_n":       (0.74, 0.13),
+        "out_p":       (1.12, 0.13),
+    },
+    "merac_buf_4": {
+        "first_n":     (0.74, 0.13),
+        "first_p":     (1.68, 0.13),
+        "out_n":       (1.48, 0.13),
+        "out_p":       (2.24, 0.13),
+        "out_fingers": 2,
+    },
+    # The diode-connected device leaves the driving gate 0.2 to 0.5 V from its
+    # rail, which keeps the output at the rail because it carries no DC load
+    "merac_tiehi": {
+        "n":           (0.30, 0.13),
+        "p":           (1.12, 0.13),
+    },
+    "merac_tielo": {
+        "n":           (0.74, 0.13),
+        "p":           (0.30, 0.13),
+    },
+}

@@ -12,6 +12,7 @@ from merac.template import HEIGHT, SITE_NAME, SITE_WIDTH
 
 METALS = ("Metal1", "Metal2")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+CLASSES = ("CORE", "CORE SPACER", "CORE WELLTAP")
 
 USES = {
     "VDD": ("POWER",  True),
@@ -161,7 +162,9 @@ def _check_directions(directions, found, cell_name):
         raise MeracError(f"cell '{cell_name}': labelled ports without a direction: {', '.join(unknown)}")
 
 
-def write_lef(gds_path, cell, out_path, directions):
+def write_lef(gds_path, cell, out_path, directions, macro_class="CORE"):
+    if macro_class not in CLASSES:
+        raise MeracError(f"cell '{cell}': class '{macro_class}' is not one of {', '.join(CLASSES)}")
     layout, top = _load(gds_path, cell)
     box = _boundary(layout, top)
 
@@ -177,7 +180,7 @@ def write_lef(gds_path, cell, out_path, directions):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell}",
-        "  CLASS CORE ;",
+        f"  CLASS {macro_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell} 0 0 ;",
         f"  SIZE {_um(box.width())} BY {_um(box.height())} ;",
@@ -235,6 +238,7 @@ def main(argv=None):
     parser.add_argument("gds", help="cell layout (GDS)")
     parser.add_argument("cell", help="top cell name")
     parser.add_argument("out", help="LEF file to write")
+    parser.add_argument("--class", dest="macro_class", default="CORE", choices=CLASSES)
     parser.add_argument("--dir", dest="directions", action="append", type=_direction, default=[],
                         metavar="PORT=DIRECTION", help="INPUT, OUTPUT or INOUT; once per port")
     args = parser.parse_args(argv)
@@ -246,7 +250,7 @@ def main(argv=None):
         directions[name] = direction
 
     try:
-        write_lef(args.gds, args.cell, args.out, directions)
+        write_lef(args.gds, args.cell, args.out, directions, args.macro_class)
     except MeracError as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 1
