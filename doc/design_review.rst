@@ -370,10 +370,13 @@ findings are listed below.
        um², under 0.25 um²) and M2.d twice (the VBN and VBP tracks are 0.096 um², under
        0.144 um²), with or without the block.
      - medium
-     - Not a fault of this change. A one-site filler is checked between taps (`tap` in
-       the sign-off configuration, with a merac_tap of three sites or more) or drawn two
-       sites wide; the choice is made with the filler cells.
-     - Open in signoff/pending with cell:merac_fill_1.
+     - Not a fault of this change. merac_fill_1 is one site of the template, and the
+       sign-off configuration names merac_tap (three sites) as the library's tap, so the
+       drc check judges every row cell between taps. A row never shows the failure,
+       because the strips and tracks of the neighbours continue through the cell.
+     - The drc check of merac_fill_1 in the sign-off run (clean in the CI run of commit
+       fc93aa8), and the abutment sample. Alone, with the kit's maximal rule set, the
+       built cell of that commit still fails pSD.k once and M2.d twice.
    * - B3
      - The MERAC row template listed no block layer.
      - low

@@ -8,6 +8,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
+from layouts import build_cells, drawn_devices, region
 from merac import build, primitives, template
 from merac.cells import PORTS
 from merac.cells.interface import well_bodies
@@ -20,21 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("interface")
-    assert build.main([*CELLS, "--out", str(folder)]) == 0
-    layouts = {}
-    for name in CELLS:
-        layout = db.Layout()
-        layout.read(str(folder / "gds" / f"{name}.gds"))
-        layouts[name] = layout
-    return folder, layouts
-
-
-def region(layout, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return build_cells(tmp_path_factory.mktemp("interface"), CELLS)
 
 
 def boundary(layout):
@@ -123,12 +110,7 @@ def test_activ_clear_of_sides(built, name):
 @pytest.mark.parametrize("name", CELLS)
 def test_devices_follow_schematic(built, name):
     _, layouts = built
-    layout = layouts[name]
-    gates = (region(layout, "Activ") & region(layout, "GatPoly")).merged()
-    well = region(layout, "NWell") & region(layout, "pSD")
-    drawn = sorted(("p" if gate.inside(well) else "n", gate.bbox().height(), gate.bbox().width())
-                   for gate in (db.Region(polygon) for polygon in gates.each()))
-    assert drawn == schematic_devices(name)
+    assert drawn_devices(layouts[name]) == schematic_devices(name)
 
 
 def test_latch_pair_guarded(built):

@@ -7,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layouts import build_cells, drawn_devices, region
 from merac import build, primitives, template
-from merac.cells import standard
+from merac.cells import PORTS
 from merac.cells.sizes import STATIC
 from merac.tech import LAYERS, MeracError
 
@@ -31,35 +32,13 @@ CELLS = tuple(SITES)
 LOGIC = CELLS[:6]
 FILLERS = CELLS[7:]
 
-PORTS = {
-    "merac_inv_1": standard.INV_PORTS,
-    "merac_inv_2": standard.INV_PORTS,
-    "merac_buf_1": standard.BUF_PORTS,
-    "merac_buf_4": standard.BUF_PORTS,
-    "merac_tiehi": standard.TIEHI_PORTS,
-    "merac_tielo": standard.TIELO_PORTS,
-}
 TEMPLATE_PORTS = {"PC", "VBP", "VBN", "VDD", "VSS"}
 CLASSES = {"merac_tap": "CORE WELLTAP", **{name: "CORE SPACER" for name in FILLERS}}
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("standard")
-    assert build.main([*CELLS, "--out", str(folder)]) == 0
-    layouts = {}
-    for name in CELLS:
-        layout = db.Layout()
-        layout.read(str(folder / "gds" / f"{name}.gds"))
-        layouts[name] = layout
-    return folder, layouts
-
-
-def region(layout, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+    return build_cells(tmp_path_factory.mktemp("standard"), CELLS)
 
 
 def width_of(layout):
@@ -104,7 +83,7 @@ def test_lef_class_and_pins(built, name):
     text = (folder / "views" / "lef" / f"{name}.lef").read_text()
     expected = CLASSES.get(name, "CORE")
     assert re.findall(r"^  CLASS (.*) ;$", text, re.M) == [expected]
-    for port, direction in PORTS.get(name, standard.TRACKS).items():
+    for port, direction in PORTS[name].items():
         assert f"  PIN {port}\n    DIRECTION {direction} ;" in text
 
 
@@ -121,7 +100,9 @@ def test_ports_labelled(built, name):
             assert pins.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count(), \
                 f"label {shape.text_string} lies off its pin"
             labels.setdefault(shape.text_string, set()).add(metal)
-    assert set(labels) == set(PORTS.get(name, TEMPLATE_PORTS))
+    assert set(labels) == set(PORTS[name])
+    if name not in LOGIC:
+        assert set(labels) == TEMPLATE_PORTS
     for port in set(labels) - {"PC", "VBP", "VBN"}:
         assert labels[port] == {"Metal1"}
 
@@ -153,12 +134,7 @@ def test_activ_clear_of_sides(built, name):
 @pytest.mark.parametrize("name", LOGIC)
 def test_devices_follow_schematic(built, name):
     _, layouts = built
-    layout = layouts[name]
-    gates = (region(layout, "Activ") & region(layout, "GatPoly")).merged()
-    well = region(layout, "NWell") & region(layout, "pSD")
-    drawn = sorted(("p" if gate.inside(well) else "n", gate.bbox().height(), gate.bbox().width())
-                   for gate in (db.Region(polygon) for polygon in gates.each()))
-    assert drawn == schematic_devices(name)
+    assert drawn_devices(layouts[name]) == schematic_devices(name)
 
 
 # ---- Fillers and tap ---------------------------------------------------------

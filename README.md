@@ -18,9 +18,10 @@ on one row template, described in the MERAC row template.
 ## 1 Cells
 
 The cells drawn so far are listed below. Areas are the lvs figures
-(CELL.area_um2) of `signoff run signoff/merac.toml` in the CI run of commit
-deaf8fe (2026-12-19). The MERAC
-central cells describe their circuits and figures.
+(CELL.area_um2) of `signoff run signoff/merac.toml`, in the CI run of commit
+deaf8fe (2026-12-19) for the gates and interface cells and of commit fc93aa8
+(2026-12-20) for the rest. The MERAC central cells and the MERAC static, tie,
+tap and filler cells describe their circuits and figures.
 
 | Cell          | Function                      | Sites | Area (um²) |
 |---------------|-------------------------------|-------|------------|
@@ -29,11 +30,29 @@ central cells describe their circuits and figures.
 | scal_xnor2_p  | SCAL P gate, Y = !(A ^ B)     | 40    | 112.90     |
 | in_cmos2dr    | static to dual rail           | 12    | 33.87      |
 | out_dr2cmos   | sampling latch, dual rail to static | 18 | 50.80   |
+| merac_tiehi   | constant 1 (HI)               | 5     | 14.11      |
+| merac_tielo   | constant 0 (LO)               | 5     | 14.11      |
+| merac_tap     | well and substrate tie, row end cap | 3 | 8.47     |
+| merac_fill_1, _2, _4, _8 | fillers            | 1, 2, 4, 8 | 2.82 a site |
+
+The inverters and buffers carry the device widths of the kit's cells of the
+same drive. They are listed below beside those cells, with the input
+capacitance that the compare bench of the same run measured at tt on both
+(charge over swing, extracted cells) and the kit's typical Liberty value.
+
+| Cell        | Sites | Area (um²) | C in (fF) | Kit cell     | Sites | Area (um²) | C in (fF) | Liberty (fF) |
+|-------------|-------|------------|-----------|--------------|-------|------------|-----------|--------------|
+| merac_inv_1 | 5     | 14.11      | 3.51      | sg13g2_inv_1 | 3     | 5.44       | 3.10      | 2.87         |
+| merac_inv_2 | 5     | 14.11      | 5.85      | sg13g2_inv_2 | 4     | 7.26       | 5.98      | 5.67         |
+| merac_buf_1 | 7     | 19.76      | 3.24      | sg13g2_buf_1 | 4     | 7.26       | 2.64      | 2.26         |
+| merac_buf_4 | 8     | 22.58      | 4.33      | sg13g2_buf_4 | 8     | 14.52      | 4.13      | 3.70         |
 
 The row is 5.88 um tall against the kit's 3.78 um, so the cells are larger
-than the kit's. One bit of a SCAL pipeline (scal_inv_p and scal_inv_n) takes
-90.32 um² against 52.6 um² for sg13g2_dfrbp_1. That goal is open in
-signoff/pending with what bounds it.
+than the kit's: 1.56 times from the height alone, and 1.6 to 2.7 times in
+all, because every device keeps 0.62 um from the side edges for the NWell
+bodies of the template. One bit of a SCAL pipeline (scal_inv_p and
+scal_inv_n) takes 90.32 um² against 52.6 um² for sg13g2_dfrbp_1. That goal is
+open in signoff/pending with what bounds it.
 
 ## 2 Commands
 
@@ -75,9 +94,9 @@ to be replaced.
 |-------------------|------------------------------------------------------------|
 | merac/            | template, leaves, primitives, static stages, cells and view writers |
 | merac/studies/    | feasibility bench, function benches of the central cells, gate candidates |
-| benches/          | sign-off decks of the levels, the xnor, the interface cells and the source current |
+| benches/          | sign-off decks of the levels, the xnor, the interface cells, the source current and the static, tie and filler cells |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
-| doc/              | row template, gate topology, central cells, design review  |
+| doc/              | row template, gate topology, central cells, static cells, design review |
 | signoff/          | sign-off configuration, limits and the pending list        |
 | tests/            | unit tests, own test inputs (cases/) and faults (faults/)  |
