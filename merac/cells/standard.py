@@ -20,7 +20,6 @@ BUF_PORTS = {"A": "INPUT", "X": "OUTPUT", **TRACKS}
 TIEHI_PORTS = {"HI": "OUTPUT", **TRACKS}
 TIELO_PORTS = {"LO": "OUTPUT", **TRACKS}
 
-FILLER_SITES = (1, 2, 4, 8)
 TAP_SITES = 3
 
 # Source straps of the tall devices join a rail and run beside a neighbour's
