@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # __init__.py : MERAC cell registry
 # ------------------------------------------------------------------------------
-from merac.cells import interface, scal, standard
+from merac.cells import interface, placement, scal, standard
 
 CELLS = {
     "scal_inv_p":   scal.scal_inv_p,
@@ -34,11 +34,11 @@ PORTS = {
     "merac_buf_4":  standard.BUF_PORTS,
     "merac_tiehi":  standard.TIEHI_PORTS,
     "merac_tielo":  standard.TIELO_PORTS,
-    "merac_tap":    standard.TRACKS,
-    "merac_fill_1": standard.TRACKS,
-    "merac_fill_2": standard.TRACKS,
-    "merac_fill_4": standard.TRACKS,
-    "merac_fill_8": standard.TRACKS,
+    "merac_tap":    placement.TEMPLATE_PORTS,
+    "merac_fill_1": placement.TEMPLATE_PORTS,
+    "merac_fill_2": placement.TEMPLATE_PORTS,
+    "merac_fill_4": placement.TEMPLATE_PORTS,
+    "merac_fill_8": placement.TEMPLATE_PORTS,
 }
 
 # LEF class of the cells that are not plain CORE

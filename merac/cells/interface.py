@@ -4,32 +4,14 @@
 import klayout.db as db
 
 from merac import primitives, static, template
-from merac.cells.placement import RING_CLEAR, SIDE_MARGIN, Cell, cell_right, well_bodies
+from merac.cells.placement import (RING_CLEAR, SIDE_MARGIN, TEMPLATE_PORTS, Cell, cell_right,
+                                   well_bodies)
 from merac.cells.sizes import INTERFACE
 from merac.primitives import M1_SPACE, M1_WIDTH, Canvas, nm
 from merac.tech import MeracError
 
-IN_PORTS = {
-    "A":   "INPUT",
-    "Y":   "OUTPUT",
-    "Y_N": "OUTPUT",
-    "PC":  "INPUT",
-    "VBP": "INPUT",
-    "VBN": "INPUT",
-    "VDD": "INOUT",
-    "VSS": "INOUT",
-}
-
-OUT_PORTS = {
-    "A":   "INPUT",
-    "A_N": "INPUT",
-    "Q":   "OUTPUT",
-    "PC":  "INPUT",
-    "VBP": "INPUT",
-    "VBN": "INPUT",
-    "VDD": "INOUT",
-    "VSS": "INOUT",
-}
+IN_PORTS = {"A": "INPUT", "Y": "OUTPUT", "Y_N": "OUTPUT", **TEMPLATE_PORTS}
+OUT_PORTS = {"A": "INPUT", "A_N": "INPUT", "Q": "OUTPUT", **TEMPLATE_PORTS}
 
 
 # ---- Sizes -------------------------------------------------------------------

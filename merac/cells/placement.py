@@ -4,9 +4,17 @@
 import klayout.db as db
 
 from merac import primitives, template
-from merac.cells.scal import finish
 from merac.primitives import M1_SPACE, M1_WIDTH, Canvas, nm
 from merac.tech import LAYERS, MeracError
+
+# Ports of the template, which every cell carries
+TEMPLATE_PORTS = {
+    "PC":  "INPUT",
+    "VBP": "INPUT",
+    "VBN": "INPUT",
+    "VDD": "INOUT",
+    "VSS": "INOUT",
+}
 
 SIDE_MARGIN = 620               # NWell body inset plus NW.c or NW.d, kept by every device
 RING_CLEAR = 250                # input Activ to the outer edge of the pair's tap ring
@@ -21,6 +29,20 @@ SPACES = {
     "Via1":    220,
     "Metal2":  210,
 }
+
+
+def finish(layout, top, ports):
+    """Pin shapes and labels of (port, layer, box), then one flat cell."""
+    for port, layer, box in ports:
+        top.shapes(layout.layer(*LAYERS[layer + ".pin"])).insert(box)
+        top.shapes(layout.layer(*LAYERS[layer + ".text"])).insert(
+            db.Text(port, db.Trans(box.center().x, box.center().y)))
+
+    top.flatten(True)
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
+            layout.delete_cell_rec(cell.cell_index())
+    return layout
 
 
 # ---- Placement ---------------------------------------------------------------

@@ -4,40 +4,18 @@
 import klayout.db as db
 
 from merac import primitives, template
+from merac.cells.placement import SIDE_MARGIN, TEMPLATE_PORTS, finish
 from merac.cells.sizes import SCAL
 from merac.primitives import Canvas, nm
 from merac.tech import MeracError
 
-PORTS = {
-    "A":   "INPUT",
-    "A_N": "INPUT",
-    "Y":   "OUTPUT",
-    "Y_N": "OUTPUT",
-    "PC":  "INPUT",
-    "VBP": "INPUT",
-    "VBN": "INPUT",
-    "VDD": "INOUT",
-    "VSS": "INOUT",
-}
-
-XNOR_PORTS = {
-    "A":   "INPUT",
-    "A_N": "INPUT",
-    "B":   "INPUT",
-    "B_N": "INPUT",
-    "Y":   "OUTPUT",
-    "Y_N": "OUTPUT",
-    "PC":  "INPUT",
-    "VBP": "INPUT",
-    "VBN": "INPUT",
-    "VDD": "INOUT",
-    "VSS": "INOUT",
-}
+PORTS = {"A": "INPUT", "A_N": "INPUT", "Y": "OUTPUT", "Y_N": "OUTPUT", **TEMPLATE_PORTS}
+XNOR_PORTS = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "Y": "OUTPUT",
+              "Y_N": "OUTPUT", **TEMPLATE_PORTS}
 
 INVERTER = ("A", "A_N")
 XNOR2 = ("A.B+A_N.B_N", "A.B_N+A_N.B")
 
-SIDE_MARGIN = 620               # NWell body inset plus NW.c or NW.d, kept by every device
 RING_MARGIN = 550               # NWell body inset plus NW.e, kept by the n-tap ring
 RING_CLEAR = 240                # tree Activ to the outer edge of the pair's tap ring
 
@@ -70,20 +48,6 @@ class Placer:
         drawn.terminals = {key: box.transformed(move) for key, box in drawn.terminals.items()}
         drawn.devices = [device.moved(move) for device in drawn.devices]
         return drawn
-
-
-def finish(layout, top, ports):
-    """Pin shapes and labels of (port, layer, box), then one flat cell."""
-    for port, layer, box in ports:
-        top.shapes(layout.layer(*primitives.LAYERS[layer + ".pin"])).insert(box)
-        top.shapes(layout.layer(*primitives.LAYERS[layer + ".text"])).insert(
-            db.Text(port, db.Trans(box.center().x, box.center().y)))
-
-    top.flatten(True)
-    for cell in list(layout.each_cell()):
-        if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
-            layout.delete_cell_rec(cell.cell_index())
-    return layout
 
 
 def gate_sizes(name, sizes):

@@ -2,23 +2,15 @@
 # standard.py : static, tie, tap and filler cells
 # ------------------------------------------------------------------------------
 from merac import primitives, template
-from merac.cells.placement import SIDE_MARGIN, Cell, cell_right, well_bodies
+from merac.cells.placement import SIDE_MARGIN, TEMPLATE_PORTS, Cell, cell_right, well_bodies
 from merac.cells.sizes import STATIC
 from merac.primitives import M1_WIDE_SPACE, nm
 from merac.tech import MeracError
 
-TRACKS = {
-    "PC":  "INPUT",
-    "VBP": "INPUT",
-    "VBN": "INPUT",
-    "VDD": "INOUT",
-    "VSS": "INOUT",
-}
-
-INV_PORTS = {"A": "INPUT", "Y": "OUTPUT", **TRACKS}
-BUF_PORTS = {"A": "INPUT", "X": "OUTPUT", **TRACKS}
-TIEHI_PORTS = {"HI": "OUTPUT", **TRACKS}
-TIELO_PORTS = {"LO": "OUTPUT", **TRACKS}
+INV_PORTS = {"A": "INPUT", "Y": "OUTPUT", **TEMPLATE_PORTS}
+BUF_PORTS = {"A": "INPUT", "X": "OUTPUT", **TEMPLATE_PORTS}
+TIEHI_PORTS = {"HI": "OUTPUT", **TEMPLATE_PORTS}
+TIELO_PORTS = {"LO": "OUTPUT", **TEMPLATE_PORTS}
 
 TAP_SITES = 3
 
