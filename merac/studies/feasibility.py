@@ -14,6 +14,7 @@ import numpy as np
 
 from merac import energy, spice
 from merac.studies import gates
+from merac.template import SITE_WIDTH
 from merac.tech import MeracError, pdk_root
 
 # ---- Bench values ------------------------------------------------------------
@@ -38,6 +39,10 @@ PATTERNS = {"010": (0, 1, 0), "0111": (0, 1, 1, 1)}
 STARTS = ("legal", "rest", "high", "low")
 SETTLE_CYCLES = 2
 EXTRACTED = "build/extracted"
+
+# A filled row loads VBP and VBN with the spacers bench figure (0.1 fF/um)
+# over the four cells of a cascade.
+TRACK_LOAD = 0.1e-15 * len(STAGES) * 16 * SITE_WIDTH
 
 # Stated levels at the sampling point, below VDD for the 1 rail and above VSS
 # for the 0 rail
