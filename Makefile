@@ -14,7 +14,7 @@ CELLS    := scal_inv_p scal_inv_n scal_xnor2_p in_cmos2dr out_dr2cmos \
 CONFIG   := signoff/merac.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells views extract test feasibility signoff check clean
+.PHONY: all cells views extract test feasibility candidates signoff check clean
 
 all: cells
 
@@ -42,6 +42,15 @@ feasibility: extract
 	$(PYTHON) -m merac.studies.feasibility tests/cases/feasibility/*.toml \
 	    --check signoff/pending --extracted $(BUILD)/extracted --out $(BUILD)/feasibility \
 	    --jobs $(JOBS)
+
+# Candidates table of the gate topology (MERAC row template, section 7.4)
+CANDIDATES := paper return_pair rail_pair rail_pair_long_source gated_long_source gated_shifted \
+              self_switch released_pc_bias released
+
+candidates: extract
+	$(PYTHON) -m merac.studies.feasibility \
+	    $(foreach name,$(CANDIDATES),tests/cases/feasibility/$(name).toml) \
+	    --decided --cells --study --extracted $(BUILD)/extracted --out $(BUILD)/study --jobs $(JOBS)
 
 signoff: cells
 	signoff run $(CONFIG)

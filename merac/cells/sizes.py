@@ -22,6 +22,35 @@ GATE = {
     "restore":  (0.15, 0.13),
 }
 
+# ---- Energy-recovering gate (decided, not drawn yet) -------------------------
+# The switches take their own output on the gate, so a source branch closes once
+# its output has risen. The release devices clear the output whose input is 1
+# while the tail XP is high near the PC trough, and the reset device empties XP
+# as PC rises. The longer source halves the charge that a branch passes into an
+# output which is already 1.
+RELEASED_TOPOLOGY = "released"
+
+RELEASED = {
+    "pair":     (0.15, 0.13),
+    "switch":   (0.15, 0.13),
+    "function": (0.15, 0.13),
+    "source":   (0.15, 0.40),
+    "guard":    (0.15, 0.13),
+    "restore":  (0.15, 0.13),
+    "release":  (0.15, 0.13),
+    "reset":    (0.15, 0.13),
+}
+
+# Bias shifter pair: a copy of each source, diode-connected, sets the line's
+# resting level from its rail, and a MIM capacitor carries PC's swing on top.
+# The long limiters keep the reference below 0.4 uA at tt.
+SHIFTER = {
+    "limiter_p":  (0.15, 100.0),    # NMOS, VBP reference to VSS
+    "limiter_n":  (0.15, 60.0),     # PMOS, VBN reference to VDD
+    "resistor":   (0.15, 4.0),      # each device of the two transmission gates
+    "coupling":   (3.0, 3.0),       # cap_cmim W, L
+}
+
 SCAL = {
     "scal_inv_p": dict(GATE),
     "scal_inv_n": dict(GATE),

@@ -7,13 +7,13 @@ import math
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from merac import energy, spice
-from merac.studies import gates
+from merac.studies import gates, shifter
 from merac.template import SITE_WIDTH
 from merac.tech import MeracError, pdk_root
 
@@ -115,9 +115,15 @@ def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling
 
 PROBES = ["v(pc)", "i(vpc)", "v(vdd)", "i(vdd)", "v(vbp)", "i(vbp)", "v(vbn)", "i(vbn)"] + \
     [f"v({node})" for index in range(1, len(STAGES) + 1) for node in rails(index)]
+SHIFTER_PROBES = ["v(shp)", "i(vshp)", "i(vss)"]
 
 
-def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED):
+def probes(candidate):
+    return PROBES + (SHIFTER_PROBES if candidate.bias == "shifter" else ["i(vss)"])
+
+
+def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED, troughs=None):
+    """troughs: levels of the shifter's lines at a PC trough, to start a settled run."""
     if start not in STARTS:
         raise MeracError(f"unknown start '{start}' (known: {', '.join(STARTS)})")
     point = spice.corner(corner)
@@ -127,6 +133,8 @@ def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED):
 
     lines = [f"MERAC feasibility {candidate.name} {corner} {start} {pattern}"]
     lines += spice.model_lines(point)
+    if candidate.bias == "shifter":
+        lines.append(shifter.CAP_LIB)
     if candidate.extracted:
         cells = {"p": "scal_inv_p", "n": "scal_inv_n"}
         for cell in cells.values():
@@ -138,12 +146,21 @@ def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED):
         cells = {"p": "gate_p", "n": "gate_n"}
         lines += gates.subckt("gate_p", "p", candidate) + gates.subckt("gate_n", "n", candidate)
     ramp = f"min(1, time / {RAMP_CYCLES * period:.6e})" if start == "rest" else "1"
-    lines += body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits, cells,
-                  candidate.load_ff * 1e-15, period, candidate.coupling_ff * 1e-15)
+    cascade = body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits, cells,
+                   candidate.load_ff * 1e-15, period, candidate.coupling_ff * 1e-15)
+
+    # Bias lines
+    if candidate.bias == "shifter":
+        cascade = [line for line in cascade if not line.startswith(("bbp ", "bbn "))]
+        cascade += shifter.lines(candidate.sizes["p"]["source"], candidate.sizes["n"]["source"],
+                                 vdd, TRACK_LOAD)
+    else:
+        cascade += [f"cbptrack vbp 0 {TRACK_LOAD:.4e}", f"cbntrack vbn 0 {TRACK_LOAD:.4e}"]
+    lines += cascade
 
     # Start state
     if start in ("legal", "high", "low"):
-        values = {}
+        values = dict(troughs or {})
         for index, polarity in enumerate(STAGES, start=1):
             out, out_n = rails(index)
             if start == "legal":
@@ -161,7 +178,7 @@ def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED):
         (" uic" if start == "rest" else ""),
         ".control",
         "run",
-        "wrdata cascade.dat " + " ".join(PROBES),
+        "wrdata cascade.dat " + " ".join(probes(candidate)),
         ".endc",
         ".end",
     ]
@@ -170,6 +187,11 @@ def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED):
 
 VECTORS = ["pc", "pc_branch", "vdd", "vdd_branch", "vbp", "vbp_branch", "vbn", "vbn_branch"] + \
     [name for index in range(1, len(STAGES) + 1) for name in rails(index)]
+
+
+def vectors(candidate):
+    extra = ["shp", "shp_branch", "vss_branch"] if candidate.bias == "shifter" else ["vss_branch"]
+    return VECTORS + extra
 
 
 # ---- Judgement ---------------------------------------------------------------
@@ -202,6 +224,8 @@ class Result:
     passed: bool
     reason: str
     energy_fj: float
+    vdd_charge_fc: float = math.nan
+    vss_charge_fc: float = math.nan
 
 
 def interpolate(time, values, at):
@@ -263,47 +287,80 @@ def judge(wave, bits, vdd, first_legal, period=PERIOD):
     return stages, reason
 
 
-def cycle_energy(wave, period=PERIOD):
-    sources = [(wave[name], wave[name + "_branch"]) for name in ("pc", "vdd", "vbp", "vbn")]
+def energy_sources(candidate):
+    """Every source that feeds the cascade. With the shifter pair the meters on
+    VBP and VBN carry charge that PC and the pair's own supply already count."""
+    if candidate.bias == "shifter":
+        return ("pc", "vdd", "shp")
+    return ("pc", "vdd", "vbp", "vbn")
+
+
+def cycle_energy(wave, period=PERIOD, names=("pc", "vdd", "vbp", "vbn")):
+    sources = [(wave[name], wave[name + "_branch"]) for name in names]
     return energy.total(wave["time"], sources, period, ENERGY_CYCLES)
+
+
+def data_window(wave, period):
+    """The run up to the last data cycle, so that the energy window holds whole
+    repeats of the data and none of the flush cycles."""
+    keep = wave["time"] <= CYCLES * period * (1 + 1e-9)
+    return {name: values[keep] for name, values in wave.items()}
+
+
+def supply_charges(wave, candidate):
+    """Charge a cycle taken from VDD (the shifter's supply included) and given to VSS."""
+    period = candidate.period
+    from_vdd = energy.charge_per_cycle(wave["time"], wave["vdd_branch"], period, ENERGY_CYCLES)
+    if candidate.bias == "shifter":
+        from_vdd += energy.charge_per_cycle(wave["time"], wave["shp_branch"], period, ENERGY_CYCLES)
+    into_vss = -energy.charge_per_cycle(wave["time"], wave["vss_branch"], period, ENERGY_CYCLES)
+    return from_vdd, into_vss
 
 
 def run_case(candidate, corner, start, pattern, folder, extracted_dir=EXTRACTED):
     folder = Path(folder)
-    spice.run(deck(candidate, corner, start, pattern, extracted_dir), folder, "cascade")
-    wave = energy.read_wrdata(folder / "cascade.dat", VECTORS)
-    vdd = spice.corner(corner).vdd
+    point = spice.corner(corner)
+    troughs = None
+    if candidate.bias == "shifter" and start != "rest":
+        levels = shifter.trough_levels(point, candidate.period, candidate.sizes["p"]["source"],
+                                       candidate.sizes["n"]["source"], TRACK_LOAD, folder)
+        troughs = dict(zip(("vbp_src", "vbn_src"), levels))
+    spice.run(deck(candidate, corner, start, pattern, extracted_dir, troughs), folder, "cascade")
+    wave = energy.read_wrdata(folder / "cascade.dat", vectors(candidate))
     first_legal = RAMP_CYCLES if start == "rest" else 0
-    stages, reason = judge(wave, data(pattern), vdd, first_legal, candidate.period)
+    stages, reason = judge(wave, data(pattern), point.vdd, first_legal, candidate.period)
+    window = data_window(wave, candidate.period)
+    from_vdd, into_vss = supply_charges(window, candidate)
     return Result(candidate.name, corner, start, pattern, stages, not reason, reason,
-                  round(cycle_energy(wave, candidate.period) * 1e15, 2))
+                  round(cycle_energy(window, candidate.period, energy_sources(candidate)) * 1e15, 2),
+                  round(from_vdd * 1e15, 3), round(into_vss * 1e15, 3))
 
 
 # ---- Static reference --------------------------------------------------------
 STATIC_LOAD = 3e-15
 
 
-def static_deck(corner, pattern):
+def static_deck(corner, pattern, load=STATIC_LOAD, period=PERIOD):
     point = spice.corner(corner)
     bits = data(pattern)
     cells = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = [f"MERAC feasibility static chain {corner} {pattern}"]
     lines += spice.model_lines(point)
     lines += [f".include {cells}", f"vdd vdd 0 {point.vdd}", "vss vss 0 0"]
-    lines.append(f"vin s0 0 pwl({swaps(bits, PERIOD, point.vdd)})")
+    lines.append(f"vin s0 0 pwl({swaps(bits, period, point.vdd)})")
     for index in range(1, len(STAGES) + 1):
         lines += [f"x{index} s{index} s{index - 1} vdd vss sg13g2_inv_1",
-                  f"c{index} s{index} 0 {STATIC_LOAD:.3e}"]
-    lines += [f".tran {STEP:.3e} {(CYCLES + FLUSH) * PERIOD:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
+                  f"c{index} s{index} 0 {load:.3e}"]
+    lines += [f".tran {STEP:.3e} {(CYCLES + FLUSH) * period:.6e} 0 {MAX_STEP:.3e}", ".control", "run",
               "wrdata static.dat v(vdd) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_static(corner, pattern, folder):
+def run_static(corner, pattern, folder, load=STATIC_LOAD, period=PERIOD):
     folder = Path(folder)
-    spice.run(static_deck(corner, pattern), folder, "static")
-    wave = energy.read_wrdata(folder / "static.dat", ["vdd", "vdd_branch"])
-    joules = energy.per_cycle(wave["time"], wave["vdd"], wave["vdd_branch"], PERIOD, ENERGY_CYCLES)
+    spice.run(static_deck(corner, pattern, load, period), folder, "static")
+    wave = data_window(energy.read_wrdata(folder / "static.dat", ["vdd", "vdd_branch"]), period)
+    joules = energy.per_cycle(wave["time"], wave["vdd"], wave["vdd_branch"], period, ENERGY_CYCLES)
     return round(joules * 1e15, 2)
 
 
@@ -331,6 +388,102 @@ def matrix(candidate, corners=tuple(spice.CORNERS), starts=STARTS, patterns=tupl
             for corner in corners for start in starts for pattern in patterns]
 
 
+# ---- Candidate study ---------------------------------------------------------
+STUDY_RATES_MHZ = (200.0, 150.0, 100.0)
+LIGHT_LOAD_FF = 1.0
+LIGHT_CORNERS = ("tt", "ss", "ss_cold")
+LIGHT_RATES_MHZ = (200.0, 100.0)
+JUDGED_LIGHT_STAGES = (1, 2, 3)        # the last stage has no next cell
+ENERGY = "energy"
+LIGHT = "light"
+
+
+def variant(candidate, kind, rate, load_ff):
+    return replace(candidate, name=f"{candidate.name}@{kind}_{rate:g}MHz", frequency_mhz=rate,
+                   load_ff=load_ff, coupling_ff=0.0, misses={}, passed={})
+
+
+def study_cases(candidate):
+    """Every corner, start and pattern at the candidate's own conditions, the
+    energy at tt over the rates at the rated load, and the light-load levels."""
+    cases = matrix(candidate)
+    for rate in STUDY_RATES_MHZ:
+        cases.append((variant(candidate, ENERGY, rate, RATED_LOAD_FF), "tt", "legal", "0111"))
+    for rate in LIGHT_RATES_MHZ:
+        light = variant(candidate, LIGHT, rate, LIGHT_LOAD_FF)
+        cases += [(light, corner, "legal", "0111") for corner in LIGHT_CORNERS]
+    return cases
+
+
+def light_levels(result):
+    """Worst 1-rail drop and 0-rail level of P and N stages, judged stages only."""
+    vdd = spice.corner(result.corner).vdd
+    worst = {"p_one_drop": -math.inf, "p_zero": -math.inf, "n_one_drop": -math.inf,
+             "n_zero": -math.inf}
+    for stage in result.stages:
+        if stage.stage not in JUDGED_LIGHT_STAGES:
+            continue
+        if math.isinf(stage.one_min) or math.isinf(stage.zero_max):
+            raise MeracError(f"{case_key(result)}: stage {stage.stage} never settles")
+        kind = STAGES[stage.stage - 1]
+        worst[f"{kind}_one_drop"] = max(worst[f"{kind}_one_drop"], vdd - stage.one_min)
+        worst[f"{kind}_zero"] = max(worst[f"{kind}_zero"], stage.zero_max)
+    if any(math.isinf(value) for value in worst.values()):
+        raise MeracError(f"{case_key(result)}: no judged stage of each type")
+    return worst
+
+
+def study_report(candidate, results):
+    """Figures of one candidate from the results of its study cases."""
+    own = [result for result in results if result.candidate == candidate.name]
+    failed = [case_key(result) for result in own if not result.passed]
+    report = {"candidate": candidate.name, "about": candidate.about,
+              "cases": len(own), "passed": len(own) - len(failed), "failed": failed}
+
+    # Energy and supply charge over the rates
+    energies = {}
+    for rate in STUDY_RATES_MHZ:
+        name = f"{candidate.name}@{ENERGY}_{rate:g}MHz"
+        matches = [result for result in results if result.candidate == name]
+        if len(matches) != 1:
+            raise MeracError(f"{name}: {len(matches)} energy runs, expected 1")
+        energies[rate] = matches[0]
+    report["energy_fj"] = {f"{rate:g}": energies[rate].energy_fj for rate in STUDY_RATES_MHZ}
+    report["energy_passed"] = all(result.passed for result in energies.values())
+    slow, fast = energies[min(STUDY_RATES_MHZ)], energies[max(STUDY_RATES_MHZ)]
+    report["vdd_charge_ratio"] = round(slow.vdd_charge_fc / fast.vdd_charge_fc, 3)
+    report["vss_charge_ratio"] = round(slow.vss_charge_fc / fast.vss_charge_fc, 3)
+    report["energy_ratio"] = round(slow.energy_fj / fast.energy_fj, 3)
+
+    # Light-load levels, worst over corners and rates
+    light = [result for result in results
+             if result.candidate.startswith(f"{candidate.name}@{LIGHT}_")]
+    if len(light) != len(LIGHT_CORNERS) * len(LIGHT_RATES_MHZ):
+        raise MeracError(f"{candidate.name}: {len(light)} light-load runs")
+    worst = {}
+    for result in light:
+        if not result.passed:
+            worst = None
+            report["light_failed"] = case_key(result) + ": " + result.reason
+            break
+        for name, value in light_levels(result).items():
+            worst[name] = max(worst.get(name, -math.inf), value)
+    report["light_levels_v"] = worst and {name: round(value, 4) for name, value in worst.items()}
+    return report
+
+
+def study_line(report):
+    energy_text = "/".join(f"{value:g}" for value in report["energy_fj"].values())
+    light = report["light_levels_v"]
+    light_text = (f"light P {light['p_one_drop']:.3f}/{light['p_zero']:.3f} "
+                  f"N {light['n_one_drop']:.3f}/{light['n_zero']:.3f} V" if light
+                  else f"light FAIL {report['light_failed']}")
+    return (f"{report['candidate']}: {report['passed']} of {report['cases']} cases, "
+            f"{energy_text} fJ at {'/'.join(f'{rate:g}' for rate in STUDY_RATES_MHZ)} MHz, "
+            f"VDD charge {report['vdd_charge_ratio']:g}, VSS charge {report['vss_charge_ratio']:g}, "
+            f"energy {report['energy_ratio']:g} (100 over 200 MHz), {light_text}")
+
+
 # ---- Report ------------------------------------------------------------------
 def case_key(result):
     return f"{result.candidate}/{result.corner}/{result.start}/{result.pattern}"
@@ -338,7 +491,8 @@ def case_key(result):
 
 def table(result):
     lines = [f"{case_key(result)}: {'pass' if result.passed else 'FAIL ' + result.reason}"
-             f", {result.energy_fj} fJ per cycle"]
+             f", {result.energy_fj} fJ per cycle, {result.vdd_charge_fc} fC from VDD, "
+             f"{result.vss_charge_fc} fC into VSS"]
     for stage in result.stages:
         settle = "never" if stage.settle == math.inf else f"cycle {stage.settle}"
         levels = " ".join(f"{y:.2f}/{y_n:.2f}" for _, y, y_n in stage.levels)
@@ -352,6 +506,7 @@ def summary(result):
         return None if math.isinf(value) else round(value, 4)
     return {"case": case_key(result), "passed": result.passed, "reason": result.reason,
             "energy_fj": result.energy_fj,
+            "vdd_charge_fc": result.vdd_charge_fc, "vss_charge_fc": result.vss_charge_fc,
             "settle": [None if math.isinf(stage.settle) else stage.settle for stage in result.stages],
             "one_min": [level(stage.one_min) for stage in result.stages],
             "zero_max": [level(stage.zero_max) for stage in result.stages]}
@@ -396,7 +551,8 @@ def compare(results, listed):
 def check_cases(probes):
     """The extracted cells over every case at the rated load and at the ends of
     the rate window, with coupled rails, with margins of rate and load, and each
-    probe's recorded misses and the former misses that now pass."""
+    probe's recorded misses and the former misses that now pass. A probe marked
+    matrix runs every corner, start and pattern instead."""
     cases = []
     for frequency in RATE_WINDOW_MHZ:
         corners = tuple(spice.CORNERS) if frequency == FREQUENCY / 1e6 else SLOW_CORNERS
@@ -409,11 +565,15 @@ def check_cases(probes):
         clash = sorted(set(probe.misses) & set(probe.passed))
         if clash:
             raise MeracError(f"{probe.name}: {', '.join(clash)} is both a miss and passed")
-        for key in list(probe.misses) + list(probe.passed):
+        keys = list(probe.misses) + list(probe.passed)
+        for key in keys:
             parts = key.split("/")
             if len(parts) != 3:
                 raise MeracError(f"{probe.name}: miss '{key}' is not CORNER/START/PATTERN")
-            cases.append((probe, *parts))
+        if probe.matrix:
+            cases += matrix(probe)
+        else:
+            cases += [(probe, *key.split("/")) for key in keys]
     return cases
 
 
@@ -422,6 +582,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="merac.studies.feasibility")
     parser.add_argument("candidates", nargs="*", help="candidate TOML files")
     parser.add_argument("--decided", action="store_true", help="the topology and sizes of the cells")
+    parser.add_argument("--released", action="store_true",
+                        help="the energy-recovering gate of the size table with the shifter pair")
     parser.add_argument("--check", metavar="PENDING",
                         help="run the cells' cases and the candidates' listed misses, and compare "
                              "with this pending list")
@@ -438,18 +600,33 @@ def main(argv=None):
     parser.add_argument("--out", default="build/feasibility")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--static", action="store_true", help="also run the static chain at tt")
+    parser.add_argument("--study", action="store_true",
+                        help="every case of each candidate, its energy at tt over the rates and its "
+                             "light-load levels, with the static chain at the rated load")
     args = parser.parse_args(argv)
     try:
         candidates = [gates.load(path) for path in args.candidates]
         if args.check:
             cases = check_cases(candidates)
-        else:
+        elif args.study:
             if args.decided:
                 candidates.append(gates.decided())
             if args.cells:
+                candidates.append(gates.decided(RATED_LOAD_FF, extracted=True))
+            if args.released:
+                candidates.append(gates.released())
+            if not candidates:
+                raise MeracError("no candidate given (files, --decided or --released)")
+            cases = [case for candidate in candidates for case in study_cases(candidate)]
+        else:
+            if args.decided:
+                candidates.append(gates.decided())
+            if args.released:
+                candidates.append(gates.released())
+            if args.cells:
                 candidates.append(gates.decided(extracted=True))
             if not candidates:
-                raise MeracError("no candidate given (files or --decided)")
+                raise MeracError("no candidate given (files, --decided or --released)")
             for candidate in candidates:
                 if args.load is not None:
                     candidate.load_ff = args.load
@@ -466,6 +643,16 @@ def main(argv=None):
         for result in results:
             print(table(result))
         report = {"results": [summary(result) for result in results]}
+        if args.study:
+            report["study"] = [study_report(candidate, results) for candidate in candidates]
+            for line in report["study"]:
+                print("study: " + study_line(line))
+            report["static_fj"] = {
+                f"{rate:g}": run_static("tt", "0111", Path(args.out) / "static" / f"{rate:g}MHz",
+                                        RATED_LOAD_FF * 1e-15, 1e-6 / rate)
+                for rate in STUDY_RATES_MHZ}
+            print(f"study: static chain of four sg13g2_inv_1 at tt, {RATED_LOAD_FF:g} fF: "
+                  f"{report['static_fj']} fJ per cycle")
         if args.static:
             report["static_fj"] = {pattern: run_static("tt", pattern, Path(args.out) / "static" / pattern)
                                    for pattern in args.patterns.split(",")}

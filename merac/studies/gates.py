@@ -16,7 +16,14 @@ ROLES = {
     "return_pair":     ("pair", "switch", "function", "source", "return"),
     "rail_pair":       ("pair", "switch", "function", "source", "restore"),
     "gated_rail_pair": ("pair", "switch", "function", "source", "restore", "guard"),
+    "self_switch":     ("pair", "switch", "function", "source", "restore", "guard"),
+    "released":        ("pair", "switch", "function", "source", "restore", "guard", "release",
+                        "reset"),
 }
+
+# How VBP and VBN are made: copies of PC shifted by shift_p and shift_n, or
+# the transistor-level shifter pair of merac.studies.shifter
+BIASES = ("pc", "shifter")
 
 MIN_W = 0.15
 MIN_L = 0.13
@@ -36,6 +43,9 @@ class Candidate:
     frequency_mhz: float = 200.0
     extracted: bool = False
     passed: dict = field(default_factory=dict)
+    bias: str = "pc"
+    matrix: bool = False
+    pair_offset_mv: float = 0.0
 
     @property
     def period(self):
@@ -45,6 +55,8 @@ class Candidate:
         if not self.frequency_mhz > 0 or self.load_ff < 0 or self.coupling_ff < 0:
             raise MeracError(f"{self.name}: frequency {self.frequency_mhz} MHz, load "
                              f"{self.load_ff} fF or coupling {self.coupling_ff} fF out of range")
+        if self.bias not in BIASES:
+            raise MeracError(f"{self.name}: bias '{self.bias}' is not one of {', '.join(BIASES)}")
         if self.topology not in ROLES:
             raise MeracError(f"{self.name}: topology '{self.topology}' is not one of "
                              f"{', '.join(ROLES)}")
@@ -66,11 +78,13 @@ class Candidate:
 
 
 CONDITIONS = {"load_ff": 3.0, "coupling_ff": 0.0, "frequency_mhz": 200.0}
+DESIGNS = ("cells", "released")
 
 
 def load(path):
-    """A candidate file: a topology with its sizes, or design = "cells" for the
-    drawn cells as extracted, each under the bench conditions it states."""
+    """A candidate file: a topology with its sizes, design = "cells" for the
+    drawn cells as extracted, or design = "released" for the energy-recovering
+    gate of the size table, each under the bench conditions it states."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -78,26 +92,39 @@ def load(path):
         raise MeracError(f"candidate file not found: {path}") from None
     except tomllib.TOMLDecodeError as error:
         raise MeracError(f"{path}: {error}") from None
-    known = {"design", "topology", "shift_p", "shift_n", "sizes", "about", "misses", "passed"} | \
-        set(CONDITIONS)
+    known = {"design", "topology", "shift_p", "shift_n", "sizes", "about", "misses", "passed",
+             "bias", "matrix", "pair_offset_mv"} | set(CONDITIONS)
     unknown = sorted(set(data) - known)
     if unknown:
         raise MeracError(f"{path}: unknown key {', '.join(unknown)}")
     conditions = {key: float(data.get(key, default)) for key, default in CONDITIONS.items()}
 
     if "design" in data:
-        if data["design"] != "cells":
-            raise MeracError(f"{path}: design '{data['design']}' is not cells")
+        design = data["design"]
+        if design not in DESIGNS:
+            raise MeracError(f"{path}: design '{design}' is not one of {', '.join(DESIGNS)}")
         clash = sorted({"topology", "sizes"} & set(data))
         if clash:
-            raise MeracError(f"{path}: design = \"cells\" takes no {', '.join(clash)}")
-        candidate = decided(extracted=True, **conditions)
+            raise MeracError(f"{path}: design = \"{design}\" takes no {', '.join(clash)}")
+        if design == "released":
+            candidate = released(**conditions)
+        else:
+            candidate = decided(extracted=True, **conditions)
         candidate.name = path.stem
         candidate.shift_p = float(data.get("shift_p", candidate.shift_p))
         candidate.shift_n = float(data.get("shift_n", candidate.shift_n))
         candidate.about = data.get("about", "")
         candidate.misses = data.get("misses", {})
         candidate.passed = data.get("passed", {})
+        candidate.matrix = bool(data.get("matrix", False))
+        candidate.pair_offset_mv = float(data.get("pair_offset_mv", 0.0))
+        candidate.bias = data.get("bias", candidate.bias)
+        if candidate.bias not in BIASES:
+            raise MeracError(f"{path}: bias '{candidate.bias}' is not one of {', '.join(BIASES)}")
+        if design == "cells" and candidate.bias != "pc":
+            raise MeracError(f"{path}: the drawn cells take bias = \"pc\" only")
+        if design == "cells" and candidate.pair_offset_mv:
+            raise MeracError(f"{path}: the drawn cells take no pair_offset_mv")
         return candidate
 
     missing = sorted({"topology", "shift_p", "shift_n", "sizes"} - set(data))
@@ -107,7 +134,19 @@ def load(path):
              for polarity, roles in data["sizes"].items()}
     return Candidate(path.stem, data["topology"], float(data["shift_p"]),
                      float(data["shift_n"]), sizes, data.get("about", ""),
-                     data.get("misses", {}), passed=data.get("passed", {}), **conditions)
+                     data.get("misses", {}), passed=data.get("passed", {}),
+                     bias=data.get("bias", "pc"), matrix=bool(data.get("matrix", False)),
+                     pair_offset_mv=float(data.get("pair_offset_mv", 0.0)), **conditions)
+
+
+def released(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0):
+    """The energy-recovering gate of the size table, on schematics, biased by
+    the shifter pair."""
+    from merac.cells import sizes
+    return Candidate("released", sizes.RELEASED_TOPOLOGY, 0.0, 0.0,
+                     {"p": dict(sizes.RELEASED), "n": dict(sizes.RELEASED)},
+                     load_ff=load_ff, coupling_ff=coupling_ff, frequency_mhz=frequency_mhz,
+                     bias="shifter")
 
 
 def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0, extracted=False):
@@ -147,12 +186,22 @@ def subckt(name, polarity, candidate):
     else:
         raise MeracError(f"polarity '{polarity}' is not p or n")
 
+    # Switches that take their own output close their branch once it has risen
+    own_switch = candidate.topology in ("self_switch", "released")
+    switch_y, switch_y_n = ("Y", "Y_N") if own_switch else ("PC", "PC")
+
+    # A pair offset weakens device 1 by a source in series with its gate
+    pair_gate = "Y_N"
     lines = [f".subckt {name} {PORTS}"]
+    if candidate.pair_offset_mv:
+        pair_gate = "g1"
+        offset = candidate.pair_offset_mv * 1e-3 * (1 if polarity == "p" else -1)
+        lines.append(f"VOFFSET g1 Y_N {offset:.4f}")
     lines += [
-        device(f"{prefix}1", "Y", "Y_N", "PC", own, sizes["pair"]),
+        device(f"{prefix}1", "Y", pair_gate, "PC", own, sizes["pair"]),
         device(f"{prefix}2", "Y_N", "Y", "PC", own, sizes["pair"]),
-        device(f"{prefix}3", "Y", "PC", "n1", own, sizes["switch"]),
-        device(f"{prefix}4", "Y_N", "PC", "n2", own, sizes["switch"]),
+        device(f"{prefix}3", "Y", switch_y, "n1", own, sizes["switch"]),
+        device(f"{prefix}4", "Y_N", switch_y_n, "n2", own, sizes["switch"]),
         device(f"{prefix}5", "n1", "A", tail, own, sizes["function"]),
         device(f"{prefix}6", "n2", "A_N", tail, own, sizes["function"]),
         device(f"{prefix}7", tail, bias, rail, own, sizes["source"]),
@@ -165,7 +214,7 @@ def subckt(name, polarity, candidate):
     elif candidate.topology == "rail_pair":
         lines += [device(f"{other_prefix}8", "Y", "Y_N", other_rail, other, sizes["restore"]),
                   device(f"{other_prefix}9", "Y_N", "Y", other_rail, other, sizes["restore"])]
-    elif candidate.topology == "gated_rail_pair":
+    elif candidate.topology in ("gated_rail_pair", "self_switch", "released"):
         # Each output is restored through a guard that takes the input of the
         # function device on its own side, which is off exactly when the
         # output is to stay high (P gate) or low (N gate).
@@ -173,5 +222,9 @@ def subckt(name, polarity, candidate):
                   device(f"{other_prefix}9", "Y_N", "A_N", "r2", other, sizes["guard"]),
                   device(f"{other_prefix}10", "r1", "Y_N", other_rail, other, sizes["restore"]),
                   device(f"{other_prefix}11", "r2", "Y", other_rail, other, sizes["restore"])]
+    if candidate.topology == "released":
+        lines += [device(f"{other_prefix}12", "r1", tail, other_rail, other, sizes["release"]),
+                  device(f"{other_prefix}13", "r2", tail, other_rail, other, sizes["release"]),
+                  device(f"{other_prefix}14", tail, "PC", other_rail, other, sizes["reset"])]
     lines.append(".ends")
     return lines

@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------------------
+# shifter.py : schematic VBP and VBN shifter pair of the benches
+# ------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from merac import spice
+from merac.cells import sizes
+from merac.tech import MeracError
+
+CAP_LIB = ".lib cornerCAP.lib cap_typ"
+SUPPLIES = ("shp", "shn")
+SETTLE_CYCLES = 60
+
+
+# ---- Netlist -----------------------------------------------------------------
+def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER):
+    """The shifter pair on its own supplies, driving vbp_src and vbn_src. Each
+    line rests at the level of a diode-connected copy of its gates' source."""
+    limiter_p, limiter_n = table["limiter_p"], table["limiter_n"]
+    resistor_w, resistor_l = table["resistor"]
+    cap_w, cap_l = table["coupling"]
+    out = [f"vshp shp 0 {vdd}", "vshn shn 0 0"]
+    sides = (
+        ("p", "cp", "vbp_src", "sg13_lv_pmos", source_p, "shp", "sg13_lv_nmos", limiter_p, "shn"),
+        ("n", "cn", "vbn_src", "sg13_lv_nmos", source_n, "shn", "sg13_lv_pmos", limiter_n, "shp"),
+    )
+    for side, reference, line, model, source, rail, limiter_model, limiter, other_rail in sides:
+        w, l = source
+        limiter_w, limiter_l = limiter
+
+        # Reference
+        out += [f"xr{side}1 {reference} {reference} {rail} {rail} {model} w={w:.3f}u l={l:.3f}u",
+                f"xr{side}2 {reference} {rail} {other_rail} {other_rail} {limiter_model} "
+                f"w={limiter_w:.3f}u l={limiter_l:.3f}u"]
+
+        # Two transmission gates to the line
+        previous = reference
+        for index in range(2):
+            node = line if index == 1 else f"r{side}{index}"
+            out += [f"xt{side}p{index} {previous} shn {node} shp sg13_lv_pmos "
+                    f"w={resistor_w:.3f}u l={resistor_l:.3f}u",
+                    f"xt{side}n{index} {previous} shp {node} shn sg13_lv_nmos "
+                    f"w={resistor_w:.3f}u l={resistor_l:.3f}u"]
+            previous = node
+
+        # Swing and track
+        out += [f"xc{side} pc {line} cap_cmim w={cap_w:.3f}u l={cap_l:.3f}u",
+                f"c{side}track {line} 0 {track_load:.4e}"]
+    return out
+
+
+# ---- Settled levels ----------------------------------------------------------
+MEASURES = ("vbp_trough", "vbn_trough", "vbp_peak", "vbn_peak", "cp", "cn")
+
+
+def settled(point, period, source_p, source_n, track_load, folder, gates=2):
+    """Line levels at a PC trough and peak once the pair has settled, and its
+    references, from a run of the pair alone with its line load."""
+    deck = [f"MERAC shifter pair settled at {point.name}"]
+    deck += spice.model_lines(point) + [CAP_LIB]
+    deck.append(f"vpc pc 0 sin({point.vdd / 2} {point.vdd / 2} {1 / period:.6e} 0 0 -90)")
+    deck += lines(source_p, source_n, point.vdd, track_load)
+
+    # Source gates on the lines
+    for index in range(gates):
+        deck += [f"xgp{index} shp vbp_src shp shp sg13_lv_pmos w={source_p[0]:.3f}u l={source_p[1]:.3f}u",
+                 f"xgn{index} shn vbn_src shn shn sg13_lv_nmos w={source_n[0]:.3f}u l={source_n[1]:.3f}u"]
+
+    trough, peak = (SETTLE_CYCLES - 1) * period, (SETTLE_CYCLES - 0.5) * period
+    deck += [f".tran {period / 200:.3e} {SETTLE_CYCLES * period:.6e} 0 {period / 50:.3e}",
+             ".control", "run",
+             f"meas tran vbp_trough find v(vbp_src) at={trough:.6e}",
+             f"meas tran vbn_trough find v(vbn_src) at={trough:.6e}",
+             f"meas tran vbp_peak find v(vbp_src) at={peak:.6e}",
+             f"meas tran vbn_peak find v(vbn_src) at={peak:.6e}",
+             f"meas tran cp find v(cp) at={trough:.6e}",
+             f"meas tran cn find v(cn) at={trough:.6e}",
+             ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "shifter")
+    log = (Path(folder) / "shifter.log").read_text()
+    levels = {}
+    for name in MEASURES:
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise MeracError(f"no {name} in {Path(folder) / 'shifter.log'}")
+        levels[name] = float(match[1])
+    return levels
+
+
+def trough_levels(point, period, source_p, source_n, track_load, folder):
+    """VBP and VBN at a PC trough once settled, so that a bench can start there."""
+    levels = settled(point, period, source_p, source_n, track_load, folder)
+    return levels["vbp_trough"], levels["vbn_trough"]
+
+
+# ---- Command -----------------------------------------------------------------
+def main(argv=None):
+    from merac.studies.feasibility import TRACK_LOAD
+    parser = argparse.ArgumentParser(prog="merac.studies.shifter")
+    parser.add_argument("--frequency", type=float, default=200.0, help="PC frequency (MHz)")
+    parser.add_argument("--out", default="build/shifter")
+    args = parser.parse_args(argv)
+    source = sizes.RELEASED["source"]
+    period = 1e-6 / args.frequency
+    try:
+        print(f"{'corner':8s} {'VBP trough':>10s} {'VBP below ref':>13s} {'VBN peak':>9s} "
+              f"{'VBN above ref':>13s} {'VBP peak':>9s} {'VBN trough':>10s}")
+        for name, point in spice.CORNERS.items():
+            levels = settled(point, period, source, source, TRACK_LOAD, Path(args.out) / name)
+            print(f"{name:8s} {levels['vbp_trough']:10.3f} {levels['cp'] - levels['vbp_trough']:13.3f} "
+                  f"{levels['vbn_peak']:9.3f} {levels['vbn_peak'] - levels['cn']:13.3f} "
+                  f"{levels['vbp_peak']:9.3f} {levels['vbn_trough']:10.3f}")
+    except MeracError as error:
+        print(f"merac.studies.shifter: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
