@@ -142,7 +142,7 @@ def fake_run(log):
 
 
 SETTLED = ("vbp_trough = 4.37e-01\nvbn_trough = -7.9e-02\nvbp_peak = 1.2\nvbn_peak = 0.6\n"
-           "cp = 0.73\ncn = 0.28\n")
+           "cp = 0.73\ncn = 0.28\nsupply = -3.4e-07\n")
 
 
 def test_trough_levels_read_both_lines(tmp_path, monkeypatch):

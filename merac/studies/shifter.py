@@ -53,7 +53,7 @@ def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER):
 
 
 # ---- Settled levels ----------------------------------------------------------
-MEASURES = ("vbp_trough", "vbn_trough", "vbp_peak", "vbn_peak", "cp", "cn")
+MEASURES = ("vbp_trough", "vbn_trough", "vbp_peak", "vbn_peak", "cp", "cn", "supply")
 
 
 def settled(point, period, source_p, source_n, track_load, folder, gates=2):
@@ -78,6 +78,7 @@ def settled(point, period, source_p, source_n, track_load, folder, gates=2):
              f"meas tran vbn_peak find v(vbn_src) at={peak:.6e}",
              f"meas tran cp find v(cp) at={trough:.6e}",
              f"meas tran cn find v(cn) at={trough:.6e}",
+             f"meas tran supply avg i(vshp) from={trough - period:.6e} to={trough:.6e}",
              ".endc", ".end"]
     spice.run("\n".join(deck) + "\n", folder, "shifter")
     log = (Path(folder) / "shifter.log").read_text()
@@ -107,12 +108,13 @@ def main(argv=None):
     period = 1e-6 / args.frequency
     try:
         print(f"{'corner':8s} {'VBP trough':>10s} {'VBP below ref':>13s} {'VBN peak':>9s} "
-              f"{'VBN above ref':>13s} {'VBP peak':>9s} {'VBN trough':>10s}")
+              f"{'VBN above ref':>13s} {'VBP peak':>9s} {'VBN trough':>10s} {'supply uA':>9s}")
         for name, point in spice.CORNERS.items():
             levels = settled(point, period, source, source, TRACK_LOAD, Path(args.out) / name)
             print(f"{name:8s} {levels['vbp_trough']:10.3f} {levels['cp'] - levels['vbp_trough']:13.3f} "
                   f"{levels['vbn_peak']:9.3f} {levels['vbn_peak'] - levels['cn']:13.3f} "
-                  f"{levels['vbp_peak']:9.3f} {levels['vbn_trough']:10.3f}")
+                  f"{levels['vbp_peak']:9.3f} {levels['vbn_trough']:10.3f} "
+                  f"{-levels['supply'] * 1e6:9.3f}")
     except MeracError as error:
         print(f"merac.studies.shifter: error: {error}", file=sys.stderr)
         return 2
