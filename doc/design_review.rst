@@ -321,6 +321,9 @@ shortened to 0.20 um. The fixes below state the window of the extracted cells.
        corner. The candidate cells_coupled (2.5 fF and 1.5 fF) is a listed miss, with its
        0 rail at 0.127 V at ff.
 
+The bias rule of T3 was later replaced by the shifter pair of the released gate (section 5,
+E2), and the energy of T2 is now bound by rows of the sign-off run (section 5, E1 and E3).
+
 The reviewer also worked cases that did not fail. Starts from rest with a ramp of 2 or 10
 cycles, both rails forced high or low at four points of the cycle, input changes 0.23 of a
 period from the peak or trough, bias lines 250 ps early or late at ss and ss_cold, 100 MHz
@@ -391,3 +394,75 @@ the block rules NBLB.c and NBLB.d cannot apply. On the extracted cascade at ff (
 stayed between -29 mV and 1.319 V, so no PMOS junction was forward biased. The kit's
 documents give no NWell sheet resistance. A 0.3 V shift of the well under the farthest
 PMOS, at most 0.9 squares from a tap, would need about 200 kohm per square.
+
+5 Energy findings of the architecture review
+============================================
+
+A third reading of the architecture, against the measured figures of the
+extracted cells, found the five energy cases below. Each is listed with the
+row, run or listed miss that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - Every bias window made from PC is a fixed fraction of the period, so at half
+       the rate a source passes twice the charge. Probes with shifts of 0.2 to 0.35 V
+       drew 44, 87 and 174 fJ at 200, 100 and 50 MHz.
+     - high
+     - The source path is closed by the gate's own outputs: the released gate
+       (MERAC row template, section 7.7), whose switches take their own output and
+       whose release devices clear the old 1 rail near the trough. A row bounds the
+       charge per cycle from VDD and into VSS, 100 MHz over 200 MHz, at 1.1.
+     - Spec rows scal_vdd_charge_ratio and scal_vss_charge_ratio of the energy bench
+       on the drawn cells, listed misses at 1.81 and 1.96 at tt. The candidate study
+       (section 7.4 of the MERAC row template) gives 1.34 and 1.07 for the released
+       gate on schematics, so the VDD row stays a listed miss when it is drawn.
+   * - E2
+     - A shift made by following PC tracks the threshold the wrong way: the shift
+       needed falls by 0.24 V from tt to ss_cold while a follower's offset rises by
+       0.12 V.
+     - high
+     - The shifter pair takes each line's resting level from its rail through a
+       diode-connected copy of the source and carries PC's swing through a MIM
+       capacitor. It replaces the T3 rule (section 7.5 of the MERAC row template).
+     - The released candidate runs every case with the pair at tt, ss, ss_cold and
+       ff in the feasibility check of CI. Its levels and overdrive per corner come
+       from ``python -m merac.studies.shifter``. The drawn shifters and their own
+       benches are open as ``bench:level_shifters``.
+   * - E3
+     - A real shifter swings about 1.6 fF a gate on each line, which an ideal bias
+       hides, and the static chain had no wiring while the SCAL rails carried 2.3 fF.
+     - medium
+     - The energy rows load each bias line with a filled row's track, count every
+       source, and run the static chain on the extracted sg13g2_inv_1. The gate row is
+       set at parity and the aim of 0.7 moves to the whole function.
+     - The energy bench of the sign-off run: goals scal_static_energy_ratio (8.91 at
+       tt on the drawn cells) and scal_energy_rate_ratio (2.02), both listed misses.
+       The candidate study counts the shifter pair's supply.
+   * - E4
+     - A minimum pair has an offset sigma of 22 mV (PMOS) and 39 mV (NMOS), so one
+       wrong evaluation in 100 needs 52 and 92 mV of lift, and a source trimmed to the
+       nominal edge fails about half its samples.
+     - high
+     - Mismatch comes before characterisation and routing. The overturn margin of the
+       released gate is stated: 80 mV on one pair device passes every case at tt, ss
+       and ss_cold, 120 mV does not.
+     - Candidate files released_offset_80 and released_offset_120, the latter with two
+       listed misses run in CI. The Monte Carlo is open as ``bench:mismatch``.
+   * - E5
+     - With the next cell and 1 fF of wire on every rail the P gate 0 rail settles at
+       0.114 V (200 MHz) and 0.139 V (100 MHz) at tt, and nothing judges tt at 100 MHz.
+     - high
+     - Light-load rows at 100 and 200 MHz, at tt, ss and ss_cold, on the drawn cells,
+       and light-load levels in the candidate study for every candidate.
+     - Spec rows scal_inv_p_light_zero_level_200mhz and _100mhz and
+       scal_inv_n_light_one_level_100mhz of the light-load bench, listed misses on the
+       drawn cells (0.113, 0.139 and 0.103 V at tt). The candidate study gives 0.007 V
+       at worst for the released gate on schematics.

@@ -488,61 +488,115 @@ the rated load is left to the mismatch bench (design review T4).
 7.4 Candidates
 --------------
 
-Each candidate below was run through the feasibility bench as a schematic
-(four-stage P-N-P-N cascade, 200 MHz, 20 cycles, patterns ...010... and
-...0111..., from a legal state, from rest, with both rails high and with both
-rails low, at tt, ss, ss_cold and ff). The schematic has no wiring and no
-junction areas. The energy is the net energy per cycle of the four gates at tt
-from PC, VDD, VBP and VBN, with the energy returned to PC counted back, at 3 fF
-on every rail. The static reference is a chain of four sg13g2_inv_1 with 3 fF on
-every output and the same data, run by the same code.
+Each candidate below was run by the candidate study of the feasibility bench,
+``make candidates`` on the tree of commit 118422d. The study runs a candidate
+as a schematic (the cells row as the extracted cells) over every case of the
+four-stage P-N-P-N cascade: tt, ss, ss_cold and ff, from a legal state, from
+rest, with both rails high and with both rails low, patterns ...010... and
+...0111..., 20 cycles at 200 MHz, at the load its file states. It then runs
+the candidate at tt with 4 fF on every rail at 200, 150 and 100 MHz. The energy
+is that of the four gates over three whole repeats of the data, with the energy
+returned to PC counted back and every source counted (PC, VDD, and the bias
+sources or the supply of the shifter pair). The charge ratio is the charge a
+cycle taken from VDD, the shifter's supply included, at 100 MHz over that at
+200 MHz. The light-load level is the worst drop of a 1 rail or rise of a 0 rail
+of stages 1 to 3 with 1 fF on every rail at tt, ss and ss_cold, at 100 and
+200 MHz. Every bias line carries the track of a filled row over four cells
+(3.07 fF). The schematics have no wiring and no junction areas.
 
-=====================  =================================  ==========  ==========  ==========================
-Candidate              Change to the paper's gate         0111 (fJ)   010 (fJ)    Cases passed (of 32)
-=====================  =================================  ==========  ==========  ==========================
-paper                  none, first-guess sizes            0.13        0.13        0, both rails high
-return_pair            diode-connected pair to PC         111.3       111.7       0, 0 rail at 0.70 to 0.76 V
-rail_pair              opposite-type pair to the rail,    98.4        99.5        32
+=====================  ====================================  =======  ========================  ========  ============
+Candidate              Change to the paper's gate            Cases    Energy at 200, 150 and    VDD       Light-load
+                                                             passed   100 MHz (fJ)              charge    level (V)
+=====================  ====================================  =======  ========================  ========  ============
+paper                  none, first-guess sizes               0        no overturn               n/a       fails
+return_pair            diode-connected pair to PC            0        109.7, 145.9, 218.3       1.98      fails
+rail_pair              opposite-type pair to the rail,       32       99.2, 132.0, 197.4        1.83      0.001
                        source 0.15 / 0.30 um
-rail_pair_long_source  the same, source 0.15 / 0.50 um    78.8        79.7        16, no overturn at ss
-gated_long_source      guarded restore stacks, source     60.6        61.1        16 at 6 fF
-                       0.15 / 0.80 um
-gated_shifted          guarded stacks, source 0.50 um,    37.0        37.1        8 at 6 fF
-                       VBP and VBN shifted 0.4 V
-scal                   guarded stacks, source 0.20 um     112.6       113.4       32
-cells                  scal as drawn and extracted        112.0       112.3       32
-static chain           four sg13g2_inv_1                  7.8         11.7
-=====================  =================================  ==========  ==========  ==========================
+rail_pair_long_source  the same, source 0.15 / 0.50 um       16       79.6, 105.6, 157.9        1.79      fails
+gated_long_source      guarded restore stacks, source        16       60.9, 81.1, 121.6         1.79      fails
+                       0.15 / 0.80 um, cases at 6 fF
+gated_shifted          guarded stacks, source 0.50 um,       8        37.5, 49.4, 73.7          1.66      fails
+                       VBP and VBN shifted 0.4 V, 6 fF
+scal                   guarded stacks, source 0.20 um        32       112.9, 150.7, 225.8       1.89      fails
+cells                  scal as drawn and extracted           32       111.9, 149.9, 225.6       1.81      fails
+self_switch            guarded stacks, switches gated by     16       20.5, 22.7, 26.6          1.44      fails
+                       their own output, shifter pair
+released_pc_bias       released gate (section 7.7), VBP      32       38.0, 45.8, 61.9          1.55      0.007
+                       and VBN equal to PC
+released               released gate and shifter pair        32       26.6, 28.6, 32.3          1.34      0.007
+=====================  ====================================  =======  ========================  ========  ============
 
-The energy columns come from ``python -m merac.studies.feasibility`` with the
-candidate files of tests/cases/feasibility/ other than cells\_*, and the options
-``--decided --cells --corners tt --starts legal --load 3 --static``. The pass
-counts come from the same command over all corners and starts, each candidate
-at the load its file states.
+The static chain of four sg13g2_inv_1 with 4 fF on every output takes 10.9 fJ
+a cycle at every rate in the same study. The guarded stacks of the drawn cells
+fail the light-load level at tt (the 0 rail of stage 3 at 0.112 V in the cells
+row), and the paper's gate never overturns, so its energy means nothing.
 
-The guarded stacks were chosen over the rail pair because they overturn with a
-weaker source. At 6 fF on every rail the guarded stacks pass the slow corners
-with a 0.50 um source, while the rail pair fails there even with 0.20 um
-(rail_pair_6ff, a listed miss), which draws 113.2 fJ at 3 fF. The chosen cells draw about fourteen
-times the energy of the static chain at 200 MHz. Most of it is the current of
-the source during its conduction window, which flows in every cycle whether the
-data changes or not, so the two patterns cost the same although ...010...
-changes the data more often. For the same reason the energy per cycle falls
-with the period: 224.9 fJ at 100 MHz and 89.4 fJ at 250 MHz for ...0111...
-(``--cells --frequency 100`` or ``250`` on the same command). A weaker source
-or a positive bias shift lowers it, but then the slow corners fail. The energy
-is reported and is not a pass mark of this step.
+The released gate with the shifter pair is decided. It passes every case,
+takes a quarter of the drawn cells' energy at 200 MHz and a seventh at
+100 MHz, holds the stated levels at light load, and its charge into VSS is
+almost the same at both rates (1.07). It still misses the charge row from VDD
+(1.34 against 1.1) and both energy goals: 1.22 from 100 to 200 MHz, and 2.4
+times the static chain at 200 MHz. In the cascade's node voltages, an output
+that is already 1 sits near 0.55 V through the PC trough, while its switch
+closes only above XP - \|Vtp\|, about 0.8 V at tt, so its branch passes a
+small current for the whole source window. At ss_cold the two levels meet and
+the charge ratio is 1.0. The switches gated by their own output alone
+(self_switch) take less energy but never overturn at ss and ss_cold, because
+nothing clears the old 1 rail before the new one rises. These figures are
+schematic ones. The drawn released gate and its extracted figures come with
+the next step of the order of work.
 
-7.5 Bias window
----------------
+7.5 Bias lines
+--------------
 
-The extracted cells pass every case with 4 fF on every rail for a shift of VBP
-above PC (and of VBN below PC) of -0.4 V, -0.2 V and 0 V. A shift of +0.1 V
-fails one case (ss_cold, from rest, a 0 rail at 0.100 V), VBP 0.2 V above PC
-fails at ss and ss_cold, and so does VBN 0.45 V below PC. The shifts were set
-with ``--cells --load 4 --shift`` on the same command. The level shifters
-scal_lsp and scal_lsn are therefore held to a shift between -0.4 V and 0 V at
-every corner.
+The drawn cells take VBP and VBN equal to PC, and the sign-off benches drive
+them so. The earlier rule held the level shifters to a shift between -0.4 V
+and 0 V. It is replaced by the shifter pair below, because a shift made by
+following PC tracks the threshold the wrong way (the shift needed falls by
+about 0.24 V from tt to ss_cold, while a follower's offset rises by about
+0.12 V), and any window made from PC is a fixed fraction of the period.
+
+The shifter pair takes the resting level of each line from its rail through a
+diode-connected copy of the source of its gates, and carries PC's swing on top
+through a MIM capacitor. A long limiter sets the reference current, and two
+transmission gates of long devices carry the DC level to the line. Its devices
+are listed below for VBP. VBN is the mirror, with an NMOS copy from VSS and a
+PMOS limiter of 60 um.
+
+==========  ================  ================================  ==============
+Device      Type              Connection                        W / L (um)
+==========  ================  ================================  ==============
+copy        sg13_lv_pmos      diode from VDD to the reference   0.15 / 0.40
+limiter     sg13_lv_nmos      reference to VSS, gate on VDD     0.15 / 100
+resistor    two transmission  reference to the line             0.15 / 4 each
+            gates in series
+coupling    cap_cmim          PC to the line                    3 by 3
+==========  ================  ================================  ==============
+
+The levels of the settled lines with the bench's load are listed below, from
+``python -m merac.studies.shifter`` (200 MHz, and ``--frequency 100``) on the
+tree of commit f63c426. The
+source overdrive is how far a line goes past its reference when its gates
+conduct hardest: VBP below its reference at the PC trough, VBN above its
+reference at the PC peak.
+
+=========  ==========  ==============  ========  ==============
+Corner     VBP trough  VBP overdrive   VBN peak  VBN overdrive
+           (V)         (V)             (V)       (V)
+=========  ==========  ==============  ========  ==============
+tt         0.437       0.307           0.551     0.377
+ss         0.356       0.294           0.578     0.319
+ss_cold    0.290       0.248           0.773     0.372
+ff         0.580       0.326           0.480     0.438
+=========  ==========  ==============  ========  ==============
+
+The pair draws 0.30 uA from its supply at tt on average (0.24 uA at
+ss_cold), almost all of it the references' current, and the bench counts it
+against the four gates of the cascade, although one pair serves a row. VBN falls 0.08 V below
+VSS at its trough at tt and 0.13 V at ff. At 100 MHz the levels are within
+0.11 V of those above. A legal start in the bench begins each line at its
+settled trough level, taken from a run of the pair alone. From rest every
+node starts at 0 V, so the sources conduct hard until the lines settle.
 
 7.6 Current source
 ------------------
@@ -556,3 +610,66 @@ current rises to 15.25 uA at tt, and the fault source_width_doubled fails the
 row. The square law with Vt and k taken from the lone device at 0.6 V and 0.8 V
 gives 14.8 uA at tt, 34% above the bench, whose current the switch and function
 device in series also limit (tests/test_current_source.py).
+
+7.7 Released gate
+-----------------
+
+The released gate is the energy-recovering SCAL gate chosen in section 7.4.
+It is not drawn yet, so the cells of this library still carry the guarded
+restore stacks of section 7.1. Its sizes are in merac/cells/sizes.py
+(RELEASED), and the feasibility bench builds it from there.
+
+The devices of the P gate are listed below. The N gate is the same circuit
+with every device type exchanged, the rails exchanged, the source biased by
+VBN, and a PMOS reset from XN to VDD.
+
+======  ==========  ============  ========  ========  ========  ==============
+Device  Role        Type          Drain     Gate      Source    W / L (um)
+======  ==========  ============  ========  ========  ========  ==============
+MP1     pair        sg13_lv_pmos  Y         Y_N       PC        0.15 / 0.13
+MP2     pair        sg13_lv_pmos  Y_N       Y         PC        0.15 / 0.13
+MP3     switch      sg13_lv_pmos  Y         Y         n1        0.15 / 0.13
+MP4     switch      sg13_lv_pmos  Y_N       Y_N       n2        0.15 / 0.13
+MP5     function    sg13_lv_pmos  n1        A         XP        0.15 / 0.13
+MP6     function    sg13_lv_pmos  n2        A_N       XP        0.15 / 0.13
+MP7     source      sg13_lv_pmos  XP        VBP       VDD       0.15 / 0.40
+MN8     guard       sg13_lv_nmos  Y         A         r1        0.15 / 0.13
+MN9     guard       sg13_lv_nmos  Y_N       A_N       r2        0.15 / 0.13
+MN10    restore     sg13_lv_nmos  r1        Y_N       VSS       0.15 / 0.13
+MN11    restore     sg13_lv_nmos  r2        Y         VSS       0.15 / 0.13
+MN12    release     sg13_lv_nmos  r1        XP        VSS       0.15 / 0.13
+MN13    release     sg13_lv_nmos  r2        XP        VSS       0.15 / 0.13
+MN14    reset       sg13_lv_nmos  XP        PC        VSS       0.15 / 0.13
+======  ==========  ============  ========  ========  ========  ==============
+
+Three things change against the guarded-restore gate. The switches take their
+own output on the gate instead of PC, so each is a diode from its branch into
+its output, and a branch closes once its output has risen to about
+XP - \|Vtp\|. The function devices still time the branches, because the 0
+input rides PC. The release devices and the reset are new, and the source is
+0.40 um long instead of 0.20 um.
+
+Near the PC trough VBP opens the source and XP rises to VDD. While XP is high
+the release devices clear, through its guard, the output whose input is the 1
+input, which sits at VDD. The other guard takes the 0 input, which rides PC and
+is low there, so the output that is to be 1 is left alone, and the branch that
+the 0 input selects raises it. The reset empties XP once PC rises above Vtn, so
+the release is off before the 0 input turns its guard on. On the rising edge of
+PC the pair carries the 1 rail up with PC, and the restore stack, gated by the
+1 rail, holds the 0 rail through the peak. When the data does not change the 1
+rail still sits near 0.55 V, so the switch of its branch passes little, and
+the old 0 rail is held by the release. The N gate mirrors all of this about
+the PC peak.
+
+The gate's overturn margin was taken by weakening device 1 of every pair in
+the cascade by a source in series with its gate (candidate key
+pair_offset_mv). With 80 mV the released gate passes every case at tt, ss and
+ss_cold at 200 and 100 MHz, and with 120 mV it fails two starts from rest at
+ss and 200 MHz, which stay as listed misses (``python -m
+merac.studies.feasibility`` on released_offset_80.toml and
+released_offset_120.toml, ``--corners tt,ss,ss_cold``, at ``--frequency 200``
+and ``100``, on the tree of commit 118422d). A minimum pair has an offset sigma
+of about 22 mV (PMOS) and 39 mV (NMOS) from the kit's delvto_mm, so 80 mV is
+3.6 sigma for a P pair and 2.1 sigma for an N pair. One wrong evaluation in
+100 needs about 52 mV and 92 mV, so the N pair is short of the target without
+mismatch margin of its own, which the mismatch benches must give.

@@ -67,8 +67,11 @@ Two commands are needed on a fresh machine.
 compares them with the ones it has just seen built. `make feasibility` runs the
 four-stage P-N-P-N cascade of the gate topology (MERAC row template, section 7) at
 tt, ss, ss_cold and ff from every start state, together with the listed misses
-of the candidates in tests/cases/feasibility/. GDS, extraction output and
-waveforms stay in build/, which is never committed.
+of the candidates in tests/cases/feasibility/ and every case of the released
+gate with its shifter pair. `make candidates` runs the candidate study behind
+the candidates table of the MERAC row template, section 7.4, and takes about
+ten minutes on eight cores. GDS, extraction output and waveforms stay in
+build/, which is never committed.
 
 ## 3 Sign-off
 
@@ -93,8 +96,8 @@ to be replaced.
 | Path              | Holds                                                      |
 |-------------------|------------------------------------------------------------|
 | merac/            | template, leaves, primitives, static stages, cells and view writers |
-| merac/studies/    | feasibility bench, function benches of the central cells, gate candidates |
-| benches/          | sign-off decks of the levels, the xnor, the interface cells, the source current and the static, tie and filler cells |
+| merac/studies/    | feasibility bench and candidate study, shifter pair, function, energy and light-load benches |
+| benches/          | sign-off decks of the levels, energy and light load, the xnor, the interface cells, the source current and the static, tie and filler cells |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
 | doc/              | row template, gate topology, central cells, static cells, design review |
