@@ -125,8 +125,18 @@ def test_shifter_limiters_are_on():
     # The limiter takes its reference's own rail on the gate; on the other rail
     # it would be off and the line would rest at the rail.
     netlist = {line.split()[0]: line.split() for line in shifter.lines(SOURCE, SOURCE, 1.2, 3e-15)}
-    assert netlist["xrp2"][1:5] == ["cp", "shp", "shn", "shn"]
-    assert netlist["xrn2"][1:5] == ["cn", "shn", "shp", "shp"]
+    assert netlist["xlp0"][1:5] == ["cp", "shp", "lp0", "shn"]
+    assert netlist["xln0"][1:5] == ["cn", "shn", "ln0", "shp"]
+
+
+@pytest.mark.parametrize("side, count, rail", [("p", "limiter_p_count", "shn"),
+                                               ("n", "limiter_n_count", "shp")])
+def test_shifter_limiter_stacks_stay_in_the_model_range(side, count, rail):
+    netlist = [line.split() for line in shifter.lines(SOURCE, SOURCE, 1.2, 3e-15)
+               if line.startswith(f"xl{side}")]
+    assert len(netlist) == sizes.SHIFTER[count]
+    assert netlist[-1][3] == rail
+    assert all(float(fields[-1][2:-1]) <= 10.0 for fields in netlist)
 
 
 def test_shifter_lines_carry_the_track():
@@ -257,3 +267,9 @@ def test_pair_offset_weakens_device_one(tmp_path, polarity, value):
 def test_cells_take_no_pair_offset(tmp_path):
     with pytest.raises(MeracError, match="no pair_offset_mv"):
         gates.load(write(tmp_path, 'design = "cells"\npair_offset_mv = 80.0\n'))
+
+
+def test_shifter_supply_follows_a_node():
+    text = shifter.lines(SOURCE, SOURCE, "vdd", 3e-15)
+    assert text[:3] == ["bshp shp_src 0 v = v(vdd)", "vshp shp shp_src 0", "vshn shn 0 0"]
+    assert shifter.lines(SOURCE, SOURCE, 1.08, 3e-15)[:2] == ["vshp shp 0 1.08", "vshn shn 0 0"]

@@ -43,10 +43,13 @@ RELEASED = {
 
 # Bias shifter pair: a copy of each source, diode-connected, sets the line's
 # resting level from its rail, and a MIM capacitor carries PC's swing on top.
-# The long limiters keep the reference below 0.4 uA at tt.
+# The limiters keep the reference below 0.4 uA at tt. Each is a series stack,
+# because the model library covers lengths up to 10 um only.
 SHIFTER = {
-    "limiter_p":  (0.15, 100.0),    # NMOS, VBP reference to VSS
-    "limiter_n":  (0.15, 60.0),     # PMOS, VBN reference to VDD
+    "limiter_p":  (0.15, 10.0),     # NMOS, VBP reference to VSS, ten in series
+    "limiter_n":  (0.15, 10.0),     # PMOS, VBN reference to VDD, six in series
+    "limiter_p_count": 10,
+    "limiter_n_count": 6,
     "resistor":   (0.15, 4.0),      # each device of the two transmission gates
     "coupling":   (3.0, 3.0),       # cap_cmim W, L
 }

@@ -153,7 +153,7 @@ def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED, troughs=Non
     if candidate.bias == "shifter":
         cascade = [line for line in cascade if not line.startswith(("bbp ", "bbn "))]
         cascade += shifter.lines(candidate.sizes["p"]["source"], candidate.sizes["n"]["source"],
-                                 vdd, TRACK_LOAD)
+                                 "vdd", TRACK_LOAD)
     else:
         cascade += [f"cbptrack vbp 0 {TRACK_LOAD:.4e}", f"cbntrack vbn 0 {TRACK_LOAD:.4e}"]
     lines += cascade

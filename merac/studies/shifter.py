@@ -18,23 +18,35 @@ SETTLE_CYCLES = 60
 # ---- Netlist -----------------------------------------------------------------
 def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER):
     """The shifter pair on its own supplies, driving vbp_src and vbn_src. Each
-    line rests at the level of a diode-connected copy of its gates' source."""
+    line rests at the level of a diode-connected copy of its gates' source.
+    vdd is a voltage, or a node whose voltage the pair's supply follows."""
     limiter_p, limiter_n = table["limiter_p"], table["limiter_n"]
     resistor_w, resistor_l = table["resistor"]
     cap_w, cap_l = table["coupling"]
-    out = [f"vshp shp 0 {vdd}", "vshn shn 0 0"]
+    if isinstance(vdd, str):
+        out = [f"bshp shp_src 0 v = v({vdd})", "vshp shp shp_src 0"]
+    else:
+        out = [f"vshp shp 0 {vdd}"]
+    out.append("vshn shn 0 0")
     sides = (
-        ("p", "cp", "vbp_src", "sg13_lv_pmos", source_p, "shp", "sg13_lv_nmos", limiter_p, "shn"),
-        ("n", "cn", "vbn_src", "sg13_lv_nmos", source_n, "shn", "sg13_lv_pmos", limiter_n, "shp"),
+        ("p", "cp", "vbp_src", "sg13_lv_pmos", source_p, "shp", "sg13_lv_nmos", limiter_p,
+         table["limiter_p_count"], "shn"),
+        ("n", "cn", "vbn_src", "sg13_lv_nmos", source_n, "shn", "sg13_lv_pmos", limiter_n,
+         table["limiter_n_count"], "shp"),
     )
-    for side, reference, line, model, source, rail, limiter_model, limiter, other_rail in sides:
+    for side, reference, line, model, source, rail, limiter_model, limiter, count, other_rail \
+            in sides:
         w, l = source
         limiter_w, limiter_l = limiter
 
-        # Reference
-        out += [f"xr{side}1 {reference} {reference} {rail} {rail} {model} w={w:.3f}u l={l:.3f}u",
-                f"xr{side}2 {reference} {rail} {other_rail} {other_rail} {limiter_model} "
-                f"w={limiter_w:.3f}u l={limiter_l:.3f}u"]
+        # Reference and its limiter stack
+        out.append(f"xr{side}1 {reference} {reference} {rail} {rail} {model} w={w:.3f}u l={l:.3f}u")
+        previous = reference
+        for index in range(count):
+            node = other_rail if index == count - 1 else f"l{side}{index}"
+            out.append(f"xl{side}{index} {previous} {rail} {node} {other_rail} {limiter_model} "
+                       f"w={limiter_w:.3f}u l={limiter_l:.3f}u")
+            previous = node
 
         # Two transmission gates to the line
         previous = reference
@@ -91,6 +103,35 @@ def settled(point, period, source_p, source_n, track_load, folder, gates=2):
     return levels
 
 
+def from_rest(point, period, source_p, source_n, track_load, folder, gates=2, cycles=20,
+              ramp_cycles=2):
+    """Highest VBP and lowest VBN from rest, every node at 0 V and the supply and
+    PC ramped over two cycles, with the pair's lightest load of the benches."""
+    ramp = f"min(1, time / {ramp_cycles * period:.6e})"
+    deck = [f"MERAC shifter pair from rest at {point.name}"]
+    deck += spice.model_lines(point) + [CAP_LIB]
+    deck += [f"bvdd vdd 0 v = {point.vdd} * {ramp}",
+             f"bpc pc 0 v = {point.vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {period:.6e}))"]
+    deck += lines(source_p, source_n, "vdd", track_load)
+    for index in range(gates):
+        deck += [f"xgp{index} shp vbp_src shp shp sg13_lv_pmos w={source_p[0]:.3f}u l={source_p[1]:.3f}u",
+                 f"xgn{index} shn vbn_src shn shn sg13_lv_nmos w={source_n[0]:.3f}u l={source_n[1]:.3f}u"]
+    deck += [f".tran {period / 200:.3e} {cycles * period:.6e} 0 {period / 50:.3e} uic",
+             ".control", "run",
+             "meas tran vbp_most max v(vbp_src)",
+             "meas tran vbn_least min v(vbn_src)",
+             ".endc", ".end"]
+    spice.run("\n".join(deck) + "\n", folder, "rest")
+    log = (Path(folder) / "rest.log").read_text()
+    levels = {}
+    for name in ("vbp_most", "vbn_least"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+        if not match:
+            raise MeracError(f"no {name} in {Path(folder) / 'rest.log'}")
+        levels[name] = float(match[1])
+    return levels
+
+
 def trough_levels(point, period, source_p, source_n, track_load, folder):
     """VBP and VBN at a PC trough once settled, so that a bench can start there."""
     levels = settled(point, period, source_p, source_n, track_load, folder)
@@ -108,13 +149,16 @@ def main(argv=None):
     period = 1e-6 / args.frequency
     try:
         print(f"{'corner':8s} {'VBP trough':>10s} {'VBP below ref':>13s} {'VBN peak':>9s} "
-              f"{'VBN above ref':>13s} {'VBP peak':>9s} {'VBN trough':>10s} {'supply uA':>9s}")
+              f"{'VBN above ref':>13s} {'VBP peak':>9s} {'VBN trough':>10s} {'supply uA':>9s} "
+              f"{'VBP most':>9s} {'VBN least':>9s}")
         for name, point in spice.CORNERS.items():
-            levels = settled(point, period, source, source, TRACK_LOAD, Path(args.out) / name)
+            folder = Path(args.out) / name
+            levels = settled(point, period, source, source, TRACK_LOAD, folder)
+            rest = from_rest(point, period, source, source, TRACK_LOAD, folder)
             print(f"{name:8s} {levels['vbp_trough']:10.3f} {levels['cp'] - levels['vbp_trough']:13.3f} "
                   f"{levels['vbn_peak']:9.3f} {levels['vbn_peak'] - levels['cn']:13.3f} "
                   f"{levels['vbp_peak']:9.3f} {levels['vbn_trough']:10.3f} "
-                  f"{-levels['supply'] * 1e6:9.3f}")
+                  f"{-levels['supply'] * 1e6:9.3f} {rest['vbp_most']:9.3f} {rest['vbn_least']:9.3f}")
     except MeracError as error:
         print(f"merac.studies.shifter: error: {error}", file=sys.stderr)
         return 2

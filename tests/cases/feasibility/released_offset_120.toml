@@ -7,5 +7,5 @@ pair_offset_mv = 120.0
 
 # ---- Listed misses -----------------------------------------------------------
 [misses]
-"ss/rest/010"  = "stage 1 1 rail at 0.610 V at the PC peak"
-"ss/rest/0111" = "stage 1 1 rail at 0.838 V at the PC peak"
+"ss/rest/010"  = "stage 1 right only from cycle 19 while the bias lines settle"
+"ss/rest/0111" = "stage 1 right only from cycle 17 while the bias lines settle"

@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# released_offset_160.toml : released gate, one pair device 160 mV weaker
+# ------------------------------------------------------------------------------
+design         = "released"
+load_ff        = 4.0
+pair_offset_mv = 160.0
+
+# ---- Listed misses -----------------------------------------------------------
+[misses]
+"ss/legal/010"  = "stage 1 1 rail at 0.686 V at the PC peak"
+"ss/legal/0111" = "stage 1 1 rail at 0.713 V at the PC peak"
