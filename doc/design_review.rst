@@ -395,6 +395,87 @@ stayed between -29 mV and 1.319 V, so no PMOS junction was forward biased. The k
 documents give no NWell sheet resistance. A 0.3 V shift of the well under the farthest
 PMOS, at most 0.9 squares from a tap, would need about 200 kohm per square.
 
+4.3 Released gate and shifter pair
+----------------------------------
+
+The released gate and the shifter pair (MERAC row template, sections 7.5 and 7.7) were
+reviewed before they were drawn. The reviewer had no part in the change and was given only
+the MERAC request, the MERAC architecture and a description of the change with its netlists
+and claims. It wrote its own ngspice decks with the kit's models, ran 110 cases on schematic
+netlists at tt, ss, ss_cold and ff, and reported the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - G1
+     - From rest, with every node at 0 V and the supplies and PC ramped over two cycles,
+       outputs stay wrong up to cycle 8 (tt, 200 MHz), 16 (ss) and 19 (ss_cold). PC's mean
+       rising from 0 to VDD/2 lifts VBP through the capacitor, and the line took about ten
+       cycles to come back, so the P sources stayed shut (VBP trough 0.84 V at cycle 3
+       against 0.44 V settled). With the lines already settled the same runs are right from
+       cycle 2.
+     - high
+     - The limiters were single devices of 100 um and 60 um, outside the model library's
+       length range of up to 10 um. They are now stacks of ten and six devices of 10 um
+       (MERAC row template, section 7.5), and the feasibility bench ramps the pair's supply
+       with VDD, as the review did. With both, every start from rest is right within two
+       cycles at tt, ss, ss_cold and ff. With the single limiters the same bench still
+       failed every start from rest, and two line clamps tried on a working copy first
+       shortened the settling only at tt and ff, so they were left out.
+     - The released candidate runs every case, starts from rest included, in the
+       feasibility check of CI (32 of 32 pass). The candidate study of section 7.4.
+   * - G2
+     - In the same starts from rest VBP rose above VDD, so the source of every P gate and
+       the last transmission gate saw more than the 1.5 V rating: 2.15 V at ff and
+       100 MHz for 36 ns, 1.87 V at tt and 100 MHz, 1.56 V at ss_cold and 200 MHz, with a
+       p+ to NWell junction forward-biased by 0.83 V.
+     - high
+     - The limiter stacks of G1. From rest VBP now peaks at 1.244 V at tt and 1.425 V at
+       ff, but VBN falls to -0.236 V at ff while the reset holds XN at VDD, so the N
+       source still sees 1.56 V from gate to drain at ff. No fix yet; it is taken up with
+       the drawn shifters, and the device-voltage row is to include a start from rest at
+       the lightest rated line load.
+     - The columns from rest of ``python -m merac.studies.shifter`` (MERAC row template,
+       section 7.5). Open as ``review:G2_start_voltage`` with ``bench:device_voltages``.
+   * - G3
+     - The description said that the switch of an output that is already 1 passes little.
+       At tt and 200 MHz such an output sits at 0.58 V through the trough, and its switch
+       still has 0.54 V of gate drive and passes 1.12 uA, of which 0.69 uA flows through
+       the pair into PC. An unchanged P gate takes 2.75 fC a cycle from VDD at 200 MHz and
+       4.43 fC at 100 MHz.
+     - medium
+     - The text of section 7.7 now says so. The 5.2 fC more that the cascade takes from VDD
+       at 100 MHz than at 200 MHz at tt splits into the shifter reference's DC current
+       (1.7 fC) and this path into PC (3.8 fC), less 0.3 fC on the N resets.
+     - The charge rows of the energy bench (section 5, E1), listed misses; the gate alone
+       gives 1.27.
+   * - G4
+     - The energy goals are missed as well as the charge row: 26.6 fJ at 200 MHz and
+       32.1 fJ at 100 MHz at tt (a ratio of 1.21 against a goal below 1.0), and 2.0 times
+       four sg13g2_inv_1 with the same loads and data (13.3 fJ), against at most 1.0.
+     - low
+     - Section 7.4 of the MERAC row template states both misses for the released gate.
+       The goals stand in signoff/pending on the drawn cells.
+     - Goals scal_energy_rate_ratio and scal_static_energy_ratio of the sign-off run.
+
+The reviewer also ran cases that did not fail. Threshold offsets of 40 mV of either sign on
+any one device, and of 100 mV on the pair, switch, source or guard, at ss_cold and 100 and
+200 MHz gave no wrong output. Sixteen and thirty-two gates on one shifter pair, a fan-out of
+two, input changes 0.15 to 0.25 of a period after the PC peak, constant data, 1 fF on every
+rail with 0.9 fF between the rails, 8 fF rails, 225 MHz, and starts with both rails high or
+low all gave correct outputs. Once settled, the largest gate-drain voltage of a source was
+1.46 V (N gate, ff, 200 MHz). The lines lead PC by 8 to 20 degrees. The transmission gates
+pump the VBN reference down from 0.28 V to 0.18 V at tt and 200 MHz and to 0.03 V at
+100 MHz. It found the limiters outside the model's length range and that ten 10 um devices
+in series give the same current within 6%, which led to the fix of G1. These figures are the
+reviewer's runs, on the single limiters, and no project bench repeats them.
+
 5 Energy findings of the architecture review
 ============================================
 
@@ -422,8 +503,8 @@ row, run or listed miss that covers it now.
        charge per cycle from VDD and into VSS, 100 MHz over 200 MHz, at 1.1.
      - Spec rows scal_vdd_charge_ratio and scal_vss_charge_ratio of the energy bench
        on the drawn cells, listed misses at 1.81 and 1.96 at tt. The candidate study
-       (section 7.4 of the MERAC row template) gives 1.34 and 1.07 for the released
-       gate on schematics, so the VDD row stays a listed miss when it is drawn.
+       (section 7.4 of the MERAC row template) gives 1.33 and 1.07 for the released
+       gate on schematics, so the VDD row is not met by it either.
    * - E2
      - A shift made by following PC tracks the threshold the wrong way: the shift
        needed falls by 0.24 V from tt to ss_cold while a follower's offset rises by
@@ -452,10 +533,11 @@ row, run or listed miss that covers it now.
        nominal edge fails about half its samples.
      - high
      - Mismatch comes before characterisation and routing. The overturn margin of the
-       released gate is stated: 80 mV on one pair device passes every case at tt, ss
-       and ss_cold, 120 mV does not.
-     - Candidate files released_offset_80 and released_offset_120, the latter with two
-       listed misses run in CI. The Monte Carlo is open as ``bench:mismatch``.
+       released gate is stated (MERAC row template, section 7.7): from a legal state
+       120 mV on one device of every pair passes every case at tt, ss and ss_cold and
+       160 mV does not; from rest 40 mV passes and 60 mV does not.
+     - Candidate files released_offset_40, _60, _120 and _160, whose listed misses run in
+       CI. The Monte Carlo is open as ``bench:mismatch``.
    * - E5
      - With the next cell and 1 fF of wire on every rail the P gate 0 rail settles at
        0.114 V (200 MHz) and 0.139 V (100 MHz) at tt, and nothing judges tt at 100 MHz.

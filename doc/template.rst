@@ -489,7 +489,7 @@ the rated load is left to the mismatch bench (design review T4).
 --------------
 
 Each candidate below was run by the candidate study of the feasibility bench,
-``make candidates`` on the tree of commit 118422d. The study runs a candidate
+``make candidates`` on the tree of commit 98faa69. The study runs a candidate
 as a schematic (the cells row as the extracted cells) over every case of the
 four-stage P-N-P-N cascade: tt, ss, ss_cold and ff, from a legal state, from
 rest, with both rails high and with both rails low, patterns ...010... and
@@ -519,11 +519,11 @@ gated_shifted          guarded stacks, source 0.50 um,       8        37.5, 49.4
                        VBP and VBN shifted 0.4 V, 6 fF
 scal                   guarded stacks, source 0.20 um        32       112.9, 150.7, 225.8       1.89      fails
 cells                  scal as drawn and extracted           32       111.9, 149.9, 225.6       1.81      fails
-self_switch            guarded stacks, switches gated by     16       20.5, 22.7, 26.6          1.44      fails
+self_switch            guarded stacks, switches gated by     12       20.4, 22.5, 26.5          1.43      fails
                        their own output, shifter pair
 released_pc_bias       released gate (section 7.7), VBP      32       38.0, 45.8, 61.9          1.55      0.007
                        and VBN equal to PC
-released               released gate and shifter pair        32       26.6, 28.6, 32.3          1.34      0.007
+released               released gate and shifter pair        32       26.4, 28.4, 32.1          1.33      0.008
 =====================  ====================================  =======  ========================  ========  ============
 
 The static chain of four sg13g2_inv_1 with 4 fF on every output takes 10.9 fJ
@@ -535,16 +535,14 @@ The released gate with the shifter pair is decided. It passes every case,
 takes a quarter of the drawn cells' energy at 200 MHz and a seventh at
 100 MHz, holds the stated levels at light load, and its charge into VSS is
 almost the same at both rates (1.07). It still misses the charge row from VDD
-(1.34 against 1.1) and both energy goals: 1.22 from 100 to 200 MHz, and 2.4
-times the static chain at 200 MHz. In the cascade's node voltages, an output
-that is already 1 sits near 0.55 V through the PC trough, while its switch
-closes only above XP - \|Vtp\|, about 0.8 V at tt, so its branch passes a
-small current for the whole source window. At ss_cold the two levels meet and
-the charge ratio is 1.0. The switches gated by their own output alone
-(self_switch) take less energy but never overturn at ss and ss_cold, because
-nothing clears the old 1 rail before the new one rises. These figures are
-schematic ones. The drawn released gate and its extracted figures come with
-the next step of the order of work.
+(1.33 against 1.1) and both energy goals: 1.22 from 100 to 200 MHz, and 2.4
+times the static chain at 200 MHz. Section 7.7 gives the path that keeps the
+charge from VDD growing as PC slows. The switches gated by their own output
+alone (self_switch) take less energy, but they never overturn at ss and
+ss_cold, because nothing clears the old 1 rail before the new one rises, and
+from rest they fail at tt and ff as well. These are schematic figures. The
+drawn released gate and its extracted figures come with the next step of the
+order of work.
 
 7.5 Bias lines
 --------------
@@ -560,14 +558,18 @@ The shifter pair takes the resting level of each line from its rail through a
 diode-connected copy of the source of its gates, and carries PC's swing on top
 through a MIM capacitor. A long limiter sets the reference current, and two
 transmission gates of long devices carry the DC level to the line. Its devices
-are listed below for VBP. VBN is the mirror, with an NMOS copy from VSS and a
-PMOS limiter of 60 um.
+are listed below for VBP. VBN is the mirror, with an NMOS copy from VSS and
+six PMOS in its limiter. The limiters are stacks because the model library
+covers lengths up to 10 um only. With a single limiter of 100 um, outside that
+range, the lines took up to 19 cycles to settle from rest (design review,
+section 4.3, G1, and a run of this bench on a working copy).
 
 ==========  ================  ================================  ==============
 Device      Type              Connection                        W / L (um)
 ==========  ================  ================================  ==============
 copy        sg13_lv_pmos      diode from VDD to the reference   0.15 / 0.40
-limiter     sg13_lv_nmos      reference to VSS, gate on VDD     0.15 / 100
+limiter     sg13_lv_nmos,     reference to VSS, gates on VDD    0.15 / 10 each
+            ten in series
 resistor    two transmission  reference to the line             0.15 / 4 each
             gates in series
 coupling    cap_cmim          PC to the line                    3 by 3
@@ -575,28 +577,31 @@ coupling    cap_cmim          PC to the line                    3 by 3
 
 The levels of the settled lines with the bench's load are listed below, from
 ``python -m merac.studies.shifter`` (200 MHz, and ``--frequency 100``) on the
-tree of commit f63c426. The
-source overdrive is how far a line goes past its reference when its gates
-conduct hardest: VBP below its reference at the PC trough, VBN above its
-reference at the PC peak.
+tree of commit 98faa69. The source overdrive is how far a line goes past its
+reference when its gates conduct hardest: VBP below its reference at the PC
+trough, VBN above its reference at the PC peak. The last two columns are the
+highest VBP and the lowest VBN of a start from rest, with every node at 0 V
+and the supply and PC ramped over two cycles.
 
-=========  ==========  ==============  ========  ==============
-Corner     VBP trough  VBP overdrive   VBN peak  VBN overdrive
-           (V)         (V)             (V)       (V)
-=========  ==========  ==============  ========  ==============
-tt         0.437       0.307           0.551     0.377
-ss         0.356       0.294           0.578     0.319
-ss_cold    0.290       0.248           0.773     0.372
-ff         0.580       0.326           0.480     0.438
-=========  ==========  ==============  ========  ==============
+=========  ==========  =========  ========  =========  ========  =========
+Corner     VBP trough  VBP over-  VBN peak  VBN over-  VBP from  VBN from
+           (V)         drive (V)  (V)       drive (V)  rest (V)  rest (V)
+=========  ==========  =========  ========  =========  ========  =========
+tt         0.439       0.329      0.548     0.381      1.244     -0.143
+ss         0.361       0.307      0.577     0.320      1.098     -0.078
+ss_cold    0.292       0.273      0.768     0.375      1.037     0.000
+ff         0.578       0.324      0.476     0.443      1.425     -0.236
+=========  ==========  =========  ========  =========  ========  =========
 
-The pair draws 0.30 uA from its supply at tt on average (0.24 uA at
-ss_cold), almost all of it the references' current, and the bench counts it
-against the four gates of the cascade, although one pair serves a row. VBN falls 0.08 V below
-VSS at its trough at tt and 0.13 V at ff. At 100 MHz the levels are within
-0.11 V of those above. A legal start in the bench begins each line at its
-settled trough level, taken from a run of the pair alone. From rest every
-node starts at 0 V, so the sources conduct hard until the lines settle.
+The pair draws 0.30 uA from its supply at tt on average (0.23 uA at ss_cold),
+almost all of it the references' current, and the bench counts it against the
+four gates of the cascade, although one pair serves a row. Settled, VBN falls
+0.08 V below VSS at its trough at tt and 0.13 V at ff. At 100 MHz the settled
+levels are within 0.11 V of those above. From rest at ff, VBN reaches
+-0.236 V while the reset holds XN at VDD, so the N source sees 1.56 V from
+gate to drain, above the 1.5 V rating (design review, section 4.3, G2). A
+legal start in the bench begins each line at its settled trough level, taken
+from a run of the pair alone.
 
 7.6 Current source
 ------------------
@@ -656,20 +661,26 @@ is low there, so the output that is to be 1 is left alone, and the branch that
 the 0 input selects raises it. The reset empties XP once PC rises above Vtn, so
 the release is off before the 0 input turns its guard on. On the rising edge of
 PC the pair carries the 1 rail up with PC, and the restore stack, gated by the
-1 rail, holds the 0 rail through the peak. When the data does not change the 1
-rail still sits near 0.55 V, so the switch of its branch passes little, and
-the old 0 rail is held by the release. The N gate mirrors all of this about
-the PC peak.
+1 rail, holds the 0 rail through the peak. The N gate mirrors all of this
+about the PC peak.
+
+When the data does not change, the 1 rail sits near 0.58 V through the trough
+at tt, tied to PC by its pair device, while its switch closes only above
+XP - \|Vtp\|, about 0.8 V. The switch then passes about 1.1 uA, of which
+0.7 uA flows through the pair into PC, so an unchanged P gate takes 2.75 fC a
+cycle from VDD at 200 MHz and 4.43 fC at 100 MHz. These are the reviewer's
+runs (design review, section 4.3, G3). This path and the shifter's reference
+current are why the charge from VDD still grows as PC slows.
 
 The gate's overturn margin was taken by weakening device 1 of every pair in
 the cascade by a source in series with its gate (candidate key
-pair_offset_mv). With 80 mV the released gate passes every case at tt, ss and
-ss_cold at 200 and 100 MHz, and with 120 mV it fails two starts from rest at
-ss and 200 MHz, which stay as listed misses (``python -m
-merac.studies.feasibility`` on released_offset_80.toml and
-released_offset_120.toml, ``--corners tt,ss,ss_cold``, at ``--frequency 200``
-and ``100``, on the tree of commit 118422d). A minimum pair has an offset sigma
-of about 22 mV (PMOS) and 39 mV (NMOS) from the kit's delvto_mm, so 80 mV is
-3.6 sigma for a P pair and 2.1 sigma for an N pair. One wrong evaluation in
-100 needs about 52 mV and 92 mV, so the N pair is short of the target without
-mismatch margin of its own, which the mismatch benches must give.
+pair_offset_mv), at tt, ss and ss_cold, at 200 and 100 MHz, with
+``python -m merac.studies.feasibility`` on the candidate files
+released_offset_40, _60, _120 and _160 on the tree of commit 98faa69. From a
+legal state, and from both rails high or low, 120 mV passes every case and
+160 mV fails at ss and 200 MHz. From rest, while the bias lines settle, 40 mV
+passes every case and 60 mV fails once (tt, 100 MHz). The failing cases stay
+as listed misses. A minimum pair has an offset sigma of about 22 mV (PMOS) and
+39 mV (NMOS) from the kit's delvto_mm, and one wrong evaluation in 100 needs
+about 52 mV and 92 mV. The settled gate meets that, but the start from rest
+does not, and the mismatch benches must judge both.

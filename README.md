@@ -54,6 +54,17 @@ bodies of the template. One bit of a SCAL pipeline (scal_inv_p and
 scal_inv_n) takes 90.32 um² against 52.6 um² for sg13g2_dfrbp_1. That goal is
 open in signoff/pending with what bounds it.
 
+### 1.1 Energy
+
+The SCAL gates as drawn do not recover their energy yet, because their current
+sources conduct for about 60% of every cycle. In the CI run of commit d114fbd
+the extracted P-N-P-N cascade of scal_inv_p and scal_inv_n, with 4 fF on every
+rail, took 112.0 fJ a cycle at tt and 200 MHz and 225.7 fJ at 100 MHz, against
+12.6 fJ for four sg13g2_inv_1 with the same loads and data. The released gate
+with its bias shifter pair, chosen for the next drawing (MERAC row template,
+sections 7.4 and 7.7), takes about a quarter of that on schematics. The rows
+and goals that bind these figures stand in signoff/pending with their values.
+
 ## 2 Commands
 
 Two commands are needed on a fresh machine.
