@@ -165,7 +165,7 @@ def test_trough_levels_read_both_lines(tmp_path, monkeypatch):
                                  SETTLED.replace("cn = 0.28", "cn = x"), ""])
 def test_trough_levels_refuse_a_missing_figure(tmp_path, monkeypatch, log):
     monkeypatch.setattr(spice, "run", fake_run(log))
-    with pytest.raises((MeracError, ValueError)):
+    with pytest.raises(MeracError, match="no "):
         shifter.trough_levels(spice.corner("tt"), 5e-9, SOURCE, SOURCE, 3e-15, tmp_path)
 
 

@@ -64,23 +64,43 @@ def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER):
     return out
 
 
-# ---- Settled levels ----------------------------------------------------------
+# ---- Runs of the pair alone --------------------------------------------------
 MEASURES = ("vbp_trough", "vbn_trough", "vbp_peak", "vbn_peak", "cp", "cn", "supply")
 
 
-def settled(point, period, source_p, source_n, track_load, folder, gates=2):
-    """Line levels at a PC trough and peak once the pair has settled, and its
-    references, from a run of the pair alone with its line load."""
-    deck = [f"MERAC shifter pair settled at {point.name}"]
+def head(title, point, source_p, source_n, vdd, track_load, gates=2):
+    """Models, the pair and the source gates that its lines drive in the benches."""
+    deck = [f"MERAC shifter pair {title} at {point.name}"]
     deck += spice.model_lines(point) + [CAP_LIB]
-    deck.append(f"vpc pc 0 sin({point.vdd / 2} {point.vdd / 2} {1 / period:.6e} 0 0 -90)")
-    deck += lines(source_p, source_n, point.vdd, track_load)
-
-    # Source gates on the lines
+    deck += lines(source_p, source_n, vdd, track_load)
     for index in range(gates):
         deck += [f"xgp{index} shp vbp_src shp shp sg13_lv_pmos w={source_p[0]:.3f}u l={source_p[1]:.3f}u",
                  f"xgn{index} shn vbn_src shn shn sg13_lv_nmos w={source_n[0]:.3f}u l={source_n[1]:.3f}u"]
+    return deck
 
+
+def measured(deck, folder, name, names):
+    """Run a deck and read the figures that its measures print."""
+    spice.run("\n".join(deck) + "\n", folder, name)
+    log = Path(folder) / f"{name}.log"
+    text = log.read_text()
+    values = {}
+    for figure in names:
+        match = re.search(rf"^{figure}\s*=\s*(\S+)", text, re.MULTILINE)
+        try:
+            values[figure] = float(match[1]) if match else None
+        except ValueError:
+            values[figure] = None
+        if values[figure] is None:
+            raise MeracError(f"no {figure} in {log}")
+    return values
+
+
+def settled(point, period, source_p, source_n, track_load, folder):
+    """Line levels at a PC trough and peak once the pair has settled, and its
+    references."""
+    deck = head("settled", point, source_p, source_n, point.vdd, track_load)
+    deck.append(f"vpc pc 0 sin({point.vdd / 2} {point.vdd / 2} {1 / period:.6e} 0 0 -90)")
     trough, peak = (SETTLE_CYCLES - 1) * period, (SETTLE_CYCLES - 0.5) * period
     deck += [f".tran {period / 200:.3e} {SETTLE_CYCLES * period:.6e} 0 {period / 50:.3e}",
              ".control", "run",
@@ -92,44 +112,22 @@ def settled(point, period, source_p, source_n, track_load, folder, gates=2):
              f"meas tran cn find v(cn) at={trough:.6e}",
              f"meas tran supply avg i(vshp) from={trough - period:.6e} to={trough:.6e}",
              ".endc", ".end"]
-    spice.run("\n".join(deck) + "\n", folder, "shifter")
-    log = (Path(folder) / "shifter.log").read_text()
-    levels = {}
-    for name in MEASURES:
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not match:
-            raise MeracError(f"no {name} in {Path(folder) / 'shifter.log'}")
-        levels[name] = float(match[1])
-    return levels
+    return measured(deck, folder, "shifter", MEASURES)
 
 
-def from_rest(point, period, source_p, source_n, track_load, folder, gates=2, cycles=20,
-              ramp_cycles=2):
+def from_rest(point, period, source_p, source_n, track_load, folder, cycles=20, ramp_cycles=2):
     """Highest VBP and lowest VBN from rest, every node at 0 V and the supply and
-    PC ramped over two cycles, with the pair's lightest load of the benches."""
+    PC ramped over two cycles."""
     ramp = f"min(1, time / {ramp_cycles * period:.6e})"
-    deck = [f"MERAC shifter pair from rest at {point.name}"]
-    deck += spice.model_lines(point) + [CAP_LIB]
+    deck = head("from rest", point, source_p, source_n, "vdd", track_load)
     deck += [f"bvdd vdd 0 v = {point.vdd} * {ramp}",
-             f"bpc pc 0 v = {point.vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {period:.6e}))"]
-    deck += lines(source_p, source_n, "vdd", track_load)
-    for index in range(gates):
-        deck += [f"xgp{index} shp vbp_src shp shp sg13_lv_pmos w={source_p[0]:.3f}u l={source_p[1]:.3f}u",
-                 f"xgn{index} shn vbn_src shn shn sg13_lv_nmos w={source_n[0]:.3f}u l={source_n[1]:.3f}u"]
-    deck += [f".tran {period / 200:.3e} {cycles * period:.6e} 0 {period / 50:.3e} uic",
+             f"bpc pc 0 v = {point.vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {period:.6e}))",
+             f".tran {period / 200:.3e} {cycles * period:.6e} 0 {period / 50:.3e} uic",
              ".control", "run",
              "meas tran vbp_most max v(vbp_src)",
              "meas tran vbn_least min v(vbn_src)",
              ".endc", ".end"]
-    spice.run("\n".join(deck) + "\n", folder, "rest")
-    log = (Path(folder) / "rest.log").read_text()
-    levels = {}
-    for name in ("vbp_most", "vbn_least"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-        if not match:
-            raise MeracError(f"no {name} in {Path(folder) / 'rest.log'}")
-        levels[name] = float(match[1])
-    return levels
+    return measured(deck, folder, "rest", ("vbp_most", "vbn_least"))
 
 
 def trough_levels(point, period, source_p, source_n, track_load, folder):
