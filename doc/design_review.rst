@@ -425,7 +425,7 @@ netlists at tt, ss, ss_cold and ff, and reported the four faults below.
        length range of up to 10 um. They are now stacks of ten and six devices of 10 um
        (MERAC row template, section 7.5), and the feasibility bench ramps the pair's supply
        with VDD, as the review did. With both, every start from rest is right within two
-       cycles at tt, ss, ss_cold and ff. With the single limiters the same bench still
+       cycles at tt, ss, ss_cold and ff (make candidates on commit 98faa69). With the single limiters the same bench still
        failed every start from rest, and two line clamps tried on a working copy first
        shortened the settling only at tt and ff, so they were left out.
      - The released candidate runs every case, starts from rest included, in the
@@ -437,7 +437,7 @@ netlists at tt, ss, ss_cold and ff, and reported the four faults below.
        p+ to NWell junction forward-biased by 0.83 V.
      - high
      - The limiter stacks of G1. From rest VBP now peaks at 1.244 V at tt and 1.425 V at
-       ff, but VBN falls to -0.236 V at ff while the reset holds XN at VDD, so the N
+       ff (python -m merac.studies.shifter on commit 98faa69), but VBN falls to -0.236 V at ff while the reset holds XN at VDD, so the N
        source still sees 1.56 V from gate to drain at ff. No fix yet; it is taken up with
        the drawn shifters, and the device-voltage row is to include a start from rest at
        the lightest rated line load.
@@ -502,8 +502,9 @@ row, run or listed miss that covers it now.
        whose release devices clear the old 1 rail near the trough. A row bounds the
        charge per cycle from VDD and into VSS, 100 MHz over 200 MHz, at 1.1.
      - Spec rows scal_vdd_charge_ratio and scal_vss_charge_ratio of the energy bench
-       on the drawn cells, listed misses at 1.81 and 1.96 at tt. The candidate study
-       (section 7.4 of the MERAC row template) gives 1.33 and 1.07 for the released
+       on the drawn cells, listed misses at 1.81 and 1.96 at tt in the CI run of commit
+       d114fbd. The candidate study (section 7.4 of the MERAC row template, make
+       candidates on commit 98faa69) gives 1.33 and 1.07 for the released
        gate on schematics, so the VDD row is not met by it either.
    * - E2
      - A shift made by following PC tracks the threshold the wrong way: the shift
@@ -525,7 +526,8 @@ row, run or listed miss that covers it now.
        source, and run the static chain on the extracted sg13g2_inv_1. The gate row is
        set at parity and the aim of 0.7 moves to the whole function.
      - The energy bench of the sign-off run: goals scal_static_energy_ratio (8.91 at
-       tt on the drawn cells) and scal_energy_rate_ratio (2.02), both listed misses.
+       tt on the drawn cells) and scal_energy_rate_ratio (2.02), both listed misses, in
+       the CI run of commit d114fbd.
        The candidate study counts the shifter pair's supply.
    * - E4
      - A minimum pair has an offset sigma of 22 mV (PMOS) and 39 mV (NMOS), so one
@@ -546,5 +548,6 @@ row, run or listed miss that covers it now.
        and light-load levels in the candidate study for every candidate.
      - Spec rows scal_inv_p_light_zero_level_200mhz and _100mhz and
        scal_inv_n_light_one_level_100mhz of the light-load bench, listed misses on the
-       drawn cells (0.113, 0.139 and 0.103 V at tt). The candidate study gives 0.007 V
-       at worst for the released gate on schematics.
+       drawn cells (0.113, 0.139 and 0.103 V at tt in the CI run of commit d114fbd). The
+       candidate study on commit 98faa69 gives 0.008 V at worst for the released gate on
+       schematics.
