@@ -8,9 +8,9 @@
 MP1 Y Y_N PC VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 MP2 Y_N Y PC VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 
-* current switches
-MP3 Y PC n1 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
-MP4 Y_N PC n2 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
+* current switches, each gated by its own output
+MP3 Y Y n1 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
+MP4 Y_N Y_N n2 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 
 * function tree, Y side conducts for A = B
 MP5 m1 A XP VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
@@ -21,7 +21,7 @@ MP9 n1 B_N m2 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 MP10 n2 B m2 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 
 * current source
-MP11 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.20u ng=1
+MP11 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.40u ng=1
 
 * restore stack of Y, guard on for A != B
 MN12 Y A g1 VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
@@ -36,4 +36,9 @@ MN18 Y_N B_N g2 VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MN19 g2 A_N r2 VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MN20 g2 B r2 VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MN21 r2 Y VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+
+* release of the restore nodes and reset of the tail
+MN22 r1 XP VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MN23 r2 XP VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MN24 XP PC VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 .ENDS

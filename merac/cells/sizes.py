@@ -4,33 +4,15 @@
 # (W, L) in um per device role. The CDL schematics state the same numbers and
 # LVS compares them; the feasibility bench reads them from here too.
 
-TOPOLOGY = "gated_rail_pair"
-
-# VBP above PC and VBN below PC, in V, before clipping to the rails
-SHIFT_P = 0.0
-SHIFT_N = 0.0
-
-# The source length sets the overturn strength and the energy per cycle. The
-# extracted cells need 0.20 um at the slow corners, where 0.50 um was enough for
-# the schematic, because the wiring adds about 2.5 fF to every output.
-GATE = {
-    "pair":     (0.15, 0.13),
-    "switch":   (0.15, 0.13),
-    "function": (0.15, 0.13),
-    "source":   (0.15, 0.20),
-    "guard":    (0.15, 0.13),
-    "restore":  (0.15, 0.13),
-}
-
-# ---- Energy-recovering gate (decided, not drawn yet) -------------------------
+# ---- SCAL gates -------------------------------------------------------------
 # The switches take their own output on the gate, so a source branch closes once
-# its output has risen. The release devices clear the output whose input is 1
-# while the tail XP is high near the PC trough, and the reset device empties XP
-# as PC rises. The longer source halves the charge that a branch passes into an
-# output which is already 1.
-RELEASED_TOPOLOGY = "released"
+# its output has risen. The release devices clear the restore node whose input
+# is 1 while the tail is high near the PC trough, and the reset device empties
+# the tail as PC rises. The long source halves the charge that a branch passes
+# into an output which is already 1.
+TOPOLOGY = "released"
 
-RELEASED = {
+GATE = {
     "pair":     (0.15, 0.13),
     "switch":   (0.15, 0.13),
     "function": (0.15, 0.13),
@@ -39,6 +21,23 @@ RELEASED = {
     "restore":  (0.15, 0.13),
     "release":  (0.15, 0.13),
     "reset":    (0.15, 0.13),
+}
+
+# Schematic candidate of the same gate (MERAC row template, section 7.7)
+RELEASED_TOPOLOGY = TOPOLOGY
+RELEASED = GATE
+
+# Former drawn gate: PC-gated switches, no release, biased by copies of PC
+FORMER_TOPOLOGY = "gated_rail_pair"
+SHIFT_P = 0.0
+SHIFT_N = 0.0
+FORMER = {
+    "pair":     (0.15, 0.13),
+    "switch":   (0.15, 0.13),
+    "function": (0.15, 0.13),
+    "source":   (0.15, 0.20),
+    "guard":    (0.15, 0.13),
+    "restore":  (0.15, 0.13),
 }
 
 # Bias shifter pair: a copy of each source, diode-connected, sets the line's
@@ -63,9 +62,11 @@ SCAL = {
         "pair":     (0.15, 0.13),
         "switch":   (0.45, 0.13),   # one diffusion with the function devices
         "function": (0.45, 0.13),   # two in series, widened for the slow corners
-        "source":   (0.15, 0.20),
+        "source":   (0.15, 0.40),
         "guard":    (0.15, 0.13),
         "restore":  (0.15, 0.13),
+        "release":  (0.15, 0.13),
+        "reset":    (0.15, 0.13),
     },
 }
 
