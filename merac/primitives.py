@@ -520,15 +520,21 @@ def place_chain(canvas, leaves, x, y, bare=()):
     return devices, bars
 
 
-def draw_eval_tree(canvas, polarity, sides, w, l, switch_w, switch_l, gap):
-    """The tree from n2 through XP to n1, with the PC-gated switches sharing n1
-    and n2 when switch_w is set.
+SWITCH_GATES = ("pc", "output")
+
+
+def draw_eval_tree(canvas, polarity, sides, w, l, switch_w, switch_l, gap, switch_gate="pc"):
+    """The tree from n2 through XP to n1, with the switches sharing n1 and n2
+    when switch_w is set, each gated by PC or by its own output.
 
     Without a gap the whole path is one diffusion. With a gap the path is split
     at XP: the XP-to-n1 half and the Y switch on the left, and the Y_N switch
     and the n2-to-XP half a gap further right, each half one diffusion. A tree
     with parallel branches goes to draw_parallel_tree, and its switches to
     SwitchPair."""
+    if switch_gate not in SWITCH_GATES:
+        raise MeracError(f"EvalTree switch_gate '{switch_gate}' is not one of "
+                         f"{', '.join(SWITCH_GATES)}")
     if not is_series(sides):
         if switch_w > 0:
             raise MeracError("a tree with parallel branches is drawn without its switches; "
@@ -570,10 +576,17 @@ def draw_eval_tree(canvas, polarity, sides, w, l, switch_w, switch_l, gap):
             key += "'"
         terminals[key] = device.low_pads[0]
 
+    # Switch gates onto the PC track, or across the channel onto their own output
     if switch:
         switches = [device for device in devices if device.pads]
         for device in switches:
-            pad_via(canvas, device)
+            if switch_gate == "pc":
+                pad_via(canvas, device)
+                continue
+            bar = [bar for bar in device.bars if bar in (bars["Y"], bars["Y_N"])][0]
+            pad = device.pad
+            canvas.box("Metal1", min(pad.left, bar.left), bar.bottom, max(pad.right, bar.right),
+                       pad.top)
     if polarity == "p":
         for group in ((devices,) if gap <= 0 else (left_devices, right_devices)):
             psd_group(canvas, group)
@@ -647,6 +660,50 @@ def draw_restore_stack(canvas, polarity, sides, w, l):
                             inputs["Y"] + ".gate": guard_y.low_pads[0],
                             inputs["Y_N"] + ".gate": guard_y_n.low_pads[0],
                             "Y_N.gate": restore_y_n.pad, "Y.gate": restore_y.pad})
+
+
+RELEASE_LANE_Y = 700            # Metal2 lane of the restore nodes, under the VBN track
+
+
+def node_via(canvas, bar):
+    """Via1 onto the release lane from a diffusion strap grown downward."""
+    bottom = RELEASE_LANE_Y - VIA1 // 2 - VIA1_M1_END
+    canvas.box("Metal1", bar.left, bottom, bar.right, bar.top)
+    x = bar.center().x
+    canvas.box("Via1", x - VIA1 // 2, RELEASE_LANE_Y - VIA1 // 2, x + VIA1 // 2,
+               RELEASE_LANE_Y + VIA1 // 2)
+    return db.Box(bar.left, bottom, bar.right, bar.top)
+
+
+def draw_release(canvas, polarity, w, l):
+    """Release device beside the restore stack: rail, gate contacted above, node.
+
+    The node strap carries a Via1 onto the release lane, and the rail strap
+    drops onto the rail."""
+    leaf = device_leaf(polarity, w, l, gate="top")
+    device = place_leaf(canvas, leaf, 0, STACK_ACTIV_Y)
+    rail_drop(canvas, device.bars[0])
+    node = node_via(canvas, device.bars[1])
+    if polarity == "p":
+        psd_group(canvas, [device])
+    return Drawn(left=device.activ.left, right=device.activ.right, devices=[device],
+                 terminals={"rail": db.Box(device.bars[0].left, 0, device.bars[0].right,
+                                           device.bars[0].top),
+                            "node": node, "gate": device.pad})
+
+
+def draw_tail_reset(canvas, polarity, w, l):
+    """Tail reset in the main row: tail, gate on the PC track, rail dropped to y = 0."""
+    leaf = device_leaf(polarity, w, l, gate="top")
+    device = place_device(canvas, leaf, 0)
+    pad_via(canvas, device)
+    rail_drop(canvas, device.bars[1])
+    if polarity == "p":
+        psd_group(canvas, [device])
+    return Drawn(left=device.activ.left, right=device.activ.right, devices=[device],
+                 terminals={"tail": device.bars[0],
+                            "rail": db.Box(device.bars[1].left, 0, device.bars[1].right,
+                                           device.bars[1].top)})
 
 
 # ---- Parallel trees and stacks -----------------------------------------------
@@ -937,6 +994,7 @@ EvalTree = primitive("EvalTree", {
     "switch_w": (db.PCellDeclarationHelper.TypeDouble, 0.0),
     "switch_l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
     "gap": (db.PCellDeclarationHelper.TypeInt, 0),
+    "switch_gate": (db.PCellDeclarationHelper.TypeString, "pc"),
 }, draw_eval_tree)
 
 CurrentSource = primitive("CurrentSource", {
@@ -958,6 +1016,18 @@ RestoreStack = primitive("RestoreStack", {
     "w": (db.PCellDeclarationHelper.TypeDouble, 0.15),
     "l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
 }, draw_restore_stack)
+
+ReleaseSwitch = primitive("ReleaseSwitch", {
+    "polarity": (db.PCellDeclarationHelper.TypeString, "n"),
+    "w": (db.PCellDeclarationHelper.TypeDouble, 0.15),
+    "l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
+}, draw_release)
+
+TailReset = primitive("TailReset", {
+    "polarity": (db.PCellDeclarationHelper.TypeString, "n"),
+    "w": (db.PCellDeclarationHelper.TypeDouble, 0.15),
+    "l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
+}, draw_tail_reset)
 
 
 class Library(db.Library):

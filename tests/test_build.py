@@ -18,9 +18,10 @@ LABELS = {"A", "A_N", "Y", "Y_N", "PC", "VBP", "VBN", "VDD", "VSS"}
 CELL_LABELS = {"scal_xnor2_p": LABELS | {"B", "B_N"}}
 
 # Devices of each role in one gate, and (PMOS, NMOS) of each cell
-ROLES = {"pair": 2, "switch": 2, "function": 2, "source": 1, "guard": 2, "restore": 2}
+ROLES = {"pair": 2, "switch": 2, "function": 2, "source": 1, "guard": 2, "restore": 2,
+         "release": 2, "reset": 1}
 CELL_ROLES = {"scal_xnor2_p": dict(ROLES, function=6, guard=8)}
-TYPES = {"scal_inv_p": (7, 4), "scal_inv_n": (4, 7), "scal_xnor2_p": (11, 10)}
+TYPES = {"scal_inv_p": (7, 7), "scal_inv_n": (7, 7), "scal_xnor2_p": (11, 13)}
 
 
 def outputs(folder, name):
@@ -156,12 +157,14 @@ def test_ring_strapped_to_rail(builds, name, rail_y):
 
 # ---- Gate nets against the schematic -----------------------------------------
 def cdl_gates(name):
-    """(device type, gate net) of every transistor in the cell's CDL."""
-    found = []
+    """(device type, gate net) of every transistor in the cell's CDL, inner nets unnamed."""
+    found, ports = [], set()
     for line in (ROOT / "cells" / f"{name}.cdl").read_text().splitlines():
         words = line.split()
-        if words and words[0][0] == "M":
-            found.append((words[5], words[2]))
+        if words and words[0].upper() == ".SUBCKT":
+            ports = set(words[2:])
+        elif words and words[0][0] == "M":
+            found.append((words[5], words[2] if words[2] in ports else ""))
     return sorted(found)
 
 
@@ -210,7 +213,7 @@ def test_xnor_gate_nets(builds):
     assert layout_gates(outputs(folders[0], "scal_xnor2_p")[0]) == cdl_gates("scal_xnor2_p")
 
 
-@pytest.mark.parametrize("name", ["scal_inv_p"])
+@pytest.mark.parametrize("name", ["scal_inv_p", "scal_inv_n"])
 def test_inverter_gate_nets(builds, name):
     _, folders = builds
     assert layout_gates(outputs(folders[0], name)[0]) == cdl_gates(name)

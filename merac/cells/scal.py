@@ -16,6 +16,7 @@ XNOR_PORTS = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "Y": "
 INVERTER = ("A", "A_N")
 XNOR2 = ("A.B+A_N.B_N", "A.B_N+A_N.B")
 
+GRID = 5                        # drawing grid, nm
 RING_MARGIN = 550               # NWell body inset plus NW.e, kept by the n-tap ring
 RING_CLEAR = 240                # tree Activ to the outer edge of the pair's tap ring
 
@@ -71,17 +72,22 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     primitives.series_path(primitives.tree_devices(sides))
     ((pair_w, pair_l), (switch_w, switch_l), (function_w, function_l),
      (source_w, source_l), (stack_w, stack_l)) = gate_sizes(name, sizes)
+    release_w, release_l = sizes["release"]
+    reset_w, reset_l = sizes["reset"]
     if switch_w != function_w:
         raise MeracError(f"{name}: switch width {switch_w} um and function width {function_w} um "
                          f"differ, but they share one diffusion")
     stack_polarity = primitives.opposite(polarity)
+    space, width_m1 = primitives.M1_SPACE, primitives.M1_WIDTH
 
     # Main row: the XP-to-n1 half of the tree and the Y switch, the guarded
-    # pair, the Y_N switch and the n2-to-XP half, each half one diffusion
+    # pair, the Y_N switch and the n2-to-XP half, each half one diffusion. The
+    # switches are gated by their own outputs.
     pair = placer.extent("SensePair", polarity=polarity, w=pair_w, l=pair_l, guarded=True)
     gap = 2 * RING_CLEAR + pair.right - pair.left
     tree = placer.place("EvalTree", SIDE_MARGIN, polarity=polarity, sides=sides, w=function_w,
-                        l=function_l, switch_w=switch_w, switch_l=switch_l, gap=gap)
+                        l=function_l, switch_w=switch_w, switch_l=switch_l, gap=gap,
+                        switch_gate="output")
     left_end = max(device.activ.right for device in tree.devices
                    if device.activ.right <= tree.terminals["Y"].right + gap // 2)
     x_pair = left_end + RING_CLEAR - pair.left
@@ -98,8 +104,21 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     # Source above the left end of the tree, clear of its XP riser
     source = placer.extent("CurrentSource", polarity=polarity, w=source_w, l=source_l)
     xp_left, xp_right = tree.terminals["XP.left"], tree.terminals["XP"]
-    x_source = xp_left.right + primitives.M1_SPACE - source.terminals["bias"].left
+    bias_left = min(source.terminals["bias"].left, source.devices[0].low_pads[0].left)
+    x_source = xp_left.right + primitives.M1_SPACE - bias_left
     source = placer.place("CurrentSource", x_source, polarity=polarity, w=source_w, l=source_l)
+
+    # Tail reset right of the main row, outside its well body, and the release
+    # devices at both ends of the stack row, the right one under the reset's tail
+    tree_right = max(device.activ.right for device in tree.devices)
+    x_reset = tree_right + primitives.NW_ENCLOSURE + primitives.NW_SPACE
+    reset = placer.place("TailReset", x_reset, polarity=stack_polarity, w=reset_w, l=reset_l)
+    release_y = placer.place("ReleaseSwitch", SIDE_MARGIN, polarity=stack_polarity,
+                             w=release_w, l=release_l)
+    sketch = placer.extent("ReleaseSwitch", polarity=stack_polarity, w=release_w, l=release_l)
+    x_release = reset.terminals["tail"].center().x + sketch.terminals["gate"].center().x
+    release_y_n = placer.place("ReleaseSwitch", x_release, mirror=True, polarity=stack_polarity,
+                               w=release_w, l=release_l)
 
     # Outputs across the ring
     primitives.jumper(canvas, tree.terminals["Y"], pair.terminals["Y"])
@@ -116,6 +135,45 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
         canvas.via1(bar.center().x, lane_y)
     canvas.lane(lane_y, xp_left.center().x, xp_right.center().x)
 
+    # XP down to the release gates: on the left in a column clear of the A
+    # contact, on the right from the reset's tail strap straight down
+    input_pad = tree.terminals[_input(stack, stack.terminals["Y.input"]) + ".low"]
+    column = db.Box(input_pad.left - space - width_m1, release_y.terminals["gate"].bottom,
+                    input_pad.left - space, xp_left.top)
+    canvas.box("Metal1", column.left, column.bottom, column.right, column.top)
+    canvas.box("Metal1", column.left, xp_left.bottom, xp_left.right, xp_left.top)
+    gate = release_y.terminals["gate"]
+    canvas.box("Metal1", column.left, gate.bottom, gate.right, gate.top)
+    reset_tail = reset.terminals["tail"]
+    canvas.box("Metal1", xp_right.left, reset_tail.bottom, reset_tail.right, reset_tail.top)
+    gate = release_y_n.terminals["gate"]
+    canvas.box("Metal1", reset_tail.left, gate.bottom, reset_tail.right, reset_tail.top)
+
+    # Rail straps of the reset and the right release joined
+    rail, other = reset.terminals["rail"], release_y_n.terminals["rail"]
+    canvas.box("Metal1", min(rail.left, other.left), 0, max(rail.right, other.right), other.top)
+
+    # Restore nodes onto the release lane, each from a strap grown under its
+    # restore device, clear of the guard contact and of the rail strap
+    guard_y, restore_y_n, restore_y, guard_y_n = stack.devices
+    ground = restore_y_n.bars[1]
+    nodes = []
+    for bar, left, right in ((restore_y_n.bars[0], guard_y.low_pads[0].right + space,
+                              ground.left - space),
+                             (restore_y.bars[1], ground.right + space,
+                              guard_y_n.low_pads[0].left - space)):
+        if right - left < primitives.VIA1 + 2 * primitives.VIA1_M1_ENCLOSURE:
+            raise MeracError(f"{name}: {right - left} nm under a restore device is too narrow "
+                             f"for the release Via1")
+        strap = db.Box(left, primitives.RELEASE_LANE_Y - reach, right, bar.top)
+        canvas.box("Metal1", strap.left, strap.bottom, strap.right, strap.top)
+        x = strap.center().x // GRID * GRID
+        canvas.box("Via1", x - primitives.VIA1 // 2, primitives.RELEASE_LANE_Y - primitives.VIA1 // 2,
+                   x + primitives.VIA1 // 2, primitives.RELEASE_LANE_Y + primitives.VIA1 // 2)
+        nodes.append(x)
+    canvas.lane(primitives.RELEASE_LANE_Y, release_y.terminals["node"].center().x, nodes[0])
+    canvas.lane(primitives.RELEASE_LANE_Y, nodes[1], release_y_n.terminals["node"].center().x)
+
     # Outputs down to the restore stacks
     jog_y = primitives.STACK_JOG_Y
     for upper, lower in ((pair.terminals["Y.drop"], stack.terminals["Y"]),
@@ -124,35 +182,57 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
                          (pair.terminals["Y_N.drop"], stack.terminals["Y_N"])):
         primitives.dogleg(canvas, upper, lower, jog_y)
 
-    # Inputs along the rail side to the guards
-    guard_y, guard_y_n = stack.terminals["Y.input"], stack.terminals["Y_N.input"]
+    # Inputs over the input lane and down beside the stack to the guards, so
+    # that the release devices keep the rail side of the row
+    input_y = primitives.INPUT_LANE_Y
     inputs = []
-    for guard in (guard_y, guard_y_n):
+    for guard, output, outward in ((stack.terminals["Y.input"], stack.terminals["Y"], -1),
+                                   (stack.terminals["Y_N.input"], stack.terminals["Y_N"], 1)):
         name_in = _input(stack, guard)
         pad = tree.terminals.get(name_in + ".low")
         if pad is None:
             raise MeracError(f"{name}: guard input {name_in} is not a gate of the tree")
-        primitives.dogleg(canvas, pad, guard, guard.bottom, guard.height())
+        drop = pair.terminals["Y.drop" if outward < 0 else "Y_N.drop"]
+        if outward < 0:
+            edge = min(output.left, drop.left) - space
+            leg = db.Box(edge - width_m1, guard.bottom, edge, input_y + reach)
+        else:
+            edge = max(output.right, drop.right) + space
+            leg = db.Box(edge, guard.bottom, edge + width_m1, input_y + reach)
+        canvas.box("Metal1", pad.left, input_y - reach, pad.right, pad.top)
+        canvas.box("Metal1", leg.left, leg.bottom, leg.right, leg.top)
+        canvas.box("Metal1", min(leg.left, guard.left), guard.bottom, max(leg.right, guard.right),
+                   guard.top)
+        for x in (pad.center().x, leg.center().x):
+            canvas.box("Via1", x - primitives.VIA1 // 2, input_y - primitives.VIA1 // 2,
+                       x + primitives.VIA1 // 2, input_y + primitives.VIA1 // 2)
+        canvas.lane(input_y, pad.center().x, leg.center().x)
         inputs.append((name_in, pad))
 
     top.insert(db.CellInstArray(placer.wiring.cell_index(), frame))
 
     # Cell width
-    right = max(tree.right + SIDE_MARGIN, stack.devices[-1].activ.right + SIDE_MARGIN)
+    right = max(tree.right + SIDE_MARGIN, stack.devices[-1].activ.right + SIDE_MARGIN,
+                reset.right + SIDE_MARGIN, release_y_n.right + SIDE_MARGIN)
     site = nm(template.SITE_WIDTH)
     width = -(-right // site) * site
 
-    # NWell body: under the main row of a P gate and clear of its NMOS stacks,
-    # or around the PMOS stacks of an N gate
-    stack_activ = db.Box()
-    for device in stack.devices:
-        stack_activ += device.activ.transformed(frame)
+    # NWell body: under the main row of a P gate, clear of its NMOS stack row
+    # and reset, or around the PMOS stack row and reset of an N gate
+    row_devices = stack.devices + release_y.devices + release_y_n.devices
+    row_activ, reset_activ = db.Box(), db.Box()
+    for device in row_devices:
+        row_activ += device.activ.transformed(frame)
+    for device in reset.devices:
+        reset_activ += device.activ.transformed(frame)
     if polarity == "p":
-        bodies = [(nm(template.BODY_INSET), stack_activ.top + primitives.NW_SPACE,
-                   width - nm(template.BODY_INSET))]
+        bodies = [(nm(template.BODY_INSET), row_activ.top + primitives.NW_SPACE,
+                   reset_activ.left - primitives.NW_SPACE)]
     else:
-        body = stack_activ.enlarged(primitives.NW_ENCLOSURE, primitives.NW_ENCLOSURE)
-        bodies = [(body.left, body.bottom, body.right)]
+        bodies = []
+        for box in (row_activ, reset_activ):
+            body = box.enlarged(primitives.NW_ENCLOSURE, primitives.NW_ENCLOSURE)
+            bodies.append((body.left, body.bottom, body.right))
 
     # Template
     for layer, left, bottom, right_edge, top_edge in template.shapes(
