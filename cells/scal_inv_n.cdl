@@ -17,7 +17,7 @@ MN5 n1 A XN VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 MN6 n2 A_N XN VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
 
 * current source
-MN7 XN VBN VSS VSS sg13_lv_nmos m=1 w=0.15u l=0.40u ng=1
+MN7 XN VBN VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 
 * restore stacks to VDD
 MP8 Y A r1 VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1

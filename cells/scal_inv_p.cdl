@@ -17,7 +17,7 @@ MP5 n1 A XP VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 MP6 n2 A_N XP VDD sg13_lv_pmos m=1 w=0.15u l=0.13u ng=1
 
 * current source
-MP7 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.40u ng=1
+MP7 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 
 * restore stacks to VSS
 MN8 Y A r1 VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1

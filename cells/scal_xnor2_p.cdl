@@ -21,7 +21,7 @@ MP9 n1 B_N m2 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 MP10 n2 B m2 VDD sg13_lv_pmos m=1 w=0.45u l=0.13u ng=1
 
 * current source
-MP11 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.15u l=0.40u ng=1
+MP11 XP VBP VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 
 * restore stack of Y, guard on for A != B
 MN12 Y A g1 VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1

@@ -14,7 +14,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.925 3.6 1.185 4.31 ;
+        RECT 0.925 3.6 1.185 4.36 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO scal_inv_n
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.115 3.6 6.375 4.31 ;
+        RECT 6.115 3.6 6.375 4.36 ;
     END
   END A_N
   PIN PC
@@ -89,15 +89,11 @@ MACRO scal_inv_n
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 1.55 0.22 1.81 1.035 ;
+      RECT 1.35 0.22 1.61 0.97 ;
       RECT 2.32 0.22 2.58 3.05 ;
-      RECT 0.665 0.705 0.875 0.875 ;
-      RECT 6.4 0.705 6.66 3.23 ;
-      RECT 0.64 0.875 0.97 1.035 ;
-      RECT 0.64 1.035 0.9 3.23 ;
-      RECT 1.115 1.155 1.405 1.18 ;
-      RECT 1.08 1.18 1.44 1.34 ;
-      RECT 1.115 1.34 1.405 1.505 ;
+      RECT 0.64 0.81 1.1 0.97 ;
+      RECT 0.64 0.97 0.9 3.23 ;
+      RECT 1.08 1.155 1.37 1.505 ;
       RECT 3.235 1.525 3.495 3.02 ;
       RECT 3.805 2.255 4.065 3.02 ;
       RECT 7.605 2.67 7.865 3.02 ;
@@ -110,41 +106,37 @@ MACRO scal_inv_n
       RECT 3.055 3.23 3.21 3.39 ;
       RECT 4.09 3.23 4.245 3.39 ;
       RECT 4.505 3.23 5.26 3.39 ;
-      RECT 6.4 3.23 7.32 3.39 ;
-      RECT 7.32 3.23 7.58 4.7 ;
+      RECT 6.4 3.23 7.58 3.39 ;
       RECT 7.89 3.23 8.15 4.91 ;
       RECT 0.485 3.39 0.745 4.54 ;
       RECT 2.615 3.39 2.875 4.28 ;
       RECT 4.425 3.39 4.685 4.28 ;
+      RECT 7.32 3.39 7.58 4.7 ;
       RECT 3.235 3.6 3.495 4.7 ;
       RECT 3.805 3.6 4.065 4.7 ;
-      RECT 1.94 4.065 2.2 5.28 ;
-      RECT 5.1 4.065 5.36 5.28 ;
+      RECT 1.185 4.1 2.2 4.36 ;
+      RECT 5.1 4.1 6.115 4.36 ;
       RECT 2.38 4.28 2.875 4.54 ;
       RECT 4.425 4.28 4.92 4.54 ;
-      RECT 0.925 4.31 1.185 4.355 ;
-      RECT 6.115 4.31 6.375 4.355 ;
+      RECT 1.94 4.36 2.2 5.28 ;
+      RECT 5.1 4.36 5.36 5.28 ;
       RECT 0.485 4.54 1.185 4.7 ;
       RECT 2.38 4.54 2.64 5.07 ;
       RECT 4.66 4.54 4.92 5.07 ;
-      RECT 2.82 4.72 3.055 4.91 ;
-      RECT 4.245 4.72 4.48 5.07 ;
       RECT 0.64 4.91 0.9 5.66 ;
       RECT 1.21 4.91 1.47 5.325 ;
-      RECT 2.82 4.91 3.105 5.07 ;
-      RECT 3.105 4.91 3.34 5.325 ;
+      RECT 2.95 4.91 3.34 5.07 ;
       RECT 3.52 4.91 3.78 5.66 ;
-      RECT 3.96 4.91 4.245 5.07 ;
+      RECT 3.96 4.91 4.35 5.07 ;
       RECT 7.035 4.91 7.295 5.325 ;
       RECT 7.605 4.91 8.15 5.66 ;
+      RECT 3.105 5.07 3.34 5.325 ;
       RECT 3.96 5.07 4.195 5.325 ;
       RECT 1.94 5.28 2.925 5.44 ;
       RECT 4.375 5.28 5.36 5.44 ;
     LAYER Metal2 ;
-      RECT 0.625 0.75 6.675 0.95 ;
       RECT 3.505 3.14 3.795 3.41 ;
-      RECT 0.91 4.11 2.215 4.31 ;
-      RECT 5.085 4.11 6.39 4.31 ;
+      RECT 0.47 3.7 7.595 3.9 ;
       RECT 1.195 5.08 3.365 5.28 ;
       RECT 3.93 5.08 7.31 5.28 ;
   END

@@ -14,7 +14,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.925 1.57 1.185 2.28 ;
+        RECT 0.925 1.52 1.185 2.28 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO scal_inv_p
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.115 1.57 6.375 2.28 ;
+        RECT 6.115 1.52 6.375 2.28 ;
     END
   END A_N
   PIN PC
@@ -95,27 +95,25 @@ MACRO scal_inv_p
       RECT 1.94 0.44 2.925 0.6 ;
       RECT 4.375 0.44 5.36 0.6 ;
       RECT 1.21 0.555 1.47 0.97 ;
-      RECT 3.105 0.555 3.34 0.97 ;
+      RECT 3.105 0.555 3.34 0.81 ;
       RECT 3.96 0.555 4.195 0.81 ;
       RECT 7.035 0.555 7.295 0.97 ;
-      RECT 1.94 0.6 2.2 1.815 ;
-      RECT 5.1 0.6 5.36 1.815 ;
+      RECT 1.94 0.6 2.2 1.52 ;
+      RECT 5.1 0.6 5.36 1.52 ;
       RECT 2.38 0.81 2.64 1.34 ;
-      RECT 2.82 0.81 3.105 0.97 ;
-      RECT 3.96 0.81 4.245 0.97 ;
-      RECT 4.245 0.81 4.48 1.16 ;
+      RECT 2.95 0.81 3.34 0.97 ;
+      RECT 3.96 0.81 4.35 0.97 ;
       RECT 4.66 0.81 4.92 1.34 ;
-      RECT 2.82 0.97 3.055 1.16 ;
       RECT 7.89 0.97 8.15 2.65 ;
       RECT 0.485 1.18 1.185 1.34 ;
       RECT 3.235 1.18 3.495 2.28 ;
       RECT 3.805 1.18 4.065 2.28 ;
-      RECT 7.32 1.18 7.58 2.65 ;
+      RECT 7.32 1.18 7.58 2.49 ;
       RECT 0.485 1.34 0.745 2.49 ;
       RECT 2.38 1.34 2.875 1.6 ;
       RECT 4.425 1.34 4.92 1.6 ;
-      RECT 0.925 1.525 1.185 1.57 ;
-      RECT 6.115 1.525 6.375 1.57 ;
+      RECT 1.185 1.52 2.2 1.78 ;
+      RECT 5.1 1.52 6.115 1.78 ;
       RECT 2.615 1.6 2.875 2.49 ;
       RECT 4.425 1.6 4.685 2.49 ;
       RECT 3.39 2.465 3.91 2.675 ;
@@ -126,27 +124,21 @@ MACRO scal_inv_p
       RECT 4.09 2.49 4.245 2.65 ;
       RECT 4.505 2.49 5.26 2.65 ;
       RECT 5.26 2.49 5.805 3.02 ;
-      RECT 6.4 2.49 7.32 2.65 ;
-      RECT 0.64 2.65 0.9 4.845 ;
-      RECT 6.4 2.65 6.66 5.175 ;
+      RECT 6.4 2.49 7.58 2.65 ;
+      RECT 0.64 2.65 0.9 4.91 ;
       RECT 2.32 2.83 2.58 5.66 ;
       RECT 4.72 2.83 4.98 3.18 ;
       RECT 3.235 2.86 3.495 4.355 ;
       RECT 3.805 2.86 4.065 3.625 ;
       RECT 7.605 2.86 7.865 3.21 ;
-      RECT 1.115 4.375 1.405 4.54 ;
-      RECT 1.08 4.54 1.44 4.7 ;
-      RECT 1.115 4.7 1.405 4.725 ;
-      RECT 0.64 4.845 0.97 5.005 ;
-      RECT 1.55 4.845 1.81 5.66 ;
-      RECT 0.665 5.005 0.875 5.175 ;
+      RECT 1.08 4.375 1.37 4.725 ;
+      RECT 0.64 4.91 1.1 5.07 ;
+      RECT 1.35 4.91 1.61 5.66 ;
     LAYER Metal2 ;
       RECT 1.195 0.6 3.365 0.8 ;
       RECT 3.93 0.6 7.31 0.8 ;
-      RECT 0.91 1.57 2.215 1.77 ;
-      RECT 5.085 1.57 6.39 1.77 ;
+      RECT 0.47 1.98 7.595 2.18 ;
       RECT 3.505 2.47 3.795 2.74 ;
-      RECT 0.625 4.93 6.675 5.13 ;
   END
 END scal_inv_p
 

@@ -619,8 +619,11 @@ def draw_current_source(canvas, polarity, w, l):
                  terminals={"tail": device.bars[0], "rail": rail, "bias": landing})
 
 
-def draw_restore_stack(canvas, polarity, sides, w, l):
-    """Both restore stacks on one diffusion: guard, restore, shared rail tap, restore, guard."""
+def draw_restore_stack(canvas, polarity, sides, w, l, node_growth=True):
+    """Both restore stacks on one diffusion: guard, restore, shared rail tap, restore, guard.
+
+    Without node_growth the inner nodes keep their bare straps, for a cell that
+    grows them itself."""
     if not is_series(sides):
         return draw_parallel_stack(canvas, polarity, sides, w, l)
     devices = stack_devices(sides)
@@ -644,8 +647,9 @@ def draw_restore_stack(canvas, polarity, sides, w, l):
     rail_drop(canvas, restore_y_n.bars[1])
 
     # Inner nodes, grown over the guard gate for Metal1 area (M1.d)
-    for node, outer_bar, pad in ((restore_y_n.bars[0], guard_y.bars[0], restore_y_n.pad),
-                                 (restore_y.bars[1], guard_y_n.bars[1], restore_y.pad)):
+    grown = ((restore_y_n.bars[0], guard_y.bars[0], restore_y_n.pad),
+             (restore_y.bars[1], guard_y_n.bars[1], restore_y.pad)) if node_growth else ()
+    for node, outer_bar, pad in grown:
         if node.left > outer_bar.left:
             left, right = outer_bar.right + M1_SPACE, pad.left - M1_SPACE
         else:
@@ -1015,6 +1019,7 @@ RestoreStack = primitive("RestoreStack", {
     "sides": (db.PCellDeclarationHelper.TypeList, ["A", "A_N"]),
     "w": (db.PCellDeclarationHelper.TypeDouble, 0.15),
     "l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
+    "node_growth": (db.PCellDeclarationHelper.TypeBoolean, True),
 }, draw_restore_stack)
 
 ReleaseSwitch = primitive("ReleaseSwitch", {

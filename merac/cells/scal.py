@@ -17,6 +17,7 @@ INVERTER = ("A", "A_N")
 XNOR2 = ("A.B+A_N.B_N", "A.B_N+A_N.B")
 
 GRID = 5                        # drawing grid, nm
+XP_LANE_Y = 2080                # tail lane between the VBN and PC tracks
 RING_MARGIN = 550               # NWell body inset plus NW.e, kept by the n-tap ring
 RING_CLEAR = 240                # tree Activ to the outer edge of the pair's tap ring
 
@@ -96,10 +97,10 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     # Restore stacks under the pair, the restore gates straight below the pair's
     # lower gate contacts, which carry the other output
     stack = placer.extent("RestoreStack", polarity=stack_polarity, sides=sides, w=stack_w,
-                          l=stack_l)
+                          l=stack_l, node_growth=False)
     x_stack = pair.terminals["Y_N.low"].left - stack.terminals["Y_N.gate"].left
     stack = placer.place("RestoreStack", x_stack, polarity=stack_polarity, sides=sides,
-                         w=stack_w, l=stack_l)
+                         w=stack_w, l=stack_l, node_growth=False)
 
     # Source above the left end of the tree, clear of its XP riser
     source = placer.extent("CurrentSource", polarity=polarity, w=source_w, l=source_l)
@@ -124,16 +125,10 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     primitives.jumper(canvas, tree.terminals["Y"], pair.terminals["Y"])
     primitives.jumper(canvas, pair.terminals["Y_N"], tree.terminals["Y_N"])
 
-    # XP: the left end straight up to the source, the right end over the tail lane
-    reach = primitives.VIA1 // 2 + primitives.VIA1_M1_END
-    lane_y = primitives.TAIL_LANE_Y
+    # XP: the left end straight up to the source
     tail = source.terminals["tail"]
     canvas.box("Metal1", xp_left.left, xp_left.bottom, xp_left.right, tail.top)
     canvas.box("Metal1", xp_left.left, tail.bottom, tail.right, tail.top)
-    canvas.box("Metal1", xp_right.left, xp_right.bottom, xp_right.right, lane_y + reach)
-    for bar in (xp_left, xp_right):
-        canvas.via1(bar.center().x, lane_y)
-    canvas.lane(lane_y, xp_left.center().x, xp_right.center().x)
 
     # XP down to the release gates: on the left in a column clear of the A
     # contact, on the right from the reset's tail strap straight down
@@ -149,9 +144,17 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     gate = release_y_n.terminals["gate"]
     canvas.box("Metal1", reset_tail.left, gate.bottom, reset_tail.right, reset_tail.top)
 
+    # Both XP columns joined over a lane midway between the VBN and PC tracks,
+    # away from the bias tracks that the shifter pair drives
+    for x in (column.center().x, reset_tail.center().x):
+        canvas.via1(x, XP_LANE_Y)
+    canvas.lane(XP_LANE_Y, column.center().x, reset_tail.center().x)
+
     # Rail straps of the reset and the right release joined
     rail, other = reset.terminals["rail"], release_y_n.terminals["rail"]
     canvas.box("Metal1", min(rail.left, other.left), 0, max(rail.right, other.right), other.top)
+
+    reach = primitives.VIA1 // 2 + primitives.VIA1_M1_END
 
     # Restore nodes onto the release lane, each from a strap grown under its
     # restore device, clear of the guard contact and of the rail strap
@@ -182,9 +185,9 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
                          (pair.terminals["Y_N.drop"], stack.terminals["Y_N"])):
         primitives.dogleg(canvas, upper, lower, jog_y)
 
-    # Inputs over the input lane and down beside the stack to the guards, so
-    # that the release devices keep the rail side of the row
-    input_y = primitives.INPUT_LANE_Y
+    # Inputs down from the tree, across over the release gates and down beside
+    # the stack to the guards, all on Metal1 and clear of the bias tracks
+    row_bottom = release_y.terminals["gate"].top + space
     inputs = []
     for guard, output, outward in ((stack.terminals["Y.input"], stack.terminals["Y"], -1),
                                    (stack.terminals["Y_N.input"], stack.terminals["Y_N"], 1)):
@@ -195,19 +198,18 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
         drop = pair.terminals["Y.drop" if outward < 0 else "Y_N.drop"]
         if outward < 0:
             edge = min(output.left, drop.left) - space
-            leg = db.Box(edge - width_m1, guard.bottom, edge, input_y + reach)
+            leg = db.Box(edge - width_m1, guard.bottom, edge, row_bottom + width_m1)
         else:
             edge = max(output.right, drop.right) + space
-            leg = db.Box(edge, guard.bottom, edge + width_m1, input_y + reach)
-        canvas.box("Metal1", pad.left, input_y - reach, pad.right, pad.top)
+            leg = db.Box(edge, guard.bottom, edge + width_m1, row_bottom + width_m1)
+        riser = db.Box(pad.left, row_bottom, pad.right, pad.top)
+        canvas.box("Metal1", riser.left, riser.bottom, riser.right, riser.top)
+        canvas.box("Metal1", min(riser.left, leg.left), row_bottom, max(riser.right, leg.right),
+                   row_bottom + width_m1)
         canvas.box("Metal1", leg.left, leg.bottom, leg.right, leg.top)
         canvas.box("Metal1", min(leg.left, guard.left), guard.bottom, max(leg.right, guard.right),
                    guard.top)
-        for x in (pad.center().x, leg.center().x):
-            canvas.box("Via1", x - primitives.VIA1 // 2, input_y - primitives.VIA1 // 2,
-                       x + primitives.VIA1 // 2, input_y + primitives.VIA1 // 2)
-        canvas.lane(input_y, pad.center().x, leg.center().x)
-        inputs.append((name_in, pad))
+        inputs.append((name_in, riser))
 
     top.insert(db.CellInstArray(placer.wiring.cell_index(), frame))
 
@@ -243,9 +245,8 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     # Pins
     ports = [(port, layer, db.Box(nm(left), nm(bottom), nm(right_edge), nm(top_edge)))
              for port, layer, left, bottom, right_edge, top_edge in template.pins(width / 1000)]
-    for port, pad in inputs:
-        box = db.Box(pad.left, primitives.PIN_BOTTOM_Y, pad.right, pad.top)
-        ports.append((port, "Metal1", box.transformed(frame)))
+    for port, riser in inputs:
+        ports.append((port, "Metal1", riser.transformed(frame)))
     for port, key in (("Y", "Y.pin"), ("Y_N", "Y_N.pin")):
         ports.append((port, "Metal1", pair.terminals[key].transformed(frame)))
 

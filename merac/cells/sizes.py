@@ -8,15 +8,16 @@
 # The switches take their own output on the gate, so a source branch closes once
 # its output has risen. The release devices clear the restore node whose input
 # is 1 while the tail is high near the PC trough, and the reset device empties
-# the tail as PC rises. The long source halves the charge that a branch passes
-# into an output which is already 1.
+# the tail as PC rises. The source is short and wide because the drawn tail
+# carries about 2.7 fF of wiring, which a 0.15/0.40 source charged too late at
+# the slow corners.
 TOPOLOGY = "released"
 
 GATE = {
     "pair":     (0.15, 0.13),
     "switch":   (0.15, 0.13),
     "function": (0.15, 0.13),
-    "source":   (0.15, 0.40),
+    "source":   (0.30, 0.13),
     "guard":    (0.15, 0.13),
     "restore":  (0.15, 0.13),
     "release":  (0.15, 0.13),
@@ -42,15 +43,18 @@ FORMER = {
 
 # Bias shifter pair: a copy of each source, diode-connected, sets the line's
 # resting level from its rail, and a MIM capacitor carries PC's swing on top.
-# The limiters keep the reference below 0.4 uA at tt. Each is a series stack,
-# because the model library covers lengths up to 10 um only.
+# The capacitor also holds the line against the charge that the gates' tails
+# and restore nodes couple into their bias track, which a 3 x 3 um capacitor
+# could not do for the extracted cells. The limiters keep the reference below
+# 0.4 uA at tt. Each is a series stack, because the model library covers
+# lengths up to 10 um only.
 SHIFTER = {
     "limiter_p":  (0.15, 10.0),     # NMOS, VBP reference to VSS, ten in series
     "limiter_n":  (0.15, 10.0),     # PMOS, VBN reference to VDD, six in series
     "limiter_p_count": 10,
     "limiter_n_count": 6,
     "resistor":   (0.15, 4.0),      # each device of the two transmission gates
-    "coupling":   (3.0, 3.0),       # cap_cmim W, L
+    "coupling":   (5.0, 5.0),       # cap_cmim W, L
 }
 
 SCAL = {
@@ -62,7 +66,7 @@ SCAL = {
         "pair":     (0.15, 0.13),
         "switch":   (0.45, 0.13),   # one diffusion with the function devices
         "function": (0.45, 0.13),   # two in series, widened for the slow corners
-        "source":   (0.15, 0.40),
+        "source":   (0.30, 0.13),
         "guard":    (0.15, 0.13),
         "restore":  (0.15, 0.13),
         "release":  (0.15, 0.13),
