@@ -39,6 +39,7 @@ PIN_TOP_Y = 4300
 
 # ---- Rules used in placement (SG13G2 Layout Rules) ---------------------------
 M1_WIDTH = 260
+M1_MIN_WIDTH = 160
 M1_SPACE = 180
 M1_WIDE_SPACE = 220
 M1_WIDE = 300
@@ -394,13 +395,26 @@ def side_contacts(canvas, outer, jumper_top):
     return pads
 
 
-def draw_switch_pair(canvas, polarity, w, l, gap):
+SWITCH_GATES = ("pc", "output")
+
+
+def draw_switch_pair(canvas, polarity, w, l, gap, gate="pc"):
+    if gate not in SWITCH_GATES:
+        raise MeracError(f"SwitchPair gate '{gate}' is not one of {', '.join(SWITCH_GATES)}")
     leaf = device_leaf(polarity, w, l)
     width = leaf_shape(leaf).activ.width()
     left = place_device(canvas, leaf, 0)
     right = place_device(canvas, leaf, width + gap)
-    for device in (left, right):
-        pad_via(canvas, device)
+    if gate == "pc":
+        for device in (left, right):
+            pad_via(canvas, device)
+    else:
+        # Each gate pad tied to the output strap beside it, Y on the left
+        # switch and Y_N on the right one
+        for bar, pad in ((left.bars[1], left.pad), (right.bars[0], right.pad)):
+            canvas.box("Metal1", bar.left, bar.top, bar.right, pad.top)
+            canvas.box("Metal1", min(bar.left, pad.left), pad.bottom, max(bar.right, pad.right),
+                       pad.top)
     return Drawn(left=0, right=right.activ.right, devices=[left, right],
                  terminals={"n1": left.bars[0], "Y": left.bars[1],
                             "Y_N": right.bars[0], "n2": right.bars[1]})
@@ -768,9 +782,10 @@ def draw_parallel_stack(canvas, polarity, sides, w, l):
     poly_bottom = devices[0].poly.bottom
 
     # Ties under the row: r1 and r2 on Metal2, g1 and g2 on the low Metal1 row
+    ties = {}
     for first, last in ((0, 4), (6, 10)):
         for index in (first, last):
-            via_landing(canvas, bars[index].center().x, LANE_H)
+            ties[index] = via_landing(canvas, bars[index].center().x, LANE_H)
         canvas.lane(LANE_H, bars[first].center().x, bars[last].center().x)
     for first, last in ((1, 3), (7, 9)):
         for index in (first, last):
@@ -823,7 +838,8 @@ def draw_parallel_stack(canvas, polarity, sides, w, l):
     if polarity == "p":
         psd_group(canvas, devices)
     terminals = {"Y.lane": landings["Y"], "Y_N.lane": landings["Y_N"],
-                 "Y.gate": landings["Y.gate"], "Y_N.gate": landings["Y_N.gate"]}
+                 "Y.gate": landings["Y.gate"], "Y_N.gate": landings["Y_N.gate"],
+                 "r1.inner": ties[4], "r2.outer": ties[10]}
     for name, literal in zip(("a", "b", "a_n", "b_n"), (a, b, a_n, b_n)):
         terminals[f"{literal}.exit"] = exits[name]
         terminals[f"{literal}.contact"] = contacts[name]
@@ -897,6 +913,86 @@ def draw_parallel_tree(canvas, polarity, sides, w, l):
                  terminals=terminals)
 
 
+# ---- Release and reset -------------------------------------------------------
+# The released gate clears each restore node through a device gated by XP, in
+# parallel with its restore device, and empties XP through a device gated by PC.
+# The three sit in one row by the rail, as XP -PC- rail -XP- r1 and r2 -XP- rail.
+RELEASE_ACTIV_Y = 410           # gates one pSD.j over the tap strip's pSD
+LANE_LOW = 340                  # Metal2 under the r1 and r2 ties, one M2.b below them
+
+
+def place_row(canvas, leaves, x, y, keep=()):
+    """Leaves in one diffusion, each sharing its end strap with the next; gate
+    pads other than those of the devices in keep are left out."""
+    devices = []
+    for index, leaf in enumerate(leaves):
+        shape = leaf_shape(leaf)
+        if index:
+            x = devices[-1].bars[-1].left - (shape.bars[0].left - shape.activ.left)
+        move = db.Trans(x - shape.activ.left, y - shape.activ.bottom)
+        device = Device(activ=shape.activ, bars=shape.bars, pads=shape.pads,
+                        low_pads=shape.low_pads, poly=shape.poly).moved(move)
+        canvas.leaf(shape, move.disp.x, move.disp.y,
+                    [] if index in keep else device.pads + device.low_pads)
+        devices.append(device)
+    return devices
+
+
+def draw_release_reset(canvas, polarity, w, l, reset_w, reset_l, gap):
+    """Reset of XP and releases of r1 and r2, in two diffusions at least gap apart.
+
+    The release gates are joined in poly over the row and contacted beside r1,
+    where a Metal1 tie from the XP strap meets them. The reset gate rises in
+    poly to a contact and Via1 on the PC track. r1 and r2 land on Via1 at the
+    height of the stack ties, r1 clear of the release contact."""
+    release = device_leaf(polarity, w, l, gate="top")
+    reset = device_leaf(polarity, reset_w, reset_l, gate="top")
+    first = place_row(canvas, [reset, release], 0, RELEASE_ACTIV_Y, keep=(1,))
+    xp, rail_first, r1 = first[0].bars[0], first[0].bars[1], first[1].bars[1]
+    contact = first[1].pad
+
+    # r1 landing and the second diffusion, its r2 landing one M2.b past the r1 riser
+    half = VIA1 // 2 + VIA1_M1_END
+    r1_x = max(r1.center().x, contact.right + M1_SPACE + half)
+    shape = leaf_shape(release)
+    offset = shape.bars[0].center().x - shape.activ.left
+    second_x = max(first[-1].activ.right + max(gap, ACTIV_SPACE),
+                   r1_x + 2 * (VIA1 // 2 + VIA1_M2_END) + M2_SPACE - offset)
+    second = place_row(canvas, [release], second_x, RELEASE_ACTIV_Y)
+    r2, rail_second = second[0].bars
+    landings = {}
+    for name, x, bar in (("r1", r1_x, r1), ("r2", r2.center().x, r2)):
+        landing = landings[name] = via_landing(canvas, x, LANE_H)
+        canvas.box("Metal1", max(bar.left, landing.left), bar.bottom,
+                   max(bar.right, landing.right), landing.top)
+    for bar in (rail_first, rail_second):
+        rail_drop(canvas, bar)
+
+    # Release gates, joined one Gat.d over the row
+    activ_top = max(device.activ.top for device in first + second)
+    poly_bridge(canvas, gate_x(first[1]), gate_x(second[0]), activ_top + POLY_ACTIV_SPACE)
+
+    # XP tie from its strap over the rail strap to the release contact
+    canvas.box("Metal1", xp.left, xp.bottom, xp.right, contact.top)
+    canvas.box("Metal1", xp.left, contact.bottom, contact.right, contact.top)
+
+    # Reset gate up to PC, its landing grown for M1.d
+    x = gate_x(first[0])
+    poly_line(canvas, x, first[0].poly.top, PAD_Y)
+    poly_contact(canvas, x, PAD_Y)
+    via_landing(canvas, x, PAD_Y)
+    pc = db.Box(x - half, PAD_Y - M1_AREA_SIDE // 2, x + half, PAD_Y + M1_AREA_SIDE // 2)
+    canvas.box("Metal1", pc.left, pc.bottom, pc.right, pc.top)
+
+    devices = first + second
+    if polarity == "p":
+        psd_group(canvas, first)
+        psd_group(canvas, second)
+    return Drawn(left=first[0].activ.left, right=second[0].activ.right, devices=devices,
+                 terminals={"XP": xp, "r1": landings["r1"], "r2": landings["r2"], "PC": pc,
+                            "release.poly": second[0].poly})
+
+
 # ---- PCell declarations ------------------------------------------------------
 PRIMITIVES = {}
 
@@ -950,7 +1046,17 @@ SwitchPair = primitive("SwitchPair", {
     "w": (db.PCellDeclarationHelper.TypeDouble, 0.5),
     "l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
     "gap": (db.PCellDeclarationHelper.TypeInt, ACTIV_SPACE),
+    "gate": (db.PCellDeclarationHelper.TypeString, "pc"),
 }, draw_switch_pair)
+
+ReleaseReset = primitive("ReleaseReset", {
+    "polarity": (db.PCellDeclarationHelper.TypeString, "n"),
+    "w": (db.PCellDeclarationHelper.TypeDouble, 0.15),
+    "l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
+    "reset_w": (db.PCellDeclarationHelper.TypeDouble, 0.15),
+    "reset_l": (db.PCellDeclarationHelper.TypeDouble, 0.13),
+    "gap": (db.PCellDeclarationHelper.TypeInt, ACTIV_SPACE),
+}, draw_release_reset)
 
 RestoreStack = primitive("RestoreStack", {
     "polarity": (db.PCellDeclarationHelper.TypeString, "n"),

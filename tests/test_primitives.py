@@ -447,3 +447,77 @@ def test_restore_stack_terminals(layout):
 def test_create_bad_value(layout, name):
     with pytest.raises(MeracError, match="polarity 'x'"):
         primitives.create(layout, name, polarity="x")
+
+
+# ---- Switch pair -------------------------------------------------------------
+def switch_pair(layout, **values):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_switch_pair(canvas, "p", 0.45, 0.13, 1000, **values)
+    return drawn, region(layout, canvas.cell, "Metal1"), region(layout, canvas.cell, "Via1")
+
+
+def test_switches_on_pc(layout):
+    drawn, _, vias = switch_pair(layout)
+    assert sorted(p.bbox().center().x for p in vias.each()) == \
+        [device.pad.center().x for device in drawn.devices]
+
+
+def test_switches_gated_by_outputs(layout):
+    drawn, metal, vias = switch_pair(layout, gate="output")
+    assert vias.is_empty()
+    for device, output, other in ((drawn.devices[0], "Y", "n1"), (drawn.devices[1], "Y_N", "n2")):
+        net = metal.interacting(db.Region(device.pad))
+        assert net.interacting(db.Region(drawn.terminals[output])).count() == 1
+        assert net.interacting(db.Region(drawn.terminals[other])).is_empty()
+
+
+def test_switch_gate_refused(layout):
+    with pytest.raises(MeracError, match="SwitchPair gate 'Y'"):
+        switch_pair(layout, gate="Y")
+
+
+# ---- Release and reset -------------------------------------------------------
+def release_row(layout, gap=0):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_release_reset(canvas, "n", 0.15, 0.13, 0.15, 0.13, gap)
+    return drawn, canvas.cell
+
+
+def test_release_row(layout):
+    drawn, cell = release_row(layout)
+    activ, poly, metal = (region(layout, cell, name) for name in ("Activ", "GatPoly", "Metal1"))
+    assert activ.count() == 2
+    channels = sorted((p.bbox().width(), p.bbox().height()) for p in gates(layout, cell).each())
+    assert channels == [(130, 150)] * 3
+
+    # The release gates are one poly net, contacted on the XP strap's metal;
+    # the reset gate rises to a contact and Via1 on the PC track
+    reset, release = sorted(poly.each(), key=lambda p: p.bbox().height(), reverse=True)
+    assert release.bbox().contains(drawn.devices[1].poly.center())
+    assert release.bbox().contains(drawn.devices[2].poly.center())
+    xp = metal.interacting(db.Region(drawn.terminals["XP"]))
+    contacts = region(layout, cell, "Cont") & db.Region(release)
+    assert contacts.count() == 1 and not xp.interacting(contacts).is_empty()
+    assert reset.bbox().top == primitives.PAD_Y + primitives.POLY_HEAD // 2
+    vias = [p.bbox().center() for p in region(layout, cell, "Via1").each()]
+    assert sorted(via.y for via in vias) == [primitives.LANE_H] * 2 + [primitives.PAD_Y]
+
+    # Two rail straps, and the r1 and r2 landings clear of the contact and each other
+    assert len([p for p in metal.each() if p.bbox().bottom == 0]) == 2
+    r1, r2 = drawn.terminals["r1"], drawn.terminals["r2"]
+    assert r1.left - drawn.devices[1].pad.right >= primitives.M1_SPACE
+    assert r2.left - r1.right >= primitives.M2_SPACE
+
+
+def test_release_row_gap(layout):
+    # A gap under the landings' own spacing is widened, a larger one is kept
+    near, _ = release_row(layout)
+    far, _ = release_row(layout, gap=2000)
+    assert near.devices[2].activ.left - near.devices[1].activ.right > primitives.ACTIV_SPACE
+    assert far.devices[2].activ.left - far.devices[1].activ.right == 2000
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_create_release_row(layout, polarity):
+    cell = primitives.create(layout, "ReleaseReset", polarity=polarity)
+    assert cell.is_proxy() and gates(layout, cell).count() == 3
