@@ -19,8 +19,8 @@ CELL_LABELS = {"scal_xnor2_p": LABELS | {"B", "B_N"}}
 
 # Devices of each role in one gate, and (PMOS, NMOS) of each cell
 ROLES = {"pair": 2, "switch": 2, "function": 2, "source": 1, "guard": 2, "restore": 2}
-CELL_ROLES = {"scal_xnor2_p": dict(ROLES, function=6, guard=8)}
-TYPES = {"scal_inv_p": (7, 4), "scal_inv_n": (4, 7), "scal_xnor2_p": (11, 10)}
+CELL_ROLES = {"scal_xnor2_p": dict(ROLES, function=6, guard=8, release=2, reset=1)}
+TYPES = {"scal_inv_p": (7, 4), "scal_inv_n": (4, 7), "scal_xnor2_p": (11, 13)}
 
 
 def outputs(folder, name):
@@ -129,6 +129,29 @@ def test_parallel_switch_below_body(leaf_dir, width, refused):
         assert scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2).top_cell() is not None
 
 
+@pytest.mark.parametrize("width, refused", [(0.68, False), (0.69, True)])
+def test_release_row_below_body(leaf_dir, width, refused):
+    primitives.set_leaf_dir(leaf_dir)
+    sizes = dict(SCAL["scal_xnor2_p"], release=(width, 0.13))
+    if refused:
+        with pytest.raises(MeracError, match="release row comes closer than 310 nm"):
+            scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2)
+    else:
+        assert scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2).top_cell() is not None
+
+
+@pytest.mark.parametrize("least, refused", [(245, False), (250, True)])
+def test_xp_drop_width(leaf_dir, monkeypatch, least, refused):
+    # The drop between the bias pad and the m1 landing is 245 nm wide
+    primitives.set_leaf_dir(leaf_dir)
+    monkeypatch.setattr(primitives, "M1_MIN_WIDTH", least)
+    if refused:
+        with pytest.raises(MeracError, match="XP drop from the source tail is 245 nm wide"):
+            scal.scal_xnor2_p()
+    else:
+        assert scal.scal_xnor2_p().top_cell() is not None
+
+
 def test_wrong_kit(tmp_path, capsys):
     assert build.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1
     assert "kit 'nokit' is not supported" in capsys.readouterr().err
@@ -205,9 +228,11 @@ def layout_gates(path):
 
 
 def test_xnor_gate_nets(builds):
-    # Every input, output and control net drives the devices the schematic gives it
+    # Every input, output and control net drives the devices the schematic gives
+    # it. XP carries no label, so the release gates are matched as unnamed.
     _, folders = builds
-    assert layout_gates(outputs(folders[0], "scal_xnor2_p")[0]) == cdl_gates("scal_xnor2_p")
+    stated = sorted((kind, "" if net == "XP" else net) for kind, net in cdl_gates("scal_xnor2_p"))
+    assert layout_gates(outputs(folders[0], "scal_xnor2_p")[0]) == stated
 
 
 @pytest.mark.parametrize("name", ["scal_inv_p"])

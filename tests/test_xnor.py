@@ -157,6 +157,8 @@ ROLES = {
     "source":   ("MP11",),
     "guard":    ("MN12", "MN13", "MN14", "MN15", "MN17", "MN18", "MN19", "MN20"),
     "restore":  ("MN16", "MN21"),
+    "release":  ("MN22", "MN23"),
+    "reset":    ("MN24",),
 }
 
 

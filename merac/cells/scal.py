@@ -201,8 +201,9 @@ BODY_BOTTOM = 1400              # NWell body under the tree, 0.24 um below the p
 def parallel_gate(name, polarity, sizes, sides):
     """A SCAL gate whose tree has parallel branches, drawn in the P frame.
 
-    From the left: the tree with the current source above it, the input
-    columns, the guard row, and the pair in its ring between the two switches."""
+    From the left: the tree with the current source above it and the release
+    row under it by the rail, the input columns, the guard row, and the pair
+    in its ring between the two switches."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -213,6 +214,8 @@ def parallel_gate(name, polarity, sizes, sides):
     sides = list(sides)
     ((pair_w, pair_l), (switch_w, switch_l), (function_w, function_l),
      (source_w, source_l), (stack_w, stack_l)) = gate_sizes(name, sizes)
+    release_w, release_l = sizes["release"]
+    reset_w, reset_l = sizes["reset"]
     stack_polarity = primitives.opposite(polarity)
     half = primitives.M1_WIDTH // 2
     space = primitives.M1_SPACE
@@ -258,7 +261,7 @@ def parallel_gate(name, polarity, sizes, sides):
     gap = 2 * RING_CLEAR + pair.right - pair.left
     x_switch = x_stack + 2 * primitives.NW_ENCLOSURE
     switches = placer.place("SwitchPair", x_switch, polarity=polarity, w=switch_w, l=switch_l,
-                            gap=gap)
+                            gap=gap, gate="output")
     left_switch, right_switch = switches.devices
     x_pair = left_switch.activ.right + RING_CLEAR - pair.left
     pair = placer.place("SensePair", x_pair, polarity=polarity, w=pair_w, l=pair_l, guarded=True)
@@ -337,6 +340,51 @@ def parallel_gate(name, polarity, sizes, sides):
     tail_box = source.terminals["tail"]
     canvas.box("Metal1", xp.left, xp.bottom, xp.right, tail_box.top)
     canvas.box("Metal1", tail_box.left, tail_box.bottom, xp.right, tail_box.top)
+
+    # Release and reset row by the rail under the source. Its second release
+    # gate stands one Gat.b clear of the tree's A contact head.
+    values = dict(polarity=stack_polarity, w=release_w, l=release_l, reset_w=reset_w,
+                  reset_l=reset_l)
+    release = placer.extent("ReleaseReset", gap=0, **values)
+    head = tree.terminals[f"{a}.contact"].center().x + primitives.POLY_HEAD // 2
+    first_right = release.devices[1].activ.right
+    second_left = release.devices[2].activ.left
+    shift = max(0, head + primitives.POLY_SPACE - SIDE_MARGIN -
+                release.terminals["release.poly"].left)
+    release = placer.place("ReleaseReset", SIDE_MARGIN, gap=second_left - first_right + shift,
+                           **values)
+    if release.devices[-1].activ.top + primitives.NW_SPACE > BODY_BOTTOM:
+        raise MeracError(f"{name}: the release row comes closer than {primitives.NW_SPACE} nm "
+                         f"to the NWell body over the tree")
+
+    # XP from the tail, down between the bias pad and the m1 strap, under the
+    # bias landing and over the n1 strap, then down the left side to the XP
+    # strap of the release row. The drop is narrower than the usual line,
+    # because the bias pad and the m1 landing leave less room than that.
+    bias = source.terminals["bias"] + source.devices[0].low_pads[0]
+    m1_landing = tree.terminals["m1"].center().x - primitives.VIA1 // 2 - primitives.VIA1_M1_END
+    drop = (bias.right + space, m1_landing - space)
+    if drop[1] - drop[0] < primitives.M1_MIN_WIDTH:
+        raise MeracError(f"{name}: the XP drop from the source tail is {drop[1] - drop[0]} nm "
+                         f"wide, under M1.a")
+    turn = primitives.LANE_N1 + primitives.VIA1 // 2 + primitives.VIA1_M1_ENCLOSURE + space
+    side = release.terminals["PC"].left - space - primitives.M1_WIDTH
+    strap = release.terminals["XP"]
+    canvas.box("Metal1", drop[0], turn, drop[1], tail_box.top)
+    canvas.box("Metal1", side, turn, drop[1], turn + primitives.M1_WIDTH)
+    canvas.box("Metal1", side, strap.bottom, side + primitives.M1_WIDTH,
+               turn + primitives.M1_WIDTH)
+
+    # r2 along its tie lane, r1 under it to the inner end of its own
+    ties = primitives.VIA1 // 2 + primitives.VIA1_M2_END
+    canvas.lane(primitives.LANE_H, release.terminals["r2"].center().x,
+                stack.terminals["r2.outer"].center().x)
+    canvas.lane(primitives.LANE_LOW, release.terminals["r1"].center().x,
+                stack.terminals["r1.inner"].center().x)
+    for landing in (release.terminals["r1"], stack.terminals["r1.inner"]):
+        x = landing.center().x
+        canvas.box("Metal2", x - ties, primitives.LANE_LOW - primitives.M2_WIDTH // 2,
+                   x + ties, primitives.LANE_H + primitives.M2_WIDTH // 2)
 
     top.insert(db.CellInstArray(placer.wiring.cell_index(), frame))
 
