@@ -42,8 +42,10 @@ bounds it.
 2.1 Circuit
 -----------
 
-scal_xnor2_p is a SCAL P gate with the sense pair, PC-gated switches and current
-source of scal_inv_p. Its evaluation tree is a DCVS tree of two levels (A and A_N
+scal_xnor2_p is a released SCAL P gate (MERAC row template, section 7.7). Its
+switches take their own output on the gate, a release device in parallel with each
+restore device clears the restore node while XP is high, and a reset empties XP as
+PC rises. Its evaluation tree is a DCVS tree of two levels (A and A_N
 from XP, then B and B_N), described to the EvalTree primitive as A.B+A_N.B_N for the
 Y side and A.B_N+A_N.B for the Y_N side (MERAC row template, section 7.1). The guards
 of each output are the dual of its side in NMOS, in series with the restore device
@@ -55,15 +57,15 @@ Device  Role         Type           Drain  Gate   Source  W / L (um)
 ======  ===========  =============  =====  =====  ======  ==============
 MP1     pair         sg13_lv_pmos   Y      Y_N    PC      0.15 / 0.13
 MP2     pair         sg13_lv_pmos   Y_N    Y      PC      0.15 / 0.13
-MP3     switch       sg13_lv_pmos   Y      PC     n1      0.45 / 0.13
-MP4     switch       sg13_lv_pmos   Y_N    PC     n2      0.45 / 0.13
+MP3     switch       sg13_lv_pmos   Y      Y      n1      0.45 / 0.13
+MP4     switch       sg13_lv_pmos   Y_N    Y_N    n2      0.45 / 0.13
 MP5     function     sg13_lv_pmos   m1     A      XP      0.45 / 0.13
 MP6     function     sg13_lv_pmos   m2     A_N    XP      0.45 / 0.13
 MP7     function     sg13_lv_pmos   n1     B      m1      0.45 / 0.13
 MP8     function     sg13_lv_pmos   n2     B_N    m1      0.45 / 0.13
 MP9     function     sg13_lv_pmos   n1     B_N    m2      0.45 / 0.13
 MP10    function     sg13_lv_pmos   n2     B      m2      0.45 / 0.13
-MP11    source       sg13_lv_pmos   XP     VBP    VDD     0.15 / 0.20
+MP11    source       sg13_lv_pmos   XP     VBP    VDD     0.15 / 0.40
 MN12    guard        sg13_lv_nmos   Y      A      g1      0.15 / 0.13
 MN13    guard        sg13_lv_nmos   Y      B      g1      0.15 / 0.13
 MN14    guard        sg13_lv_nmos   g1     A_N    r1      0.15 / 0.13
@@ -74,6 +76,9 @@ MN18    guard        sg13_lv_nmos   Y_N    B_N    g2      0.15 / 0.13
 MN19    guard        sg13_lv_nmos   g2     A_N    r2      0.15 / 0.13
 MN20    guard        sg13_lv_nmos   g2     B      r2      0.15 / 0.13
 MN21    restore      sg13_lv_nmos   r2     Y      VSS     0.15 / 0.13
+MN22    release      sg13_lv_nmos   r1     XP     VSS     0.15 / 0.13
+MN23    release      sg13_lv_nmos   r2     XP     VSS     0.15 / 0.13
+MN24    reset        sg13_lv_nmos   XP     PC     VSS     0.15 / 0.13
 ======  ===========  =============  =====  =====  ======  ==============
 
 Two tree devices lie in series where the inverter has one, so they are 0.45 um wide.
@@ -104,12 +109,14 @@ scal_xnor2_p_zero_level       at most 0.10 V      0.067      0.027      0.036
 scal_xnor2_p_wrong_samples    0                   0          0          0
 ============================  ==================  =========  =========  =========
 
-Every vector reaches its levels at every corner. The first drawing of the cell ran
-its Y_N lane beside the VBN track and Y beside VBP, 1.69 fF and 0.86 fF to lines that
-follow PC, and missed both levels at ss and ss_cold (0 rail 0.390 V at ss_cold). Its
-outputs now keep the PC track between them and away from the bias tracks, with 3.7 fF
-on each output in all, 0.43 fF from Y_N to VBN and 1.01 fF between the outputs
-(``signoff extract``).
+These figures are of the drawing before the released gate, with PC-gated switches
+and no release row (commit deaf8fe). The released cell is judged again when the
+bench biases it through the shifter pair. Every vector reached its levels at every
+corner. The first drawing of the cell ran its Y_N lane beside the VBN track and Y
+beside VBP, 1.69 fF and 0.86 fF to lines that follow PC, and missed both levels at
+ss and ss_cold (0 rail 0.390 V at ss_cold). Its outputs now keep the PC track
+between them and away from the bias tracks, with 3.7 fF on each output in all,
+0.43 fF from Y_N to VBN and 1.01 fF between the outputs (``signoff extract``).
 
 tests/test_xnor.py runs the same bench on the schematic with MP10, the one tree device
 that only the 10 branch uses, lengthened to 10 um. Both vectors 10 after 11 and 10

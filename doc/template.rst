@@ -234,10 +234,11 @@ wider than 0.30 um, such as the VSS rail, keeps 0.22 um (M1.e).
 
 scal_xnor2_p has a different frame, because its ten restore devices and their
 four inputs do not fit under the pair. From left to right it holds the tree
-with the current source above it, four input columns, the restore row, and the
-two switches with the pair in its ring between them. The tree and the switches
-with the pair sit in two NWell bodies (y 1.40 um up to the band), and the
-restore row lies between them at the height of the inverter's stacks.
+with the current source above it and the release row below it, four input
+columns, the restore row, and the two switches with the pair in its ring
+between them. The tree and the switches with the pair sit in two NWell bodies
+(y 1.40 um up to the band), and the restore row lies between them at the
+height of the inverter's stacks.
 
 The restore row is one NMOS diffusion, as in the inverters, and reads
 r1 -B_N- g1 -B- Y -A- g1 -A_N- r1 -Y_N- VSS -Y- r2 -A_N- g2 -A- Y_N -B_N- g2 -B- r2
@@ -249,6 +250,21 @@ carry no contact on the row. The two B gates are joined over it and the two
 B_N gates under it, and each input is contacted below the tree, so every strap
 of the tree rises to its lane. The source is turned over so that its bias
 landing keeps clear of the m1 lane landings.
+
+The release row (ReleaseReset primitive) holds the reset and the two release
+devices in two NMOS diffusions by the VSS rail under the source, and reads
+XP -PC- VSS -XP- r1 and r2 -XP- VSS. XP is shut in by the tree's lanes and
+input rows everywhere but at the source, so the row sits where XP can reach it.
+XP leaves the source tail on a drop between the bias pad and the m1 landing,
+0.245 um wide, passes under the bias landing and over the n1 strap, and comes
+down the left side to the XP strap. The release gates are joined in GatPoly
+over the row and contacted next to r1, where a Metal1 tie from the XP strap
+meets them. The reset gate rises in GatPoly to a contact and Via1 on the PC
+track, left of the tree. The row lies 0.41 um above the rail, so the gates keep
+pSD.j (0.30 um) from the rail's pSD, and its second diffusion stands one Gat.b
+clear of the head of the tree's A contact. r2 runs on to the row along its tie
+lane. r1 cannot, because the r2 lane lies between, so it takes a lane under the
+ties from the inner r1 strap of the restore row.
 
 The outputs are kept away from the bias tracks, because VBN and VBP follow PC
 and couple its swing onto a rail that is to hold its level. Over the restore
@@ -263,6 +279,8 @@ Lane                       Centre y (um)   Layer     Joins
 =========================  ==============  ========  ==============================================
 m2, n2                     5.03            Metal2    tree straps, and n2 to the Y_N switch
 m1                         4.21            Metal2    tree straps
+XP                         3.90            Metal1    from the source tail to the left side, down
+                                                     to the release row
 Y                          3.90            Metal1    restore row straps, up to the ring strap
 Y                          3.90            Metal2    past the ring strap down to the pair's Y lane
 n1                         3.48            Metal2    tree straps and the Y switch
@@ -270,7 +288,9 @@ Y_N                        2.08            Metal2    restore row straps, midway 
 Y_N                        1.93            Metal1    from the restore row under the Y switch to the
                                                      pair's lower Y_N contact
 Y_N landing                1.67            Metal2    the capped Y_N strap, rising to 2.08 um
-r1, r2 ties                0.75            Metal2    under the restore row
+r1, r2 ties                0.75            Metal2    under the restore row, r2 on to the release row
+r1                         0.34            Metal2    inner r1 strap of the restore row to the
+                                                     release row, under the r2 tie
 =========================  ==============  ========  ==============================================
 
 The inputs run from their contacts under the tree on Metal1 rows to the
@@ -306,10 +326,16 @@ Y_N in all           2.37         3.77
 
 When the outputs ran beside the bias tracks over the restore row, Y_N carried
 1.69 fF to VBN, Y carried 0.86 fF to VBP, each output about 5.0 fF in all, and
-the function testbench failed at ss and ss_cold. Its figures on the cell as now
-drawn are given in the MERAC central cells, section 2.2.
+the function testbench failed at ss and ss_cold. Its figures on the cell before
+the release row are given in the MERAC central cells, section 2.2.
 
-The cell is 19.20 um wide (40 sites).
+The released drawing was extracted the same way on commit caeb4ef. Its outputs
+carry 3.88 fF (Y) and 3.98 fF (Y_N) in all, 1.03 fF between them and the same
+0.43 fF from Y_N to VBN. The restore nodes carry 3.45 fF (r1) and 3.41 fF (r2),
+of which 1.79 fF lies between the r1 and r2 lanes, against 0.79 fF and 0.83 fF
+on commit 7f11dd5, before the release row.
+
+The cell is 19.20 um wide (40 sites), as before the release row.
 
 5 Pins
 ======
