@@ -130,6 +130,29 @@ def test_parallel_switch_below_body(leaf_dir, width, refused):
         assert scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2).top_cell() is not None
 
 
+@pytest.mark.parametrize("width, refused", [(0.68, False), (0.69, True)])
+def test_release_row_below_body(leaf_dir, width, refused):
+    primitives.set_leaf_dir(leaf_dir)
+    sizes = dict(SCAL["scal_xnor2_p"], release=(width, 0.13))
+    if refused:
+        with pytest.raises(MeracError, match="release row comes closer than 310 nm"):
+            scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2)
+    else:
+        assert scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2).top_cell() is not None
+
+
+@pytest.mark.parametrize("least, refused", [(245, False), (250, True)])
+def test_xp_drop_width(leaf_dir, monkeypatch, least, refused):
+    # The drop between the bias pad and the m1 landing is 245 nm wide
+    primitives.set_leaf_dir(leaf_dir)
+    monkeypatch.setattr(primitives, "M1_MIN_WIDTH", least)
+    if refused:
+        with pytest.raises(MeracError, match="XP drop from the source tail is 245 nm wide"):
+            scal.scal_xnor2_p()
+    else:
+        assert scal.scal_xnor2_p().top_cell() is not None
+
+
 def test_wrong_kit(tmp_path, capsys):
     assert build.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1
     assert "kit 'nokit' is not supported" in capsys.readouterr().err
