@@ -14,7 +14,7 @@ CELLS    := scal_inv_p scal_inv_n scal_xnor2_p in_cmos2dr out_dr2cmos \
 CONFIG   := signoff/merac.toml
 JOBS     ?= $(shell nproc)
 
-.PHONY: all cells views extract test feasibility candidates signoff check clean
+.PHONY: all cells views extract test feasibility candidates energy signoff check clean
 
 all: cells
 
@@ -51,6 +51,16 @@ candidates: extract
 	$(PYTHON) -m merac.studies.feasibility \
 	    $(foreach name,$(CANDIDATES),tests/cases/feasibility/$(name).toml) \
 	    --decided --cells --study --extracted $(BUILD)/extracted --out $(BUILD)/study --jobs $(JOBS)
+
+# Energy per cycle and its split (MERAC row template, section 7.8). FORMER is a
+# folder of the former cells as extracted on the tree of commit 7f11dd5.
+FORMER ?=
+
+energy: extract
+	signoff extract $(CONFIG) sg13g2_inv_1
+	$(PYTHON) -m merac.studies.split --former-schematic --released \
+	    --drawn $(BUILD)/extracted --static $(BUILD)/extracted $(if $(FORMER),--former $(FORMER)) \
+	    --out $(BUILD)/energy --jobs $(JOBS)
 
 signoff: cells
 	signoff run $(CONFIG)

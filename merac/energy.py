@@ -121,6 +121,13 @@ def parts_per_cycle(time, volts, branch, period, cycles):
     return math.fsum(step * delivered / 2) / cycles, math.fsum(step * returned / 2) / cycles
 
 
+def power_per_cycle(time, power, period, cycles):
+    """Energy per cycle of a power vector, positive where the element takes it in."""
+    time, power = _checked(period, cycles, time=time, power=power)
+    times, powers = _window(time, power, period, cycles)
+    return float(np.trapezoid(powers, times)) / cycles
+
+
 def total(time, sources, period, cycles):
     sources = list(sources)
     if not sources:
