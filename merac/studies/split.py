@@ -218,6 +218,13 @@ def schematic_gate(index, polarity, gate, nodes, meters):
     return lines
 
 
+def data():
+    """The study's data, run on through the flush cycles so that the last cycle
+    of the energy window holds its input swap like every other cycle."""
+    pattern = feasibility.PATTERNS[PATTERN]
+    return [pattern[index % len(pattern)] for index in range(CYCLES + FLUSH)]
+
+
 def legal_start(bits, vdd, troughs):
     """Outputs at the values of the first datum, P 1 rails at 0.4 VDD."""
     values = dict(troughs or {})
@@ -263,7 +270,7 @@ def cascade_bench(design, corner, rate, folder=None, troughs=None):
     point = spice.corner(corner)
     gate = candidate(design, rate)
     period = gate.period
-    bits = feasibility.data(PATTERN)
+    bits = data()
     meters = Meters()
 
     lines = [f"MERAC energy split {design.name} {corner} {rate:g} MHz"]
@@ -326,7 +333,7 @@ def static_bench(corner, rate, folder):
     """Four sg13g2_inv_1 on the cascade's data and loads."""
     point = spice.corner(corner)
     period = 1e-6 / rate
-    bits = feasibility.data(PATTERN)
+    bits = data()
     meters = Meters()
     lines = [f"MERAC energy split static chain {corner} {rate:g} MHz"]
     lines += spice.model_lines(point)
@@ -396,7 +403,7 @@ def figures(wave, bench, vdd, rate):
 
     # Function
     if bench.outputs:
-        _, reason = feasibility.judge(wave, feasibility.data(PATTERN), vdd, 0, period)
+        _, reason = feasibility.judge(wave, data(), vdd, 0, period)
         values["passed"], values["reason"] = not reason, reason
     return values
 
