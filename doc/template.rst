@@ -684,3 +684,148 @@ as listed misses. A minimum pair has an offset sigma of about 22 mV (PMOS) and
 39 mV (NMOS) from the kit's delvto_mm, and one wrong evaluation in 100 needs
 about 52 mV and 92 mV. The settled gate meets that, but the start from rest
 does not, and the mismatch benches must judge both.
+
+7.8 Energy per cycle and its split
+----------------------------------
+
+The energy study runs the four-stage P-N-P-N cascade of section 7.4 with 4 fF
+on every rail and the track of a filled row on VBP and VBN (3.07 fF), at 100,
+150 and 200 MHz at tt, ss and ss_cold. Each run starts from a legal state and
+carries the data ...0111... on through the flush cycles, so that every cycle of
+the energy window holds its input swap. The energy per cycle is taken over the
+last 12 data cycles from every source that feeds the cascade (PC, VDD, and the
+copies of PC on VBP and VBN or the supply of the shifter pair), with the energy
+returned to PC counted back. The ideal drivers of the first-stage inputs are
+left out. The static reference is four sg13g2_inv_1 on the same data and loads.
+Every cascade run of the study met the levels and settling of section 7.3.
+
+The designs are listed below with the runs behind their figures. The study was
+run as ``python -m merac.studies.split --former DIR --former-schematic
+--released --static DIR --out build/energy --jobs 2`` on the tree of commit
+c02657e. DIR was build/extracted of a working tree of commit 7f11dd5, where
+the drawn cells still carry the gate of section 7.1, after ``make cells``,
+``signoff extract signoff/merac.toml`` and ``signoff extract
+signoff/merac.toml sg13g2_inv_1``.
+
+================  ============================================  ===========================================
+Design            Gate                                          Netlist
+================  ============================================  ===========================================
+former            guarded restore stacks and PC-gated           scal_inv_p and scal_inv_n extracted on the
+                  switches (section 7.1), VBP and VBN equal     tree of commit 7f11dd5
+                  to PC
+former schematic  the same gate and sizes                       schematic
+released          released gate (section 7.7) with the          schematic
+                  shifter pair (section 7.5)
+drawn             released gate as drawn, with the shifter      scal_inv_p and scal_inv_n extracted on the
+                  pair                                          tree that carries the drawn gate
+static            four sg13g2_inv_1                             the kit's cell extracted by ``signoff
+                                                                extract``
+================  ============================================  ===========================================
+
+The energy per cycle of each design is listed below. The released gate is not
+drawn yet, so the drawn rows are not run yet.
+
+========  ========  ===========  ===========  ===========
+Design    Corner    100 MHz      150 MHz      200 MHz
+                    (fJ)         (fJ)         (fJ)
+========  ========  ===========  ===========  ===========
+former    tt        225.68       149.92       111.95
+former    ss        93.84        62.22        47.36
+former    ss_cold   96.50        63.73        48.29
+released  tt        32.22        28.51        26.45
+released  ss        20.75        19.07        18.14
+released  ss_cold   20.84        19.75        19.11
+drawn     tt        not run yet  not run yet  not run yet
+drawn     ss        not run yet  not run yet  not run yet
+drawn     ss_cold   not run yet  not run yet  not run yet
+static    tt        12.56        12.56        12.56
+static    ss        10.17        10.17        10.17
+static    ss_cold   10.10        10.10        10.10
+========  ========  ===========  ===========  ===========
+
+At tt the released gate takes 2.1 times the energy of the static chain at
+200 MHz and 2.6 times at 100 MHz, against 8.9 and 18.0 times for the former
+cells. Its energy grows by 1.22 from 200 to 100 MHz at tt, 1.14 at ss and 1.09
+at ss_cold, where the former cells grow by 2.02, 1.98 and 2.00. The former gate
+on schematics stays within 1.5% of its extracted figures (112.93 fJ at tt and
+200 MHz). The static chain takes 12.56 fJ at tt, as in the sign-off bench energy
+(``signoff sim signoff/merac.toml energy --corner tt`` on a working tree of
+commit 7f11dd5). Section 7.4 gives 10.9 fJ for it. Its runs take the kit's
+schematic netlist of sg13g2_inv_1 and hold the last datum through the last
+cycle of the energy window, which then holds five input swaps instead of six.
+
+On schematics the study places a 0 V source on every terminal of every device
+of the gates and of the shifter pair, and on every capacitor. The energy of
+each element is the integral of v * i summed over its terminals, so it includes
+what its gate and junctions take. The parts of the P and N gates are added up
+by role. The bias lines are the devices, coupling capacitors and tracks of the
+shifter pair, or the tracks alone where VBP and VBN are copies of PC. The loads
+show the change of the energy stored in the 4 fF capacitors over the window.
+The split at tt is listed below, in fJ a cycle, for the released gate and for
+the former gate on schematics.
+
+==================================  ========  ========  ========  ========  ========  ========
+Part                                Released  Released  Released  Former    Former    Former
+                                    100 MHz   150 MHz   200 MHz   100 MHz   150 MHz   200 MHz
+==================================  ========  ========  ========  ========  ========  ========
+sources                             6.90      6.31      5.96      22.99     15.25     11.34
+switches                            7.25      6.19      5.48      43.43     29.63     22.78
+function devices                    0.59      0.59      0.59      19.69     13.11     9.82
+pairs                               4.32      3.53      3.41      137.19    90.14     66.33
+guards, restores, releases, reset   5.50      5.59      5.55      2.57      2.56      2.57
+bias lines                          7.73      6.36      5.50      0.00      0.00      0.00
+loads                               0.04      0.05      0.08      0.09      0.13      0.18
+sum of the parts                    32.33     28.62     26.56     225.97    150.82    113.01
+delivered by the sources            32.33     28.62     26.56     225.97    150.82    113.01
+of which the input drivers          0.11      0.11      0.11      0.07      0.08      0.08
+energy per cycle                    32.22     28.51     26.45     225.89    150.74    112.93
+==================================  ========  ========  ========  ========  ========  ========
+
+In the former gate the pairs take 59% of the energy at 200 MHz, and every part
+but the restore stacks grows about in proportion to the period. In the released
+gate the restore devices and the function devices take the same energy at every
+rate. Its growth of 5.77 fJ from 200 to 100 MHz is shared by the bias lines
+(2.23 fJ), the switches (1.77 fJ), the sources (0.94 fJ) and the pairs
+(0.91 fJ). The bias lines take 3.5 to 3.7 fJ a cycle more than the shifter
+pair's supply delivers (table below). The rest enters through the coupling
+capacitors from PC and through the gates of the sources. The figures at ss and
+ss_cold are in build/energy/report.json of the same run.
+
+The sum of the parts is compared in every run with the energy that every source
+delivers, the input drivers included. Both sides integrate the same time
+points, so only a lost element, a wrong sign or a wrong factor moves them apart,
+and a run whose parts miss the sources' total by more than 1% is refused. Over
+every run of the study the two sides agreed within 1.2e-9 of the total.
+
+Extracted cells hide their devices, so the study meters every port of each cell
+instead. The same comparison holds there, and the energy is split between the
+P and N gates and by supply. The split by supply at tt is listed below. VSS is
+at 0 V and takes no energy, so only its charge is given. The bias supply is the
+pair of PC copies on VBP and VBN for the former cells and the shifter pair's
+supply for the released gate.
+
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Design    Rate   PC           PC           VDD          Bias         Energy per   Charge from  Charge into
+          (MHz)  delivered    returned     (fJ)         supply       cycle (fJ)   VDD (fC)     VSS (fC)
+                 (fJ)         (fJ)                      (fJ)
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+former    100    149.70       6.56         82.43        0.12         225.68       68.69        151.61
+former    150    96.95        4.89         57.69        0.17         149.92       48.08        102.30
+former    200    70.41        4.24         45.55        0.23         111.95       37.96        77.65
+released  100    24.83        16.16        19.55        4.00         32.22        16.29        16.15
+released  150    23.99        15.24        17.11        2.65         28.51        14.26        15.59
+released  200    23.53        14.70        15.65        1.98         26.45        13.04        15.05
+drawn     100    not run yet  not run yet  not run yet  not run yet  not run yet  not run yet  not run yet
+drawn     150    not run yet  not run yet  not run yet  not run yet  not run yet  not run yet  not run yet
+drawn     200    not run yet  not run yet  not run yet  not run yet  not run yet  not run yet  not run yet
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The former cells split 34.77 fJ to the P gates and 77.16 fJ to the N gates at
+tt and 200 MHz. The released gate returns 62% of the energy that PC delivers
+at 200 MHz, and the former cells 6%.
+
+The drawn rows are filled by ``make energy FORMER=DIR JOBS=2`` on the tree
+that carries the drawn released gate, with DIR as above. It extracts the cells
+and sg13g2_inv_1, refuses extracted cells that hold other than the 14
+transistors of the released gate, and runs every design of this section. The
+figures of every run are printed and written to build/energy/report.json.

@@ -81,8 +81,10 @@ tt, ss, ss_cold and ff from every start state, together with the listed misses
 of the candidates in tests/cases/feasibility/ and every case of the released
 gate with its shifter pair. `make candidates` runs the candidate study behind
 the candidates table of the MERAC row template, section 7.4, and takes about
-ten minutes on eight cores. GDS, extraction output and waveforms stay in
-build/, which is never committed.
+ten minutes on eight cores. `make energy` runs the energy study of section 7.8
+of the same document on the extracted cells of the tree, and `FORMER=DIR` adds
+the former cells as extracted on the tree of commit 7f11dd5. GDS, extraction
+output and waveforms stay in build/, which is never committed.
 
 ## 3 Sign-off
 
@@ -107,7 +109,7 @@ to be replaced.
 | Path              | Holds                                                      |
 |-------------------|------------------------------------------------------------|
 | merac/            | template, leaves, primitives, static stages, cells and view writers |
-| merac/studies/    | feasibility bench and candidate study, shifter pair, function, energy and light-load benches |
+| merac/studies/    | feasibility bench and candidate study, shifter pair, energy split study, function, energy and light-load benches |
 | benches/          | sign-off decks of the levels, energy and light load, the xnor, the interface cells, the source current and the static, tie and filler cells |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
