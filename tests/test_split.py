@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_split.py : energy split study of the SCAL cascade
 # ------------------------------------------------------------------------------
+import json
 import math
 import re
 import shutil
@@ -380,6 +381,32 @@ def test_command_refused(argv, message, capsys):
     assert message in capsys.readouterr().err
 
 
+def outcome(passed=True, error=""):
+    values = {"energy_fj": 26.45, "inputs_fj": 0.11, "sources_fj": {"pc": 8.8, "vdd": 15.65},
+              "vdd_charge_fc": 13.04, "vss_charge_fc": 15.05, "parts_fj": {"pair_p": 26.56},
+              "parts_total_fj": 26.56, "balance": 0.0, "passed": passed,
+              "reason": "" if passed else "stage 1 never settles"}
+    return [(("released", "tt", RATE), None if error else values, error)]
+
+
+@pytest.mark.parametrize("result, status", [
+    (outcome(),                         0),
+    (outcome(passed=False),             1),
+    (outcome(error="ngspice stopped"),  2),
+], ids=["passed", "failed", "error"])
+def test_command_status(tmp_path, monkeypatch, capsys, result, status):
+    monkeypatch.setattr(split, "run_all", lambda *arguments: result)
+    argv = ["--released", "--corners", "tt", "--rates", f"{RATE:g}", "--out", str(tmp_path)]
+    assert split.main(argv) == status
+    report = (tmp_path / "report.json").read_text()
+    assert '"design": "released"' in report
+    printed = capsys.readouterr()
+    if status == 1:
+        assert "functional failure" in printed.out and "26.45*" in printed.out
+    if status == 2:
+        assert "ngspice stopped" in printed.err
+
+
 # ---- Runs on ngspice ---------------------------------------------------------
 @pytest.fixture(scope="module")
 def released_run(tmp_path_factory):
@@ -403,9 +430,14 @@ def test_released_run_catches_a_wrong_part(released_run, part, factor):
         split.figures(wave, bench, VDD, RATE)
 
 
-def test_static_run_balances(tmp_path):
+def test_static_command(tmp_path, capsys):
     kit = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     shutil.copy(kit, tmp_path / f"{split.STATIC}.spice")
-    values = split.run(split.DESIGNS["static"], "tt", RATE, tmp_path / "run", tmp_path)
-    assert abs(values["balance"]) < split.BALANCE / 10
-    assert values["energy_fj"] > 0 and values["parts_fj"]["cell"] > 0
+    argv = ["--static", str(tmp_path), "--corners", "tt", "--rates", f"{RATE:g}",
+            "--out", str(tmp_path / "out"), "--jobs", "1"]
+    assert split.main(argv) == 0
+    run = json.loads((tmp_path / "out" / "report.json").read_text())["runs"]
+    assert len(run) == 1 and run[0]["error"] == ""
+    assert abs(run[0]["balance"]) < split.BALANCE / 10
+    assert run[0]["energy_fj"] > 0 and run[0]["parts_fj"]["cell"] > 0
+    assert "static             tt" in capsys.readouterr().out

@@ -86,19 +86,14 @@ class Design:
     netlist: str            # schematic or extracted
     bias: str               # pc or shifter
     topology: str
-    about: str
 
 
 DESIGNS = {
-    "former": Design("former", "extracted", "pc", sizes.FORMER_TOPOLOGY,
-                     "guarded restore stacks, PC-gated switches, VBP = VBN = PC, extracted"),
-    "former_schematic": Design("former_schematic", "schematic", "pc", sizes.FORMER_TOPOLOGY,
-                               "the former gate on schematics"),
-    "released": Design("released", "schematic", "shifter", sizes.RELEASED_TOPOLOGY,
-                       "released gate on schematics with the shifter pair"),
-    "drawn": Design("drawn", "extracted", "shifter", sizes.RELEASED_TOPOLOGY,
-                    "released gate as drawn, extracted, with the shifter pair"),
-    "static": Design("static", "extracted", "none", "", "four sg13g2_inv_1, extracted"),
+    "former":           Design("former",           "extracted", "pc",      sizes.FORMER_TOPOLOGY),
+    "former_schematic": Design("former_schematic", "schematic", "pc",      sizes.FORMER_TOPOLOGY),
+    "released":         Design("released",         "schematic", "shifter", sizes.RELEASED_TOPOLOGY),
+    "drawn":            Design("drawn",            "extracted", "shifter", sizes.RELEASED_TOPOLOGY),
+    "static":           Design("static",           "extracted", "none",    ""),
 }
 
 
