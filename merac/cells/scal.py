@@ -309,10 +309,18 @@ def parallel_gate(name, polarity, sizes, sides):
     tail = source.terminals["tail"].center().x
     left_strap = 2 * tree.terminals["m1"].center().x - tree.terminals["XP"].center().x
     tree_x = SIDE_MARGIN + source.right - tail - left_strap
+    x_source = tree_x + left_strap + tail
+
+    # A short source brings its bias pad close to the m1 landing, so the tree
+    # moves right until the XP drop between them takes a full line.
+    bias_left = min(source.terminals["bias"].left, source.devices[0].low_pads[0].left)
+    landing = tree.terminals["m1"].center().x - primitives.VIA1 // 2 - primitives.VIA1_M1_END
+    window = (tree_x + landing - space) - (x_source - bias_left + space)
+    tree_x += -(-max(0, primitives.M1_WIDTH - window) // GRID) * GRID
     tree = placer.place("EvalTree", tree_x, polarity=polarity, sides=sides, w=function_w,
                         l=function_l, switch_w=0.0, switch_l=function_l, gap=0)
     left_strap += tree_x
-    source = placer.place("CurrentSource", left_strap + tail, mirror=True, polarity=polarity,
+    source = placer.place("CurrentSource", x_source, mirror=True, polarity=polarity,
                           w=source_w, l=source_l)
     tree_activ = max(device.activ.right for device in tree.devices)
     last_strap = max(device.bars[-1].center().x for device in tree.devices)
