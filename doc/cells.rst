@@ -22,8 +22,8 @@ from ``signoff run signoff/merac.toml`` in the CI run of commit deaf8fe
 ==============  ==========================  =====  ===========  ============
 Cell            Function                    Sites  Width (um)   Area (um²)
 ==============  ==========================  =====  ===========  ============
-scal_inv_p      Y = !A, P gate              16     7.68         45.16
-scal_inv_n      Y = !A, N gate              16     7.68         45.16
+scal_inv_p      Y = !A, P gate              19     9.12         53.63
+scal_inv_n      Y = !A, N gate              19     9.12         53.63
 scal_xnor2_p    Y = !(A ^ B), P gate        40     19.20        112.90
 in_cmos2dr      Y = A, Y_N = !A, static     12     5.76         33.87
 out_dr2cmos     Q = A at the PC peak        18     8.64         50.80
@@ -32,7 +32,7 @@ out_dr2cmos     Q = A at the PC peak        18     8.64         50.80
 The kit's cells of the same tasks are smaller, because their row is 3.78 um tall and
 holds neither the Metal2 tracks nor a tap ring. sg13g2_inv_2 and sg13g2_buf_1 take
 7.26 um² each, and sg13g2_dfrbp_1 holds one bit in 52.6 um² (from their LEF). One bit
-of a SCAL pipeline, scal_inv_p with scal_inv_n, takes 90.32 um². The sign-off goal
+of a SCAL pipeline, scal_inv_p with scal_inv_n, takes 107.25 um². The sign-off goal
 pipeline_bit_area_um2 (at most 52.6 um²) is not met, and section 4 states what
 bounds it.
 
@@ -245,8 +245,8 @@ out_dr2cmos_write_point       at most 0.85 VDD    0.65       0.66       0.76
 5 Area
 ======
 
-One bit of a SCAL pipeline takes 90.32 um², 1.7 times the 52.6 um² of
-sg13g2_dfrbp_1. The width of a SCAL inverter is set by one row of three
+One bit of a SCAL pipeline takes 107.25 um², 2.0 times the 52.6 um² of
+sg13g2_dfrbp_1. The width of a SCAL inverter is set by one row of four
 diffusions across the cell, listed below from left to right.
 
 =======================================  ==========
@@ -258,19 +258,25 @@ Space to the ring                        0.24
 Pair in its tap ring, with dummy poly    2.70
 Space to the ring                        0.24
 Switch and tree device, one diffusion    1.44
+NWell enclosure and NWell space          0.62
+Tail reset                               0.87
 Activ keep-out at the right edge         0.62
-Total                                    7.30
+Total                                    8.79
 =======================================  ==========
 
-Fifteen sites hold 7.20 um, so the cell takes sixteen. The height does not
-help. PMOS Activ of a P gate can lie only between y 1.66 um (0.31 um of NWell
-spacing above the restore NMOS row) and 5.40 um (below the pSD of the n-tap
-strip), and the ring alone takes 1.67 to 1.78 um of that. A row of switches
-under the ring collides with it, because the switch gates need their contact on
-the PC track and the poly must clear the ring by 0.07 um (Gat.d). Nine sites,
-which the goal would need, are out of reach while every pair keeps its own ring
-and the template keeps three Metal2 tracks. The pending row of the goal states
-these bounds.
+Eighteen sites hold 8.64 um, so the cell takes nineteen. The reset is an NMOS
+device gated by PC, and the PC track is reached only from the main row, so it
+stands at the row's end outside the NWell body. The two release devices fit in
+the restore row beside the input legs and add no width. Without the reset the
+row would take 7.30 um and sixteen sites, as the guarded-restore cells did. The
+height does not help. PMOS Activ of a P gate can lie only between y 1.66 um
+(0.31 um of NWell spacing above the restore NMOS row) and 5.40 um (below the
+pSD of the n-tap strip), and the ring alone takes 1.67 to 1.78 um of that. A
+row of switches under the ring collides with it, because the switch gates need
+their contact at the upper end and the poly must clear the ring by 0.07 um
+(Gat.d). Nine sites, which the goal would need, are out of reach while every
+pair keeps its own ring and the template keeps three Metal2 tracks. The pending
+row of the goal states these bounds.
 
 A trial layout with the whole tree beside the pair took 42.3 um² a cell, but it
 added about 0.7 fF to Y and failed the feasibility margins of 225 MHz and 5 fF

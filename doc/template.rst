@@ -176,35 +176,49 @@ XP to n1 followed by the Y switch, the pair in its ring, and the Y_N switch
 followed by the tree from n2 to XP. A switch and the tree device next to it
 share n1 or n2, and the two pair devices share their source, which a Via1 on
 its strap and a Metal2 tab below the track take onto PC. That landing spreads
-over both pair gates for the area of M1.d. The evaluation tree is given to its
+over both pair gates for the area of M1.d. Each switch gate is tied across its
+own channel to the output strap beside it. The evaluation tree is given to its
 primitive as one series-parallel description per output (section 7.1), and the
-restore stacks are derived from the same description.
+restore stacks are derived from the same description. The reset device
+(TailReset primitive) stands right of the main row, outside its NWell body, with
+its gate contact on the PC track and its tail strap joined to XP of the right
+tree half. The two release devices (ReleaseSwitch primitive) stand in the
+restore row at the two ends of the cell.
 
 The Metal1 and Metal2 wiring levels of the P frame are listed below, from the
 top.
 
-=========================  ==============  ==============================================================
-Wiring                     Centre y (um)   Joins
-=========================  ==============  ==============================================================
-Tail lane                  5.03            XP of the right tree half to the left half and the source
-Source bias contact        4.62            current source gate, Via1 onto the VBP track
-Cross-coupling lane 2      4.21            Y_N output strap and the gate of device 1
-Cross-coupling lane 1      3.48            Y output strap and the gate of device 2
-Gate contact row           2.94            switch gates (Via1 onto PC) and the pair gates
-Pair source                2.57            Via1 on the shared source strap, Metal2 tab up to PC
-Lower gate contacts        2.20            tree and pair gates, down to the restore stacks
-Stack jog row              1.47            outputs across to the stack drains
-Restore gate contacts      1.26            restore gates, under the VBN track
-Input route                0.52            A and A_N along the rail side to the guard gates
-=========================  ==============  ==============================================================
+=========================  ==============  ========  ==============================================
+Wiring                     Centre y (um)   Layer     Joins
+=========================  ==============  ========  ==============================================
+Source bias contact        4.62            Metal1    current source gate, Via1 onto the VBP track
+Cross-coupling lane 2      4.21            Metal2    Y_N output strap and the gate of device 1
+Cross-coupling lane 1      3.48            Metal2    Y output strap and the gate of device 2
+Gate contact row           2.94            Metal1    switch gates across to their outputs, pair
+                                                     gates, reset gate (Via1 onto PC)
+Pair source                2.57            Metal1    Via1 on the shared source strap, Metal2 tab
+                                                     up to PC
+Lower gate contacts        2.20            Metal1    tree and pair gates, down to the restore stacks
+Tail lane                  2.08            Metal2    XP of the left column to the reset's tail strap
+Input rows                 1.65            Metal1    A and A_N from the tree across to their legs
+Stack jog row              1.47            Metal1    outputs across to the stack drains
+Restore gate contacts      1.26            Metal1    restore gates under the VBN track, release
+                                                     gates on XP
+Release lane               0.70            Metal2    r1 and r2 to the release devices
+Guard input rows           0.52            Metal1    A and A_N legs along the rail side to the
+                                                     guard gates
+=========================  ==============  ========  ==============================================
 
 The tree devices are contacted only at the lower end of their gates and the
 switches only at the upper end. The strap that a switch shares with a tree
 device therefore has no room for the Metal1 area of M1.d, and it is drawn
 without contact, because the shared diffusion already joins the two devices.
 XP at the left end of the row rises straight to the current source above it,
-and XP at the right end reaches it over the tail lane. The source's bias
-contact is shifted right by one M1.b from that riser.
+and the source's bias contact is shifted right by one M1.b from that riser. A
+column left of the A contact takes XP down to the left release gate, and the
+reset's tail strap takes it down to the right one. The tail lane joins the two
+columns between the VBN and PC tracks, because a lane beside a bias track
+couples the tail's swing into the bias line that the shifter pair drives.
 
 The restore stacks form one diffusion below the pair. From left to right it
 holds the guard and the restore device of the Y stack, the shared rail tap, and
@@ -215,9 +229,12 @@ the pair, which carry the other output, and the rail tap lies below the pair's
 source. The output drains at the two ends are reached by short Metal1 doglegs
 from drops beside the pair, through the bottom of the ring. The drops leave the
 pair's diffusion two Metal1 spaces from its lower gate straps, which lowers the
-coupling between the outputs.
-The guards are contacted at the lower end of their gates, and A and A_N run to
-them from the lower gate contacts of the tree along the rail side of the stacks.
+coupling between the outputs. Each inner node is grown downward under its
+restore device to a Via1 onto the release lane, which runs to the release
+device at its end of the cell.
+The guards are contacted at the lower end of their gates. A and A_N come down
+from the lower gate contacts of the tree, cross over the release gates on the
+input rows, and drop beside the stack to the guard rows, all on Metal1.
 
 The Y_N cross-coupling lane lies one M2.b under the VBP track, 0.53 um above the
 Y lane, instead of next to it. That lowers the coupling between the outputs by
@@ -225,8 +242,9 @@ about 0.2 fF and adds about as much to VBP.
 
 Every Via1 has 0.05 um of Metal1 past it on two opposite sides (V1.c1 of the
 deck's full rule set) and every Metal1 island holds at least 0.09 um² (M1.d).
-The inner nodes of the stacks are grown over the guard gates for that area, and
-the bias landing of the source is grown downward. A Metal1 line beside one
+The inner nodes of the stacks are grown under their restore devices for that
+area (over the guard gates in scal_xnor2_p), and the bias landing of the source
+is grown downward. A Metal1 line beside one
 wider than 0.30 um, such as the VSS rail, keeps 0.22 um (M1.e).
 
 4.1 Gates with parallel branches
@@ -343,14 +361,14 @@ The cell is 19.20 um wide (40 sites), as before the release row.
 The pins of a SCAL gate are listed below. Signal pins are Metal1 straps, taken
 whole. The outputs also carry their cross-coupling lane as a Metal2 pin shape,
 because the lane lies at the PC or VBP track's spacing and leaves no room for a
-router's own Metal2 stub on the strap below it. The tail lane is internal
-wiring and the LEF lists it as an obstruction.
+router's own Metal2 stub on the strap below it. The tail and release lanes are
+internal wiring and the LEF lists them as obstructions.
 
 =====  =========  ========  ======================================================
 Pin    Layer      Dir.      Shape
 =====  =========  ========  ======================================================
 A      Metal1     input     strap from the lower gate contact of the A tree device
-                            down to y = 1.57 um, between the VBN and PC tracks
+                            down to y = 1.52 um, between the VBN and PC tracks
 A_N    Metal1     input     the same strap of the A_N tree device
 Y      Metal1, 2  output    strap from the pair's Y diffusion and lane 1
 Y_N    Metal1, 2  output    strap from the pair's Y_N diffusion and lane 2
@@ -391,9 +409,10 @@ once the other output has moved, which sets the upper end of the working window
 (section 7.3). The current source, the PC-gated switches and the single PC phase
 of SCAL are kept.
 
-The devices of scal_inv_p are listed below. scal_inv_n is the same circuit with
-every device type exchanged, the source biased by VBN and the restore stacks
-tied to VDD.
+The devices of the guarded-restore gate, which the cells carried up to commit
+7f11dd5 and from which the released gate of section 7.7 grew, are listed below.
+The N gate is the same circuit with every device type exchanged, the source
+biased by VBN and the restore stacks tied to VDD.
 
 ======  ==========  ============  ========  ========  ========  ==============
 Device  Role        Type          Drain     Gate      Source    W / L (um)
@@ -440,8 +459,9 @@ first chosen at 0.50 um on the schematic. The cells as first drawn added about
 2.5 fF of wiring to every output and 1.0 fF between the two outputs of a pair
 (figures of ``signoff extract``), and only a source of 0.20 um kept the extracted
 cells inside the window of section 7.3 at the slow corners. The compacted cells
-of section 4 carry 2.27 fF on Y, 2.37 fF on Y_N and 0.91 fF between them in
-scal_inv_p, with the source unchanged.
+of section 4 carried 2.27 fF on Y, 2.37 fF on Y_N and 0.91 fF between them in
+scal_inv_p, with the source unchanged. The released gate is drawn with a
+0.30/0.13 um source (section 7.7).
 
 7.2 Operation
 -------------
@@ -645,10 +665,11 @@ device in series also limit (tests/test_current_source.py).
 7.7 Released gate
 -----------------
 
-The released gate is the energy-recovering SCAL gate chosen in section 7.4.
-It is not drawn yet, so the cells of this library still carry the guarded
-restore stacks of section 7.1. Its sizes are in merac/cells/sizes.py
-(RELEASED), and the feasibility bench builds it from there.
+The released gate is the energy-recovering SCAL gate chosen in section 7.4, and
+scal_inv_p, scal_inv_n and scal_xnor2_p are drawn as this gate (sections 4 and
+4.1). Its sizes are in merac/cells/sizes.py (GATE, which RELEASED names for the
+schematic candidate), and the layout generators and the feasibility bench read
+them from there.
 
 The devices of the P gate are listed below. The N gate is the same circuit
 with every device type exchanged, the rails exchanged, the source biased by
@@ -663,7 +684,7 @@ MP3     switch      sg13_lv_pmos  Y         Y         n1        0.15 / 0.13
 MP4     switch      sg13_lv_pmos  Y_N       Y_N       n2        0.15 / 0.13
 MP5     function    sg13_lv_pmos  n1        A         XP        0.15 / 0.13
 MP6     function    sg13_lv_pmos  n2        A_N       XP        0.15 / 0.13
-MP7     source      sg13_lv_pmos  XP        VBP       VDD       0.15 / 0.40
+MP7     source      sg13_lv_pmos  XP        VBP       VDD       0.30 / 0.13
 MN8     guard       sg13_lv_nmos  Y         A         r1        0.15 / 0.13
 MN9     guard       sg13_lv_nmos  Y_N       A_N       r2        0.15 / 0.13
 MN10    restore     sg13_lv_nmos  r1        Y_N       VSS       0.15 / 0.13
@@ -678,7 +699,7 @@ own output on the gate instead of PC, so each is a diode from its branch into
 its output, and a branch closes once its output has risen to about
 XP - \|Vtp\|. The function devices still time the branches, because the 0
 input rides PC. The release devices and the reset are new, and the source is
-0.40 um long instead of 0.20 um.
+0.30/0.13 um instead of 0.15/0.20 um.
 
 Near the PC trough VBP opens the source and XP rises to VDD. While XP is high
 the release devices clear, through its guard, the output whose input is the 1

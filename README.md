@@ -25,8 +25,8 @@ tap and filler cells describe their circuits and figures.
 
 | Cell          | Function                      | Sites | Area (um²) |
 |---------------|-------------------------------|-------|------------|
-| scal_inv_p    | SCAL P gate, Y = !A           | 16    | 45.16      |
-| scal_inv_n    | SCAL N gate, Y = !A           | 16    | 45.16      |
+| scal_inv_p    | SCAL P gate, Y = !A           | 19    | 53.63      |
+| scal_inv_n    | SCAL N gate, Y = !A           | 19    | 53.63      |
 | scal_xnor2_p  | SCAL P gate, Y = !(A ^ B)     | 40    | 112.90     |
 | in_cmos2dr    | static to dual rail           | 12    | 33.87      |
 | out_dr2cmos   | sampling latch, dual rail to static | 18 | 50.80   |
@@ -51,7 +51,7 @@ The row is 5.88 um tall against the kit's 3.78 um, so the cells are larger
 than the kit's: 1.56 times from the height alone, and 1.6 to 2.7 times in
 all, because every device keeps 0.62 um from the side edges for the NWell
 bodies of the template. One bit of a SCAL pipeline (scal_inv_p and
-scal_inv_n) takes 90.32 um² against 52.6 um² for sg13g2_dfrbp_1. That goal is
+scal_inv_n) takes 107.25 um² against 52.6 um² for sg13g2_dfrbp_1. That goal is
 open in signoff/pending with what bounds it.
 
 ### 1.1 Energy
