@@ -141,13 +141,14 @@ def test_release_row_below_body(leaf_dir, width, refused):
         assert scal.parallel_gate("scal_xnor2_p", "p", sizes, scal.XNOR2).top_cell() is not None
 
 
-@pytest.mark.parametrize("least, refused", [(245, False), (250, True)])
+@pytest.mark.parametrize("least, refused", [(395, False), (400, True)])
 def test_xp_drop_width(leaf_dir, monkeypatch, least, refused):
-    # The drop between the bias pad and the m1 landing is 245 nm wide
+    # The drop between the bias pad and the m1 landing is 395 nm wide, because
+    # the tree stands clear of the reset's PC pad and of the release gate
     primitives.set_leaf_dir(leaf_dir)
     monkeypatch.setattr(primitives, "M1_MIN_WIDTH", least)
     if refused:
-        with pytest.raises(MeracError, match="XP drop from the source tail is 245 nm wide"):
+        with pytest.raises(MeracError, match="XP drop from the source tail is 395 nm wide"):
             scal.scal_xnor2_p()
     else:
         assert scal.scal_xnor2_p().top_cell() is not None

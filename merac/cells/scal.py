@@ -316,7 +316,21 @@ def parallel_gate(name, polarity, sizes, sides):
     bias_left = min(source.terminals["bias"].left, source.devices[0].low_pads[0].left)
     landing = tree.terminals["m1"].center().x - primitives.VIA1 // 2 - primitives.VIA1_M1_END
     window = (tree_x + landing - space) - (x_source - bias_left + space)
-    tree_x += -(-max(0, primitives.M1_WIDTH - window) // GRID) * GRID
+    shift = max(0, primitives.M1_WIDTH - window)
+
+    # The tree also keeps its left n1 strap one M1.b clear of the reset's PC
+    # pad, and every contact head right of the release gate one Gat.b clear of it.
+    values = dict(polarity=stack_polarity, w=release_w, l=release_l, reset_w=reset_w,
+                  reset_l=reset_l)
+    release = placer.extent("ReleaseReset", gap=0, **values)
+    pc_pad = release.terminals["PC"].moved(db.Vector(SIDE_MARGIN, 0))
+    release_poly = release.terminals["release.poly"].moved(db.Vector(SIDE_MARGIN, 0))
+    shift = max(shift, pc_pad.right + space - (tree_x + left_strap - half))
+    for head in _poly_heads(tree):
+        if head.bottom < release_poly.top + primitives.POLY_SPACE and \
+                tree_x + head.center().x > release_poly.center().x:
+            shift = max(shift, release_poly.right + primitives.POLY_SPACE - (tree_x + head.left))
+    tree_x += -(-shift // GRID) * GRID
     tree = placer.place("EvalTree", tree_x, polarity=polarity, sides=sides, w=function_w,
                         l=function_l, switch_w=0.0, switch_l=function_l, gap=0)
     left_strap += tree_x
@@ -432,9 +446,6 @@ def parallel_gate(name, polarity, sizes, sides):
 
     # Release and reset row by the rail under the source. Its second release
     # gate stands one Gat.b clear of the tree's A contact head.
-    values = dict(polarity=stack_polarity, w=release_w, l=release_l, reset_w=reset_w,
-                  reset_l=reset_l)
-    release = placer.extent("ReleaseReset", gap=0, **values)
     head = tree.terminals[f"{a}.contact"].center().x + primitives.POLY_HEAD // 2
     first_right = release.devices[1].activ.right
     second_left = release.devices[2].activ.left
@@ -448,8 +459,7 @@ def parallel_gate(name, polarity, sizes, sides):
 
     # XP from the tail, down between the bias pad and the m1 strap, under the
     # bias landing and over the n1 strap, then down the left side to the XP
-    # strap of the release row. The drop is narrower than the usual line,
-    # because the bias pad and the m1 landing leave less room than that.
+    # strap of the release row.
     bias = source.terminals["bias"] + source.devices[0].low_pads[0]
     m1_landing = tree.terminals["m1"].center().x - primitives.VIA1 // 2 - primitives.VIA1_M1_END
     drop = (bias.right + space, m1_landing - space)
@@ -518,6 +528,17 @@ def parallel_gate(name, polarity, sizes, sides):
     for port in ("Y", "Y_N"):
         ports.append((port, "Metal2", pair.terminals[port + ".lane"].transformed(frame)))
     return finish(layout, top, ports)
+
+
+def _poly_heads(tree):
+    """Poly heads under the input contacts of a placed or sketched tree."""
+    half = primitives.POLY_HEAD // 2
+    heads = []
+    for key, contact in tree.terminals.items():
+        if key.endswith(".contact"):
+            centre = contact.center()
+            heads.append(db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
+    return heads
 
 
 def scal_xnor2_p():
