@@ -94,7 +94,8 @@ def test_unknown_parameter(name):
 
 
 def test_restore_stack_parameters():
-    assert list(primitives.PRIMITIVES["RestoreStack"][0]) == ["polarity", "sides", "w", "l"]
+    assert list(primitives.PRIMITIVES["RestoreStack"][0]) == ["polarity", "sides", "w", "l",
+                                                              "node_growth"]
     primitives.check_parameters("RestoreStack", {"polarity": "p", "w": 0.15, "l": 0.13})
     with pytest.raises(MeracError, match="unknown parameter gap"):
         primitives.check_parameters("RestoreStack", {"gap": 210})
@@ -521,3 +522,56 @@ def test_release_row_gap(layout):
 def test_create_release_row(layout, polarity):
     cell = primitives.create(layout, "ReleaseReset", polarity=polarity)
     assert cell.is_proxy() and gates(layout, cell).count() == 3
+
+
+# ---- Inverter switches, release devices and tail reset -----------------------
+def test_tree_switches_gated_by_outputs(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_eval_tree(canvas, "p", INVERTER, 0.15, 0.13, 0.15, 0.13, 3000,
+                                      switch_gate="output")
+    metal = region(layout, canvas.cell, "Metal1")
+    assert region(layout, canvas.cell, "Via1").is_empty()
+    switches = [device for device in drawn.devices if device.pads]
+    for device, output in zip(switches, ("Y", "Y_N")):
+        net = metal.interacting(db.Region(device.pad))
+        assert net.interacting(db.Region(drawn.terminals[output])).count() == 1
+        assert net.interacting(db.Region(drawn.terminals["XP"])).is_empty()
+
+
+def test_tree_switch_gate_refused(layout):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    with pytest.raises(MeracError, match="switch_gate 'Y'"):
+        primitives.draw_eval_tree(canvas, "p", INVERTER, 0.15, 0.13, 0.15, 0.13, 3000,
+                                  switch_gate="Y")
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_release_switch(layout, polarity):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_release(canvas, polarity, 0.15, 0.13)
+    assert gates(layout, canvas.cell).count() == 1
+    assert drawn.terminals["rail"].bottom == 0
+    vias = [p.bbox() for p in region(layout, canvas.cell, "Via1").each()]
+    assert len(vias) == 1 and vias[0].center().y == primitives.RELEASE_LANE_Y
+    assert drawn.terminals["node"].contains(vias[0].center())
+    assert drawn.terminals["gate"].bottom > drawn.devices[0].activ.top
+    psd = region(layout, canvas.cell, "pSD")
+    assert psd.is_empty() == (polarity == "n")
+
+
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_tail_reset(layout, polarity):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    drawn = primitives.draw_tail_reset(canvas, polarity, 0.15, 0.13)
+    assert gates(layout, canvas.cell).count() == 1
+    vias = [p.bbox().center() for p in region(layout, canvas.cell, "Via1").each()]
+    assert len(vias) == 1 and abs(vias[0].y - primitives.PAD_Y) < primitives.M1_AREA_SIDE
+    assert drawn.terminals["rail"].bottom == 0
+    assert drawn.terminals["tail"].right < drawn.terminals["rail"].left
+
+
+@pytest.mark.parametrize("name", ["ReleaseSwitch", "TailReset"])
+@pytest.mark.parametrize("polarity", ["p", "n"])
+def test_create_release_and_reset(layout, name, polarity):
+    cell = primitives.create(layout, name, polarity=polarity)
+    assert cell.is_proxy() and gates(layout, cell).count() == 1
