@@ -476,6 +476,75 @@ pump the VBN reference down from 0.28 V to 0.18 V at tt and 200 MHz and to 0.03 
 in series give the same current within 6%, which led to the fix of G1. These figures are the
 reviewer's runs, on the single limiters, and no project bench repeats them.
 
+4.4 Released gate as drawn
+--------------------------
+
+The extracted netlists of the drawn released inverters first failed the cascade at
+every corner. With the schematic sizes (a 0.15/0.40 um source and a 3 x 3 um coupling
+capacitor in the shifter pair) the four-stage cascade passed none of 16 cases (tt, ss,
+ss_cold and ff, legal and rest starts, patterns 010 and 0111, 200 MHz, 4 fF). The same
+netlists without their wiring capacitors passed, and so did the netlists with only the
+capacitors to VBP and VBN moved to ground. The tail, r1 and r2 of each gate couple about
+1.4 fF into the bias track of the other polarity and 0.4 fF into their own, and the lines
+that the shifter pair drives through its transmission gates move with that charge. The
+source was made 0.30/0.13 um and the capacitor 5 x 5 um, and the extracted cells pass
+every case of the feasibility check. These sizing runs were made with the feasibility
+bench's study mode on copies of the tree of commit 1e2ed07 with the sizes changed, and
+the copies are not kept.
+
+The change was then reviewed. The reviewer had no part in it and was given only the
+MERAC request, the MERAC architecture and a description of the change. It ran the
+feasibility bench's cascade on the extracted cells of commit 273cc72, with its own
+script that puts several cascades on one shifter pair, and reported the three faults
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - More gates on one shifter pair than the bench has. With two cascades (four P and
+       four N gates, 6.1 fF of track on each line) at ss and 200 MHz, four of eight
+       starts fail, stage 2 being right only from cycle 5 to 9, and after 100 cycles the
+       1 rail of stage 1 is at 0.976 V. With three cascades it is at 0.677 V, and with
+       four, six of the last 20 samples of every stage are wrong. One cascade with the
+       same 12.3 fF of track alone passes, so the gates' coupling into the lines is the
+       cause.
+     - high
+     - None in the cells. One shifter pair is rated for the bench's load, two P and two
+       N gates and the track of a filled row, and the load per pair is to be set with
+       the drawn scal_lsp and scal_lsn (architecture step 5).
+     - Open as ``review:S4_shifter_load`` with the figures.
+   * - R2
+     - Device voltage in steady operation at ff and 100 MHz. VBN falls to -0.190 V while
+       the reset holds XN at 1.320 V, so the N source and the last NMOS transmission gate
+       of the pair see 1.510 V, above the 1.5 V rating. From rest the P source sees
+       1.515 V. The larger capacitor carries more of PC's swing onto the lines.
+     - medium
+     - None yet. It joins G2 and the device-voltage bench.
+     - Open as ``review:G2_start_voltage`` with the figures, and ``bench:device_voltages``.
+   * - R3
+     - The legal, high and low starts of the feasibility bench begin from line levels that
+       the pair reaches on two bare source gates, without the cells' coupling, so the
+       lines drift through the 20 cycles of a run (VBN minimum -0.218 V over cycles 6 to
+       20 at ff and 200 MHz, -0.157 V after cycle 60).
+     - low
+     - None yet. The levels and logic of those runs are unaffected, and a device-voltage
+       reading must be taken from a settled run.
+     - Open as ``review:R3_start_levels``.
+
+The reviewer also ran cases that did not fail. One cascade over 100 cycles at every corner
+and 200 MHz, every start and pattern at 100 MHz over 60 cycles, 225 MHz and 5 fF per rail at
+ss and ss_cold, 3.5 fF per rail with 0.5 fF between the rails at every corner, and 1 fF per
+rail at ff all gave correct outputs within the stated levels. Settled at ff and 200 MHz the N
+source sees 1.478 V and the P source 1.447 V. These figures are the reviewer's runs, and no
+project bench repeats the several cascades on one pair.
+
 5 Energy findings of the architecture review
 ============================================
 
