@@ -144,6 +144,85 @@ def test_shifter_lines_carry_the_track():
     assert "cptrack vbp_src 0 3.0720e-15" in text and "cntrack vbn_src 0 3.0720e-15" in text
 
 
+def test_shifter_copies_take_a_suffix():
+    lines = shifter.lines(SOURCE, SOURCE, "vdd_200", 3.072e-15, suffix="_200", pc="pc_200")
+    assert lines[:3] == ["bshp_200 shp_src_200 0 v = v(vdd_200)", "vshp_200 shp_200 shp_src_200 0",
+                         "vshn_200 shn_200 0 0"]
+    assert "xcp_200 pc_200 vbp_src_200 cap_cmim w=3.000u l=3.000u" in lines
+    assert "cntrack_200 vbn_src_200 0 3.0720e-15" in lines
+    assert "xtnp1_200 rn0_200 shn_200 vbn_src_200 shp_200 sg13_lv_pmos w=0.150u l=4.000u" in lines
+    kept = {"sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "0", "v", "=", "3.0720e-15"}
+    for line in lines:
+        names = [field.strip("v()") for field in line.split() if field not in kept and "=" not in field]
+        assert all(name.endswith("_200") for name in names), line
+
+
+# ---- Settling in the benches -------------------------------------------------
+PERIOD = 5e-9
+
+
+def lines_wave(step_p=0.0, step_n=0.0, at=6.2 * PERIOD, cycles=10):
+    """Steady lines that step by step_p (VBP) and step_n (VBN) at time at."""
+    time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
+    after = time >= at
+    return time, 0.44 + step_p * after, 0.55 + step_n * after
+
+
+def test_steady_lines_have_settled():
+    time, vbp, vbn = lines_wave()
+    assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD) == {"VBP": 0.0, "VBN": 0.0}
+    shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+
+
+@pytest.mark.parametrize("line", ["VBP", "VBN"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_just_past_its_limit_in_both_directions(line, sign):
+    step = sign * (shifter.DRIFT + 0.001)
+    time, vbp, vbn = lines_wave(**{f"step_{line[-1].lower()}": step})
+    assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)[line] == \
+        pytest.approx(abs(step))
+    with pytest.raises(MeracError, match=f"{line} moves 11.0 mV"):
+        shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+    time, vbp, vbn = lines_wave(**{f"step_{line[-1].lower()}": sign * (shifter.DRIFT - 0.001)})
+    shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+
+
+def test_drift_reads_vbp_at_troughs_and_vbn_at_peaks():
+    time, vbp, vbn = lines_wave()
+    swing = 0.3 * np.cos(2 * np.pi * time / PERIOD)
+    drifts = shifter.drift(time, vbp - swing, vbn - swing, 2 * PERIOD, 10 * PERIOD, PERIOD)
+    assert drifts == pytest.approx({"VBP": 0.0, "VBN": 0.0}, abs=1e-9)
+
+
+def test_drift_before_the_window_is_not_judged():
+    time, vbp, vbn = lines_wave(step_p=0.2, at=1.2 * PERIOD)
+    shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+    with pytest.raises(MeracError, match="VBP moves 200.0 mV"):
+        shifter.require_settled(time, vbp, vbn, PERIOD, 10 * PERIOD, PERIOD)
+
+
+def test_drift_names_the_copy():
+    time, vbp, vbn = lines_wave(step_n=0.05)
+    with pytest.raises(MeracError, match="^100 MHz: VBN moves"):
+        shifter.require_settled(time, vbp, vbn, 0, 10 * PERIOD, PERIOD, "100 MHz: ")
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (8.6 * PERIOD, 10 * PERIOD, "fewer than two PC troughs and peaks"),
+    (2 * PERIOD, 10.5 * PERIOD, "after the run ends"),
+])
+def test_drift_refuses_a_window_it_cannot_judge(start, stop, message):
+    time, vbp, vbn = lines_wave()
+    with pytest.raises(MeracError, match=message):
+        shifter.drift(time, vbp, vbn, start, stop, PERIOD)
+
+
+def test_lead_is_whole_cycles():
+    assert shifter.lead_cycles(5e-9) * 5e-9 == pytest.approx(shifter.LEAD)
+    assert shifter.lead_cycles(10e-9) * 10e-9 == pytest.approx(shifter.LEAD)
+    assert shifter.lead_cycles(7e-9) * 7e-9 >= shifter.LEAD
+
+
 def fake_run(log):
     def run(deck, folder, name):
         (folder / f"{name}.log").write_text(log)

@@ -2,9 +2,12 @@
 # shifter.py : schematic VBP and VBN shifter pair of the benches
 # ------------------------------------------------------------------------------
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from merac import spice
 from merac.cells import sizes
@@ -16,52 +19,99 @@ SETTLE_CYCLES = 60
 
 
 # ---- Netlist -----------------------------------------------------------------
-def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER):
+def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER, suffix="", pc="pc"):
     """The shifter pair on its own supplies, driving vbp_src and vbn_src. Each
     line rests at the level of a diode-connected copy of its gates' source.
-    vdd is a voltage, or a node whose voltage the pair's supply follows."""
+    vdd is a voltage, or a node whose voltage the pair's supply follows. suffix
+    is added to every node and element name, so that copies can share a deck."""
+    def name(base):
+        return f"{base}{suffix}"
+
     limiter_p, limiter_n = table["limiter_p"], table["limiter_n"]
     resistor_w, resistor_l = table["resistor"]
     cap_w, cap_l = table["coupling"]
+    shp, shn = name("shp"), name("shn")
     if isinstance(vdd, str):
-        out = [f"bshp shp_src 0 v = v({vdd})", "vshp shp shp_src 0"]
+        out = [f"{name('bshp')} {name('shp_src')} 0 v = v({vdd})",
+               f"{name('vshp')} {shp} {name('shp_src')} 0"]
     else:
-        out = [f"vshp shp 0 {vdd}"]
-    out.append("vshn shn 0 0")
+        out = [f"{name('vshp')} {shp} 0 {vdd}"]
+    out.append(f"{name('vshn')} {shn} 0 0")
     sides = (
-        ("p", "cp", "vbp_src", "sg13_lv_pmos", source_p, "shp", "sg13_lv_nmos", limiter_p,
-         table["limiter_p_count"], "shn"),
-        ("n", "cn", "vbn_src", "sg13_lv_nmos", source_n, "shn", "sg13_lv_pmos", limiter_n,
-         table["limiter_n_count"], "shp"),
+        ("p", "cp", "vbp_src", "sg13_lv_pmos", source_p, shp, "sg13_lv_nmos", limiter_p,
+         table["limiter_p_count"], shn),
+        ("n", "cn", "vbn_src", "sg13_lv_nmos", source_n, shn, "sg13_lv_pmos", limiter_n,
+         table["limiter_n_count"], shp),
     )
     for side, reference, line, model, source, rail, limiter_model, limiter, count, other_rail \
             in sides:
         w, l = source
         limiter_w, limiter_l = limiter
+        reference, line = name(reference), name(line)
 
         # Reference and its limiter stack
-        out.append(f"xr{side}1 {reference} {reference} {rail} {rail} {model} w={w:.3f}u l={l:.3f}u")
+        out.append(f"{name(f'xr{side}1')} {reference} {reference} {rail} {rail} {model} "
+                   f"w={w:.3f}u l={l:.3f}u")
         previous = reference
         for index in range(count):
-            node = other_rail if index == count - 1 else f"l{side}{index}"
-            out.append(f"xl{side}{index} {previous} {rail} {node} {other_rail} {limiter_model} "
-                       f"w={limiter_w:.3f}u l={limiter_l:.3f}u")
+            node = other_rail if index == count - 1 else name(f"l{side}{index}")
+            out.append(f"{name(f'xl{side}{index}')} {previous} {rail} {node} {other_rail} "
+                       f"{limiter_model} w={limiter_w:.3f}u l={limiter_l:.3f}u")
             previous = node
 
         # Two transmission gates to the line
         previous = reference
         for index in range(2):
-            node = line if index == 1 else f"r{side}{index}"
-            out += [f"xt{side}p{index} {previous} shn {node} shp sg13_lv_pmos "
+            node = line if index == 1 else name(f"r{side}{index}")
+            out += [f"{name(f'xt{side}p{index}')} {previous} {shn} {node} {shp} sg13_lv_pmos "
                     f"w={resistor_w:.3f}u l={resistor_l:.3f}u",
-                    f"xt{side}n{index} {previous} shp {node} shn sg13_lv_nmos "
+                    f"{name(f'xt{side}n{index}')} {previous} {shp} {node} {shn} sg13_lv_nmos "
                     f"w={resistor_w:.3f}u l={resistor_l:.3f}u"]
             previous = node
 
         # Swing and track
-        out += [f"xc{side} pc {line} cap_cmim w={cap_w:.3f}u l={cap_l:.3f}u",
-                f"c{side}track {line} 0 {track_load:.4e}"]
+        out += [f"{name(f'xc{side}')} {pc} {line} cap_cmim w={cap_w:.3f}u l={cap_l:.3f}u",
+                f"{name(f'c{side}track')} {line} 0 {track_load:.4e}"]
     return out
+
+
+# ---- Settling in the sign-off benches ----------------------------------------
+# A bench starts from the DC operating point at a PC trough, where each line
+# sits at its reference instead of below it, so it runs LEAD before it judges
+# and refuses a run whose lines still move by more than DRIFT.
+LEAD = 300e-9
+DRIFT = 0.010
+
+
+def cell_sources(p_cell="scal_inv_p", n_cell="scal_inv_n"):
+    """(W, L) of the sources that VBP and VBN drive in a bench."""
+    return sizes.SCAL[p_cell]["source"], sizes.SCAL[n_cell]["source"]
+
+
+def lead_cycles(period):
+    return math.ceil(LEAD / period - 1e-9)
+
+
+def drift(time, vbp, vbn, start, stop, period):
+    """Largest change of VBP over the PC troughs and of VBN over the PC peaks
+    from start to stop. PC has its troughs at whole periods."""
+    if stop > time[-1] * (1 + 1e-9):
+        raise MeracError(f"the bias lines are judged up to {stop:.6g} s, after the run ends")
+    first = math.ceil(start / period - 1e-6)
+    troughs = np.arange(first, math.floor(stop / period + 1e-6) + 1) * period
+    peaks = np.arange(first, math.floor(stop / period - 0.5 + 1e-6) + 1) * period + period / 2
+    peaks = peaks[peaks >= start * (1 - 1e-9)]
+    if troughs.size < 2 or peaks.size < 2:
+        raise MeracError(f"fewer than two PC troughs and peaks from {start:.6g} s to {stop:.6g} s")
+    return {"VBP": float(np.ptp(np.interp(troughs, time, vbp))),
+            "VBN": float(np.ptp(np.interp(peaks, time, vbn)))}
+
+
+def require_settled(time, vbp, vbn, start, stop, period, label=""):
+    for line, change in drift(time, vbp, vbn, start, stop, period).items():
+        if change > DRIFT:
+            raise MeracError(f"{label}{line} moves {change * 1e3:.1f} mV over the judged cycles, "
+                             f"more than {DRIFT * 1e3:g} mV: the bias lines have not settled")
 
 
 # ---- Runs of the pair alone --------------------------------------------------
