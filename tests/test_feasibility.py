@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from merac.cells import sizes
-from merac.studies import feasibility, gates, levels
+from merac.studies import feasibility, gates, levels, shifter
 from merac.studies.feasibility import (ONE_DROP, PERIOD, STAGES, ZERO_RISE, expected, judge,
                                        rails, sample_time)
 from merac.tech import MeracError
@@ -297,7 +297,7 @@ def test_level_figures_of_an_ideal_run():
 def test_level_figures_take_the_worst_in_both_orders(order):
     bits = levels.BITS
     changes = {}
-    for cycle, level in zip((3, 8), order):
+    for cycle, level in zip((levels.FIRST_JUDGED + 1, levels.FIRST_JUDGED + 6), order):
         changes[(3, cycle)] = (level, 0.0) if expected(3, bits[cycle]) else (0.0, level)
     figures = levels.figures(level_wave(changes))
     assert figures["p_one_drop_v"] == pytest.approx(VDD - 1.05)
@@ -306,15 +306,18 @@ def test_level_figures_take_the_worst_in_both_orders(order):
 
 def test_level_figures_count_wrong_samples():
     bits = levels.BITS
-    changes = {(2, 6): (VDD, 0.0) if not expected(2, bits[6]) else (0.0, VDD)}
+    cycle = levels.FIRST_JUDGED + 4
+    changes = {(2, cycle): (VDD, 0.0) if not expected(2, bits[cycle]) else (0.0, VDD)}
     assert levels.figures(level_wave(changes))["wrong_samples"] == 1
 
 
-def test_level_figures_skip_the_first_cycles():
-    bits = levels.BITS
-    changes = {(1, 0): (0.6, 0.6), (1, 1): (0.5, 0.5)}
+def test_level_figures_skip_the_lead():
+    first = levels.FIRST_JUDGED
+    changes = {(1, 0): (0.6, 0.6), (1, first - 1): (0.5, 0.5)}
     assert levels.figures(level_wave(changes))["wrong_samples"] == 0
-    assert bits[0] == 0
+    changes = {(1, first): (0.5, 0.5)}
+    assert levels.figures(level_wave(changes))["wrong_samples"] == 1
+    assert first * PERIOD >= shifter.LEAD
 
 
 def test_level_run_too_short():
@@ -326,6 +329,28 @@ def test_level_run_too_short():
 def test_level_post_needs_its_data(tmp_path):
     with pytest.raises(MeracError, match="not found"):
         levels.post(tmp_path)
+
+
+def write_levels(folder, wave):
+    columns = []
+    for name in feasibility.VECTORS:
+        columns += [wave["time"], wave.get(name, np.zeros(wave["time"].size))]
+    np.savetxt(folder / levels.DATA, np.column_stack(columns), fmt="%.12e")
+
+
+@pytest.mark.parametrize("step, refused", [(0.0, False), (shifter.DRIFT + 0.001, True)])
+def test_level_post_needs_settled_bias_lines(tmp_path, capsys, step, refused):
+    full = level_wave()
+    late = full["time"] > (levels.FIRST_JUDGED + 3) * PERIOD
+    full["vbp"] = np.full(full["time"].size, 0.44)
+    full["vbn"] = 0.55 + step * late
+    write_levels(tmp_path, full)
+    if refused:
+        with pytest.raises(MeracError, match="VBN moves 11.0 mV"):
+            levels.post(tmp_path)
+    else:
+        levels.post(tmp_path)
+        assert "wrong_samples = 0" in capsys.readouterr().out
 
 
 def test_level_deck_is_generated():

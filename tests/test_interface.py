@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from merac.studies import interface
+from merac.studies import interface, shifter
 from merac.studies.interface import LATCH_BITS, PERIOD, peak
 from merac.tech import MeracError
 
@@ -36,6 +36,12 @@ def grid(stop, extra=()):
     return np.unique(np.concatenate((np.arange(0, stop, 10e-12), [stop], extra)))
 
 
+def lines(time):
+    """VDD and steady bias lines."""
+    return {"vdd": np.full(time.size, VDD), "vbp": np.full(time.size, 0.44),
+            "vbn": np.full(time.size, 0.55)}
+
+
 # ---- Skew --------------------------------------------------------------------
 def skew_wave(delays):
     """Y and Y_N with their 50% crossings at (Y, Y_N) delays after each change."""
@@ -45,10 +51,10 @@ def skew_wave(delays):
     for (at, bit), (delay, delay_n) in zip(changes, delays):
         y += [(at + delay - RAMP / 2, VDD * (1 - bit)), (at + delay + RAMP / 2, VDD * bit)]
         y_n += [(at + delay_n - RAMP / 2, VDD * bit), (at + delay_n + RAMP / 2, VDD * (1 - bit))]
-    stop = interface.SKEW_CYCLES * PERIOD
+    stop = interface.START + interface.SKEW_CYCLES * PERIOD
     points = [t for t, _ in y + y_n]
     time = grid(stop, points)
-    return {"time": time, "vdd": np.full(time.size, VDD), "a": np.zeros(time.size),
+    return {"time": time, **lines(time), "a": np.zeros(time.size),
             "y": sample(y + [(stop, y[-1][1])], time), "y_n": sample(y_n + [(stop, y_n[-1][1])], time)}
 
 
@@ -85,7 +91,7 @@ def timing_wave(changes=None):
     """Ideal scal_inv_p rails at every PC peak, with cycle: (Y, Y_N) changes."""
     changes = changes or {}
     moves, _ = interface.timing_changes()
-    stop = (interface.LEAD_CYCLES + len(moves) + 1) * PERIOD
+    stop = interface.START + (interface.LEAD_CYCLES + len(moves) + 1) * PERIOD
     time = np.arange(0, stop + PERIOD / 8, PERIOD / 4)
     data = np.zeros(time.size)
     for at, value in moves:
@@ -99,7 +105,7 @@ def timing_wave(changes=None):
     for cycle, (level, level_n) in changes.items():
         at = np.isclose(time, peak(cycle), rtol=0, atol=PERIOD / 100)
         p[at], p_n[at] = level, level_n
-    return {"time": time, "vdd": np.full(time.size, VDD), "pc": np.zeros(time.size),
+    return {"time": time, **lines(time), "pc": np.zeros(time.size),
             "a": data * VDD, "y": data * VDD, "y_n": (1 - data) * VDD, "p": p, "p_n": p_n}
 
 
@@ -114,7 +120,8 @@ def right(cycle, one, zero):
 
 def test_timing_of_an_ideal_run():
     figures = interface.timing_figures(timing_wave())
-    assert figures == {"in_wrong_samples": 0, "in_p_one_drop_v": 0.0, "in_p_zero_v": 0.0}
+    assert figures == pytest.approx({"in_wrong_samples": 0, "in_p_one_drop_v": 0.0,
+                                     "in_p_zero_v": 0.0}, abs=1e-9)
 
 
 def test_timing_samples_show_the_old_value_then_the_new():
@@ -174,13 +181,13 @@ def latch_wave(delays=None, dips=None):
         if old != new:
             at = peak(cycle) + delays.get(cycle, 100.0) * 1e-12
             q += [(at - RAMP / 2, VDD * old), (at + RAMP / 2, VDD * new)]
-    stop = (len(LATCH_BITS) + interface.LATCH_FLUSH) * PERIOD
+    stop = interface.START + (len(LATCH_BITS) + interface.LATCH_FLUSH) * PERIOD
     q.append((stop, q[-1][1]))
     time = grid(stop, [t for t, _ in q] + [t for t, _ in dips or []])
     wave = sample(q, time)
     for at, level in dips or []:
         wave[np.isclose(time, at, rtol=0, atol=1e-15)] = level
-    return {"time": time, "vdd": np.full(time.size, VDD), "pc": np.zeros(time.size),
+    return {"time": time, **lines(time), "pc": np.zeros(time.size),
             "a": np.zeros(time.size), "a_n": np.zeros(time.size), "q": wave}
 
 
@@ -268,14 +275,40 @@ def test_post_rejects_garbled_data(bench, tmp_path, monkeypatch, capsys):
     assert "not a row of numbers" in capsys.readouterr().err
 
 
-def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
-    wave = timing_wave({9: right(9, 0.0, VDD)})
-    names = interface.BENCHES["in_timing"]["vectors"]
+def write_wave(folder, bench, wave):
+    names = interface.BENCHES[bench]["vectors"]
     rows = np.column_stack([column for name in names for column in (wave["time"], wave[name])])
-    np.savetxt(tmp_path / "in_timing.dat", rows)
+    np.savetxt(folder / interface.BENCHES[bench]["data"], rows)
+
+
+def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path, "in_timing", timing_wave({9: right(9, 0.0, VDD)}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert interface.main(["post", "in_timing"]) == 0
     assert "in_wrong_samples = 1" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("bench, wave", [("in_skew", lambda: skew_wave([(0.0, 0.0)] * 5)),
+                                         ("in_timing", lambda: timing_wave()),
+                                         ("out_latch", lambda: latch_wave())])
+@pytest.mark.parametrize("line, step, refused", [("vbp", 0.009, False), ("vbp", 0.011, True),
+                                                 ("vbn", -0.011, True)])
+def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wave, line, step,
+                                       refused):
+    full = wave()
+    full[line] = full[line] + step * (full["time"] > interface.START + 2.2 * PERIOD)
+    write_wave(tmp_path, bench, full)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert interface.main(["post", bench]) == (2 if refused else 0)
+    out, err = capsys.readouterr()
+    assert (f"{line.upper()} moves 11.0 mV" in err) == refused and bool(out) != refused
+
+
+def test_lead_comes_before_every_input_change():
+    assert interface.START >= shifter.LEAD
+    changes, _ = interface.timing_changes()
+    assert min(at for at, _ in changes + interface.skew_changes()) > interface.START
+    assert interface.peak(0) == pytest.approx(interface.START + PERIOD / 2)
 
 
 def test_post_needs_its_folder(monkeypatch):

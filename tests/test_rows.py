@@ -7,13 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from merac.studies import rows
+from merac.cells import sizes
+from merac.studies import rows, shifter
 from merac.studies.feasibility import expected, rails, sample_time
 from merac.tech import MeracError
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 FAST, SLOW = rows.RATES_MHZ
+FIRST = {rate: rows.first_judged(rate) for rate in rows.RATES_MHZ}
 
 
 def write_wrdata(path, wave, names):
@@ -46,16 +48,24 @@ def test_copies_share_no_node(bench):
 @pytest.mark.parametrize("rate", rows.RATES_MHZ)
 def test_every_supply_has_its_own_source(rate):
     names = {fields[0] for fields in elements(rows.energy_deck())}
-    wanted = {f"v{name}_{rate}" for name in ("vdd", "vss", "pc", "vbp", "vbn", "vdd_static")}
+    wanted = {f"v{name}_{rate}" for name in ("vdd", "vss", "pc", "vbp", "vbn", "vdd_static",
+                                             "shp", "shn")}
     assert wanted <= names
 
 
-def test_bias_track_load():
+@pytest.mark.parametrize("bench", sorted(rows.BENCHES))
+def test_shifter_pair_of_each_copy(bench):
     assert rows.TRACK_LOAD == pytest.approx(3.072e-15, rel=1e-9, abs=0)
-    lines = rows.energy_deck().splitlines()
+    lines = rows.BENCHES[bench][1]().splitlines()
+    w, l = sizes.SCAL["scal_inv_n"]["source"]
     for rate in rows.RATES_MHZ:
-        for line in ("vbp", "vbn"):
-            assert f"c{line}_{rate} {line}_{rate} 0 3.072e-15" in lines
+        assert f"bshp_{rate} shp_src_{rate} 0 v = v(vdd_{rate})" in lines
+        assert f"xrn1_{rate} cn_{rate} cn_{rate} shn_{rate} shn_{rate} sg13_lv_nmos " \
+               f"w={w:.3f}u l={l:.3f}u" in lines
+        assert f"xcp_{rate} pc_{rate} vbp_src_{rate} cap_cmim w=3.000u l=3.000u" in lines
+        for side, line in (("p", "vbp"), ("n", "vbn")):
+            assert f"c{side}track_{rate} {line}_src_{rate} 0 3.0720e-15" in lines
+            assert f"v{line}_{rate} {line}_{rate} {line}_src_{rate} 0" in lines
 
 
 def test_static_chain_pin_order():
@@ -90,17 +100,18 @@ def test_data_changes_up_to_the_end_of_the_run(deck, run, rate):
 
 
 # ---- Energy figures ----------------------------------------------------------
-VOLTS = {"pc": 0.6, "vdd": VDD, "vss": 0.0, "vbp": 0.5, "vbn": 0.7, "vdd_static": VDD}
+VOLTS = {"pc": 0.6, "vdd": VDD, "vss": 0.0, "shp": VDD, "shn": 0.0, "vbp": 0.5, "vbn": 0.7,
+         "vdd_static": VDD}
 CURRENTS = {
-    FAST: {"pc": -5e-6, "vdd": -10e-6, "vss": 20e-6, "vbp": -1e-6, "vbn": 1e-6,
-           "vdd_static": -2e-6},
-    SLOW: {"pc": -6e-6, "vdd": -9e-6, "vss": 21e-6, "vbp": -1e-6, "vbn": 1e-6,
-           "vdd_static": -1e-6},
+    FAST: {"pc": -5e-6, "vdd": -10e-6, "vss": 20e-6, "shp": -0.5e-6, "shn": 0.5e-6,
+           "vbp": -1e-6, "vbn": 1e-6, "vdd_static": -2e-6},
+    SLOW: {"pc": -6e-6, "vdd": -9e-6, "vss": 21e-6, "shp": -0.5e-6, "shn": 0.5e-6,
+           "vbp": -1e-6, "vbn": 1e-6, "vdd_static": -1e-6},
 }
 
 
 def energy_wave(currents=CURRENTS, stop=rows.ENERGY_RUN):
-    time = np.linspace(0, stop, 801)
+    time = np.linspace(0, stop, 2001)
     wave = {"time": time}
     for rate, branches in currents.items():
         for source, branch in branches.items():
@@ -120,16 +131,29 @@ def test_energy_figures_of_steady_currents():
         assert values[f"pc_returned_{rate}mhz_fj"] == 0
         assert values[f"total_{rate}mhz_fj"] == pytest.approx(
             sum(values[f"{source}_{rate}mhz_fj"] for source in rows.SOURCES))
-        assert values[f"vdd_charge_{rate}mhz_fc"] == pytest.approx(-CURRENTS[rate]["vdd"] * length)
-        assert values[f"vss_charge_{rate}mhz_fc"] == pytest.approx(CURRENTS[rate]["vss"] * length)
+        assert values[f"vdd_charge_{rate}mhz_fc"] == pytest.approx(
+            -(CURRENTS[rate]["vdd"] + CURRENTS[rate]["shp"]) * length)
+        assert values[f"vss_charge_{rate}mhz_fc"] == pytest.approx(
+            (CURRENTS[rate]["vss"] + CURRENTS[rate]["shn"]) * length)
+        assert values[f"shifter_charge_{rate}mhz_fc"] == pytest.approx(
+            -CURRENTS[rate]["shp"] * length)
         assert values[f"static_{rate}mhz_fj"] == pytest.approx(
             -VDD * CURRENTS[rate]["vdd_static"] * length)
 
 
+def test_bias_meters_are_not_counted():
+    values = rows.energy_figures(energy_wave())
+    assert not any(name.startswith(("vbp", "vbn")) for name in values)
+    for rate in rows.RATES_MHZ:
+        assert values[f"total_{rate}mhz_fj"] == pytest.approx(
+            sum(-VOLTS[source] * CURRENTS[rate][source] * rows.period(rate) * 1e15
+                for source in ("pc", "vdd", "shp")))
+
+
 def test_ratios_are_slow_over_fast_and_cascade_over_static():
     values = rows.energy_figures(energy_wave())
-    assert values["vdd_charge_ratio"] == pytest.approx(90 / 50)
-    assert values["vss_charge_ratio"] == pytest.approx(210 / 100)
+    assert values["vdd_charge_ratio"] == pytest.approx(95 / 52.5)
+    assert values["vss_charge_ratio"] == pytest.approx(215 / 102.5)
     assert values["total_energy_ratio"] == pytest.approx(
         values[f"total_{SLOW}mhz_fj"] / values[f"total_{FAST}mhz_fj"])
     assert values[f"cascade_static_ratio_{FAST}mhz"] == pytest.approx(
@@ -148,12 +172,13 @@ def test_pc_returned_energy_counts_back():
     assert delivered - returned == pytest.approx(values[f"pc_{FAST}mhz_fj"])
 
 
-@pytest.mark.parametrize("source, name", [("vdd", "vdd_charge_ratio"),
-                                          ("vss", "vss_charge_ratio"),
-                                          ("vdd_static", f"cascade_static_ratio_{FAST}mhz")])
-def test_ratio_of_nothing_is_refused(source, name):
+@pytest.mark.parametrize("sources, name", [(("vdd", "shp"), "vdd_charge_ratio"),
+                                           (("vss", "shn"), "vss_charge_ratio"),
+                                           (("vdd_static",), f"cascade_static_ratio_{FAST}mhz")])
+def test_ratio_of_nothing_is_refused(sources, name):
     currents = {rate: dict(branches) for rate, branches in CURRENTS.items()}
-    currents[FAST][source] = 0.0
+    for source in sources:
+        currents[FAST][source] = 0.0
     with pytest.raises(MeracError, match=f"{name}: denominator -?0 is not positive"):
         rows.energy_figures(energy_wave(currents))
 
@@ -162,7 +187,7 @@ def test_ratio_of_nothing_is_refused(source, name):
 def test_energy_run_end(short, refused):
     wave = energy_wave(stop=rows.ENERGY_RUN - short)
     if refused:
-        with pytest.raises(MeracError, match="before 2e-07 s"):
+        with pytest.raises(MeracError, match="before 5e-07 s"):
             rows.energy_figures(wave)
     else:
         rows.energy_figures(wave)
@@ -176,6 +201,8 @@ def light_wave(changes=None, stop=rows.LIGHT_RUN):
     wave = {"time": time}
     for rate in rows.RATES_MHZ:
         wave[f"vdd_{rate}"] = np.full(time.size, VDD)
+        wave[f"vbp_{rate}"] = np.full(time.size, 0.44)
+        wave[f"vbn_{rate}"] = np.full(time.size, 0.55)
         bits = rows.light_bits(rate)
         for index in range(1, len(rows.CHAIN) + 1):
             y = np.zeros(time.size)
@@ -213,8 +240,9 @@ def test_light_figures_of_an_ideal_run():
 
 @pytest.mark.parametrize("order", [(0.05, 0.12), (0.12, 0.05)])
 def test_highest_p_zero_rail_in_both_orders(order):
-    changes = {(SLOW, 3, 4): right(SLOW, 3, 4, VDD, order[0]),
-               (SLOW, 13, 9): right(SLOW, 13, 9, VDD, order[1])}
+    first, last = FIRST[SLOW] + 2, FIRST[SLOW] + 7
+    changes = {(SLOW, 3, first): right(SLOW, 3, first, VDD, order[0]),
+               (SLOW, 13, last): right(SLOW, 13, last, VDD, order[1])}
     values = figures(changes, rate=SLOW)
     assert values[f"p_zero_{SLOW}mhz_v"] == pytest.approx(0.12)
     assert values[f"n_zero_{SLOW}mhz_v"] == 0
@@ -222,8 +250,9 @@ def test_highest_p_zero_rail_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [(1.13, 1.02), (1.02, 1.13)])
 def test_largest_n_one_drop_in_both_orders(order):
-    changes = {(FAST, 4, 7): right(FAST, 4, 7, order[0], 0.0),
-               (FAST, 4, 20): right(FAST, 4, 20, order[1], 0.0)}
+    first, last = FIRST[FAST] + 5, FIRST[FAST] + 18
+    changes = {(FAST, 4, first): right(FAST, 4, first, order[0], 0.0),
+               (FAST, 4, last): right(FAST, 4, last, order[1], 0.0)}
     values = figures(changes)
     assert values[f"n_one_drop_{FAST}mhz_v"] == pytest.approx(VDD - 1.02)
     assert values[f"p_one_drop_{FAST}mhz_v"] == 0
@@ -231,15 +260,17 @@ def test_largest_n_one_drop_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [(1.15, 1.05), (1.05, 1.15)])
 def test_largest_p_one_drop_in_both_orders(order):
-    changes = {(FAST, 5, 3): right(FAST, 5, 3, order[0], 0.0),
-               (FAST, 15, 30): right(FAST, 15, 30, order[1], 0.0)}
+    first, last = FIRST[FAST] + 1, FIRST[FAST] + 28
+    changes = {(FAST, 5, first): right(FAST, 5, first, order[0], 0.0),
+               (FAST, 15, last): right(FAST, 15, last, order[1], 0.0)}
     assert figures(changes)[f"p_one_drop_{FAST}mhz_v"] == pytest.approx(VDD - 1.05)
 
 
 @pytest.mark.parametrize("order", [(0.03, 0.08), (0.08, 0.03)])
 def test_highest_n_zero_rail_in_both_orders(order):
-    changes = {(FAST, 6, 5): right(FAST, 6, 5, VDD, order[0]),
-               (FAST, 14, 5): right(FAST, 14, 5, VDD, order[1])}
+    cycle = FIRST[FAST] + 3
+    changes = {(FAST, 6, cycle): right(FAST, 6, cycle, VDD, order[0]),
+               (FAST, 14, cycle): right(FAST, 14, cycle, VDD, order[1])}
     assert figures(changes)[f"n_zero_{FAST}mhz_v"] == pytest.approx(0.08)
 
 
@@ -247,14 +278,14 @@ def test_highest_n_zero_rail_in_both_orders(order):
                                            (15, True), (16, False)])
 def test_settled_stages(stage, judged):
     polarity = rows.CHAIN[stage - 1]
-    changes = {(FAST, stage, 6): right(FAST, stage, 6, VDD, 0.3)}
+    cycle = FIRST[FAST] + 4
+    changes = {(FAST, stage, cycle): right(FAST, stage, cycle, VDD, 0.3)}
     values = figures(changes)
     assert values[f"{polarity}_zero_{FAST}mhz_v"] == (pytest.approx(0.3) if judged else 0)
     assert values[f"wrong_samples_{FAST}mhz"] == 0
 
 
-@pytest.mark.parametrize("cycle, judged", [(rows.FIRST_JUDGED - 1, False),
-                                           (rows.FIRST_JUDGED, True)])
+@pytest.mark.parametrize("cycle, judged", [(FIRST[FAST] - 1, False), (FIRST[FAST], True)])
 def test_first_judged_cycle(cycle, judged):
     low = {(FAST, 3, cycle): right(FAST, 3, cycle, VDD, 0.3)}
     assert figures(low)[f"p_zero_{FAST}mhz_v"] == (pytest.approx(0.3) if judged else 0)
@@ -264,14 +295,16 @@ def test_first_judged_cycle(cycle, judged):
 
 @pytest.mark.parametrize("stage", [1, 16])
 def test_wrong_samples_count_on_every_stage(stage):
-    changes = {(SLOW, stage, 5): right(SLOW, stage, 5, 0.0, VDD),
-               (SLOW, stage, 9): right(SLOW, stage, 9, VDD, VDD)}
+    first, last = FIRST[SLOW] + 3, FIRST[SLOW] + 7
+    changes = {(SLOW, stage, first): right(SLOW, stage, first, 0.0, VDD),
+               (SLOW, stage, last): right(SLOW, stage, last, VDD, VDD)}
     assert figures(changes, rate=SLOW)[f"wrong_samples_{SLOW}mhz"] == 2
 
 
 @pytest.mark.parametrize("offset, wrong", [(-0.001, 1), (0.001, 0)])
 def test_wrong_sample_limit(offset, wrong):
-    changes = {(FAST, 8, 10): right(FAST, 8, 10, VDD / 2 + offset, 0.0)}
+    cycle = FIRST[FAST] + 8
+    changes = {(FAST, 8, cycle): right(FAST, 8, cycle, VDD / 2 + offset, 0.0)}
     assert figures(changes)[f"wrong_samples_{FAST}mhz"] == wrong
 
 
@@ -288,7 +321,7 @@ def test_light_run_end(early, refused):
 
 def test_light_figures_need_data_cycles():
     with pytest.raises(MeracError, match="leave none to judge"):
-        rows.light_figures(light_wave(), FAST, rows.light_bits(FAST)[:rows.FIRST_JUDGED])
+        rows.light_figures(light_wave(), FAST, rows.light_bits(FAST)[:FIRST[FAST]])
 
 
 # ---- Post scripts ------------------------------------------------------------
@@ -300,8 +333,8 @@ def test_energy_post_prints_every_figure(tmp_path, capsys):
     write_wrdata(tmp_path / rows.ENERGY_DATA, energy_wave(), rows.energy_probes()[1])
     rows.energy_post(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["vdd_charge_ratio"]) == pytest.approx(1.8, rel=1e-6)
-    assert len(printed) == 2 * 11 + 4
+    assert float(printed["vdd_charge_ratio"]) == pytest.approx(95 / 52.5, rel=1e-5)
+    assert len(printed) == 2 * 12 + 4
 
 
 def test_light_post_prints_every_figure(tmp_path, capsys):
@@ -310,6 +343,28 @@ def test_light_post_prints_every_figure(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert len(printed) == 2 * 5
     assert printed[f"wrong_samples_{SLOW}mhz"] == "0"
+
+
+@pytest.mark.parametrize("bench, wave, start", [
+    ("energy", energy_wave, rows.ENERGY_RUN - rows.ENERGY_CYCLES * rows.period(SLOW)),
+    ("light_load", light_wave, FIRST[SLOW] * rows.period(SLOW)),
+])
+@pytest.mark.parametrize("step, refused", [(shifter.DRIFT - 0.001, False),
+                                           (shifter.DRIFT + 0.001, True)])
+def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wave, start, step,
+                                       refused):
+    name, names = BENCH_DATA[bench]
+    full = wave()
+    late = full["time"] > start + 2.2 * rows.period(SLOW)
+    full[f"vbp_{SLOW}"] = 0.44 + step * late
+    write_wrdata(tmp_path / name, full, names())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rows.main([bench, "post"]) == (2 if refused else 0)
+    out, err = capsys.readouterr()
+    if refused:
+        assert out == "" and f"{SLOW} MHz: VBP moves 11.0 mV" in err
+    else:
+        assert "vbp" not in err
 
 
 def rows_of(columns, last):

@@ -10,7 +10,7 @@ import pytest
 
 from merac import energy, spice
 from merac.cells import sizes
-from merac.studies import xnor
+from merac.studies import shifter, xnor
 from merac.studies.feasibility import ONE_DROP, PERIOD, ZERO_RISE
 from merac.tech import MeracError
 
@@ -103,6 +103,24 @@ def test_worst_in_both_orders(tmp_path, capsys, case, vector):
     assert f"worst 0 rail: vector {vector}" in out
 
 
+def test_judged_vectors_follow_the_bias_lead():
+    assert xnor.JUDGED[0] * PERIOD >= shifter.LEAD + len(xnor.SETTLE) * PERIOD
+    assert xnor.VECTORS[len(xnor.LEAD):] == xnor.SETTLE + xnor.SEQUENCE + xnor.TAIL
+
+
+@pytest.mark.parametrize("step, refused", [(0.009, False), (0.011, True)])
+def test_post_needs_settled_bias_lines(tmp_path, step, refused):
+    wave = energy.read_wrdata(CASES / "ideal.dat", xnor.NAMES)
+    wave["vbn"] = wave["vbn"] - step * (wave["time"] > (xnor.JUDGED[0] + 3) * PERIOD)
+    rows = np.column_stack([column for name in xnor.NAMES for column in (wave["time"], wave[name])])
+    np.savetxt(tmp_path / xnor.DATA, rows)
+    if refused:
+        with pytest.raises(MeracError, match="VBN moves 11.0 mV"):
+            xnor.post(tmp_path)
+    else:
+        assert xnor.post(tmp_path)["xnor_wrong_samples"] == 0
+
+
 def test_settling_cycles_are_not_judged():
     wave = energy.read_wrdata(CASES / "ideal.dat", xnor.NAMES)
     at = abs(wave["time"] - xnor.sample_time(0)) < 1e-15
@@ -157,6 +175,8 @@ ROLES = {
     "source":   ("MP11",),
     "guard":    ("MN12", "MN13", "MN14", "MN15", "MN17", "MN18", "MN19", "MN20"),
     "restore":  ("MN16", "MN21"),
+    "release":  ("MN22", "MN23"),
+    "reset":    ("MN24",),
 }
 
 
@@ -194,7 +214,7 @@ def schematic(cell, weaken=None):
 def run_schematic(folder, weaken=None):
     body = xnor.deck().split("\n", 1)[1]
     deck = "\n".join(["scal_xnor2_p function on the schematic", ".lib cornerMOSlv.lib mos_tt",
-                      ".temp 25", ".param vdd = 1.2", schematic("scal_inv_n"),
+                      shifter.CAP_LIB, ".temp 25", ".param vdd = 1.2", schematic("scal_inv_n"),
                       schematic("scal_xnor2_p", weaken), body])
     folder = spice.run(deck, folder, "xnor")
     return xnor.figures(xnor.samples(energy.read_wrdata(folder / xnor.DATA, xnor.NAMES)))

@@ -72,25 +72,30 @@ def swaps(bits, period, high=1):
     return " ".join(points)
 
 
-def supplies(vdd, ramp, shift_p, shift_n, period=PERIOD):
+def supplies(vdd, ramp, shift_p, shift_n, period=PERIOD, sources=None, track_load=TRACK_LOAD):
     """VDD, the sinusoidal PC and the bias lines; vdd is a number or a
-    parameter in braces."""
-    return [
+    parameter in braces. With sources, the (W, L) of the P and N gates'
+    sources, the shifter pair makes VBP and VBN and carries the track load;
+    without, they are copies of PC."""
+    lines = [
         f"bdd vdd_src 0 v = {vdd} * {ramp}",
         "vdd vdd vdd_src 0",
         "vss vss 0 0",
         f"bpc pc_src 0 v = {vdd} * {ramp} * 0.5 * (1 - cos(2 * pi * time / {period:.6e}))",
         "vpc pc pc_src 0",
-        f"bbp vbp_src 0 v = min(v(vdd), max(0, v(pc) + {shift_p}))",
-        "vbp vbp vbp_src 0",
-        f"bbn vbn_src 0 v = max(0, min(v(vdd), v(pc) - {shift_n}))",
-        "vbn vbn vbn_src 0",
     ]
+    if sources:
+        lines += shifter.lines(sources[0], sources[1], "vdd", track_load)
+    else:
+        lines += [f"bbp vbp_src 0 v = min(v(vdd), max(0, v(pc) + {shift_p}))",
+                  f"bbn vbn_src 0 v = max(0, min(v(vdd), v(pc) - {shift_n}))"]
+    return lines + ["vbp vbp vbp_src 0", "vbn vbn vbn_src 0"]
 
 
-def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling=0.0):
+def body(vdd, ramp, shift_p, shift_n, bits, cells, load, period=PERIOD, coupling=0.0,
+         sources=None):
     """Sources, first-stage input and the cascade."""
-    lines = supplies(vdd, ramp, shift_p, shift_n, period)
+    lines = supplies(vdd, ramp, shift_p, shift_n, period, sources)
 
     # First-stage input as an N gate output: the 1 rail at VDD and the 0 rail
     # riding PC, swapped at PC peaks
@@ -146,17 +151,13 @@ def deck(candidate, corner, start, pattern, extracted_dir=EXTRACTED, troughs=Non
         cells = {"p": "gate_p", "n": "gate_n"}
         lines += gates.subckt("gate_p", "p", candidate) + gates.subckt("gate_n", "n", candidate)
     ramp = f"min(1, time / {RAMP_CYCLES * period:.6e})" if start == "rest" else "1"
-    cascade = body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits, cells,
-                   candidate.load_ff * 1e-15, period, candidate.coupling_ff * 1e-15)
-
-    # Bias lines
+    sources = None
     if candidate.bias == "shifter":
-        cascade = [line for line in cascade if not line.startswith(("bbp ", "bbn "))]
-        cascade += shifter.lines(candidate.sizes["p"]["source"], candidate.sizes["n"]["source"],
-                                 "vdd", TRACK_LOAD)
-    else:
-        cascade += [f"cbptrack vbp 0 {TRACK_LOAD:.4e}", f"cbntrack vbn 0 {TRACK_LOAD:.4e}"]
-    lines += cascade
+        sources = (candidate.sizes["p"]["source"], candidate.sizes["n"]["source"])
+    lines += body(vdd, ramp, candidate.shift_p, candidate.shift_n, bits, cells,
+                  candidate.load_ff * 1e-15, period, candidate.coupling_ff * 1e-15, sources)
+    if not sources:
+        lines += [f"cbptrack vbp 0 {TRACK_LOAD:.4e}", f"cbntrack vbn 0 {TRACK_LOAD:.4e}"]
 
     # Start state
     if start in ("legal", "high", "low"):

@@ -10,7 +10,7 @@ import numpy as np
 
 from merac import energy
 from merac.cells import sizes
-from merac.studies import feasibility
+from merac.studies import feasibility, shifter
 from merac.studies.feasibility import ONE_DROP, PERIOD, ZERO_RISE, interpolate
 from merac.tech import MeracError
 
@@ -21,6 +21,10 @@ Q_LOAD = 5e-15
 INPUT_EDGE = 50e-12             # 0 to 100 % of a static input change
 STEP = 20e-12
 FINE_STEP = 5e-12
+
+# Every bench holds its inputs while the bias lines settle, and counts its
+# cycles from the end of that lead
+START = shifter.lead_cycles(PERIOD) * PERIOD
 
 # Skew bench
 SKEW_CYCLES = 6
@@ -41,23 +45,28 @@ LATCH_FLUSH = 1
 
 BENCHES = {
     "in_skew":   {"deck": FOLDER / "in_skew.sp",   "data": "in_skew.dat",
-                  "vectors": ["vdd", "a", "y", "y_n"]},
+                  "vectors": ["vdd", "vbp", "vbn", "a", "y", "y_n"]},
     "in_timing": {"deck": FOLDER / "in_timing.sp", "data": "in_timing.dat",
-                  "vectors": ["vdd", "pc", "a", "y", "y_n", "p", "p_n"]},
+                  "vectors": ["vdd", "vbp", "vbn", "pc", "a", "y", "y_n", "p", "p_n"]},
     "out_latch": {"deck": FOLDER / "out_latch.sp", "data": "out_latch.dat",
-                  "vectors": ["vdd", "pc", "a", "a_n", "q"]},
+                  "vectors": ["vdd", "vbp", "vbn", "pc", "a", "a_n", "q"]},
     "out_write": {"deck": FOLDER / "out_write.sp"},
 }
 
 
 def peak(cycle):
-    """PC peaks half a period after each trough; the first trough is at 0."""
-    return (cycle + 0.5) * PERIOD
+    """PC peaks half a period after each trough; PC has a trough at START."""
+    return START + (cycle + 0.5) * PERIOD
+
+
+def settled(wave):
+    shifter.require_settled(wave["time"], wave["vbp"], wave["vbn"], START, wave["time"][-1], PERIOD)
 
 
 # ---- Deck parts --------------------------------------------------------------
 def supplies():
-    return feasibility.supplies("{vdd}", "1", sizes.SHIFT_P, sizes.SHIFT_N)
+    return feasibility.supplies("{vdd}", "1", sizes.SHIFT_P, sizes.SHIFT_N,
+                                sources=shifter.cell_sources())
 
 
 def steps(changes, first, edge):
@@ -109,7 +118,7 @@ def skew_deck():
         "x2 y y_n p p_n pc vbp vbn vdd vss scal_inv_p",
     ]
     lines += loads(["y", "y_n", "p", "p_n"])
-    lines += ending("in_skew", SKEW_CYCLES * PERIOD, FINE_STEP)
+    lines += ending("in_skew", START + SKEW_CYCLES * PERIOD, FINE_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -155,7 +164,7 @@ def timing_changes():
     for _ in range(SWEEPS):
         for phase in PHASES:
             value = 1 - value
-            changes.append(((cycle + phase) * PERIOD, value))
+            changes.append((START + (cycle + phase) * PERIOD, value))
             phases.append(phase)
             cycle += 1
     return changes, phases
@@ -163,7 +172,7 @@ def timing_changes():
 
 def timing_deck():
     changes, _ = timing_changes()
-    stop = (LEAD_CYCLES + len(changes) + 1) * PERIOD
+    stop = START + (LEAD_CYCLES + len(changes) + 1) * PERIOD
     lines = header("in_cmos2dr into scal_inv_p with a change at every legal time", "in_timing")
     lines += supplies()
     lines += [
@@ -232,7 +241,8 @@ def timing_table(wave):
 # ---- Latch bench -------------------------------------------------------------
 def latch_deck():
     cycles = len(LATCH_BITS) + LATCH_FLUSH
-    changes = [((index - 0.5) * PERIOD, bit) for index, bit in enumerate(LATCH_BITS) if index]
+    changes = [(START + (index - 0.5) * PERIOD, bit) for index, bit in enumerate(LATCH_BITS)
+               if index]
     lines = header("out_dr2cmos sampling a scal_inv_p output pair", "out_latch")
     lines += supplies()
 
@@ -246,7 +256,7 @@ def latch_deck():
         "x2 a a_n q pc vbp vbn vdd vss out_dr2cmos",
     ]
     lines += loads(["a", "a_n"]) + loads(["q"], Q_LOAD)
-    lines += ending("out_latch", cycles * PERIOD, FINE_STEP)
+    lines += ending("out_latch", START + cycles * PERIOD, FINE_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -386,7 +396,9 @@ def main(argv=None):
             folder = os.environ.get("SIGNOFF_DIR")
             if not folder:
                 raise MeracError("SIGNOFF_DIR is not set")
-            print("\n".join(show(FIGURES[args.bench](read(args.bench, folder)))))
+            wave = read(args.bench, folder)
+            settled(wave)
+            print("\n".join(show(FIGURES[args.bench](wave))))
         elif args.command == "phases":
             print("\n".join(timing_table(read("in_timing", args.folder))))
         else:

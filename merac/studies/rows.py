@@ -6,7 +6,7 @@ from pathlib import Path
 
 from merac import energy
 from merac.cells import sizes
-from merac.studies import feasibility
+from merac.studies import feasibility, shifter
 from merac.studies.command import bench_main
 from merac.studies.feasibility import expected, interpolate, rails, sample_time, swaps
 from merac.tech import MeracError
@@ -16,13 +16,19 @@ RATES_MHZ = (200, 100)
 PATTERN = feasibility.PATTERNS["0111"]
 CELLS = {"p": "scal_inv_p", "n": "scal_inv_n"}
 
+# Both benches run 20 cycles at 100 MHz and 40 at 200 MHz after the bias lead
+RUN = shifter.LEAD + 200e-9
+
 # Energy bench
+# The meters on VBP and VBN carry charge that PC and the shifter pair's supply
+# already count, so they are read but not added.
 ENERGY_DECK = Path("benches/energy/rates.sp")
 ENERGY_DATA = "rates.dat"
-ENERGY_RUN = 200e-9                     # 20 cycles at 100 MHz, 40 at 200 MHz
+ENERGY_RUN = RUN
 ENERGY_CYCLES = 12                      # three repeats of the data, at the end of the run
 LOAD = feasibility.RATED_LOAD_FF * 1e-15
-SOURCES = ("pc", "vdd", "vss", "vbp", "vbn")
+SOURCES = ("pc", "vdd", "vss", "shp", "shn")
+METERS = SOURCES + ("vbp", "vbn", "vdd_static")
 
 TRACK_LOAD = feasibility.TRACK_LOAD
 
@@ -32,8 +38,7 @@ LIGHT_DATA = "light_load.dat"
 CHAIN = ("p", "n") * 8
 DUMMY = "p"                             # next cell of the last stage, not judged
 WIRE = 1e-15
-LIGHT_RUN = 200e-9                      # 20 cycles at 100 MHz, 40 at 200 MHz
-FIRST_JUDGED = 2
+LIGHT_RUN = RUN
 LEVELS = ("p_one_drop", "p_zero", "n_one_drop", "n_zero")
 
 # Levels are judged from the third stage, where they repeat down the chain
@@ -48,6 +53,11 @@ def period(rate):
 
 def cycles(run, rate):
     return round(run / period(rate))
+
+
+def first_judged(rate):
+    """The first light-load cycle judged: two after the bias lead."""
+    return shifter.lead_cycles(period(rate)) + 2
 
 
 def node(name, rate):
@@ -85,8 +95,9 @@ def header(title, bench):
             "not this file."]
 
 
-def supplies(rate, track_load):
-    """VDD, VSS, PC and the bias lines of one copy, each through its own source."""
+def supplies(rate):
+    """VDD, VSS, PC and the shifter pair of one copy, each through its own
+    source, and meters on its bias lines."""
     vdd, pc = node("vdd", rate), node("pc", rate)
     lines = [
         f"* ---- {rate} MHz supplies",
@@ -94,17 +105,16 @@ def supplies(rate, track_load):
         f"v{node('vss', rate)} {node('vss', rate)} 0 0",
         f"b{pc} {pc}_src 0 v = {{vdd}} * 0.5 * (1 - cos(2 * pi * time / {period(rate):.6e}))",
         f"v{pc} {pc} {pc}_src 0",
-        f"b{node('vbp', rate)} {node('vbp', rate)}_src 0 "
-        f"v = min(v({vdd}), max(0, v({pc}) + {sizes.SHIFT_P}))",
-        f"v{node('vbp', rate)} {node('vbp', rate)} {node('vbp', rate)}_src 0",
-        f"b{node('vbn', rate)} {node('vbn', rate)}_src 0 "
-        f"v = max(0, min(v({vdd}), v({pc}) - {sizes.SHIFT_N}))",
-        f"v{node('vbn', rate)} {node('vbn', rate)} {node('vbn', rate)}_src 0",
     ]
-    if track_load:
-        lines += [f"c{node(line, rate)} {node(line, rate)} 0 {track_load:.3e}"
-                  for line in ("vbp", "vbn")]
+    lines += shifter.lines(*shifter.cell_sources(), vdd, TRACK_LOAD, suffix=f"_{rate}", pc=pc)
+    for line in ("vbp", "vbn"):
+        lines.append(f"v{node(line, rate)} {node(line, rate)} {line}_src_{rate} 0")
     return lines
+
+
+def require_settled(wave, rate, start, stop):
+    shifter.require_settled(wave["time"], wave[node("vbp", rate)], wave[node("vbn", rate)],
+                            start, stop, period(rate), f"{rate} MHz: ")
 
 
 def chain(rate, bits, stages, load):
@@ -156,7 +166,7 @@ def ending(run, data_file, probes):
 def energy_probes():
     probes, names = [], []
     for rate in RATES_MHZ:
-        for source in SOURCES + ("vdd_static",):
+        for source in METERS:
             name = node(source, rate)
             probes += [f"v({name})", f"i(v{name})"]
             names += [name, f"{name}_branch"]
@@ -167,7 +177,7 @@ def energy_deck():
     lines = header("energy and supply charge at 200 and 100 MHz: P-N-P-N cascades of "
                    "scal_inv_p and scal_inv_n beside chains of sg13g2_inv_1", "energy")
     for rate in RATES_MHZ:
-        lines += supplies(rate, TRACK_LOAD)
+        lines += supplies(rate)
         lines += chain(rate, source_bits(ENERGY_RUN, rate), feasibility.STAGES, LOAD)
         lines += static_chain(rate)
     lines += ending(ENERGY_RUN, ENERGY_DATA, energy_probes()[0])
@@ -204,14 +214,14 @@ def energy_figures(wave):
         totals[rate] = sum(parts.values()) * 1e15
         values[f"total_{tag}_fj"] = totals[rate]
 
-        # Supply charge
+        # Supply charge, the shifter pair's own supply and return counted
         # VSS takes the charge in, so its source delivers a negative charge.
-        vdd_charge = energy.charge_per_cycle(time, wave[f"{node('vdd', rate)}_branch"], length,
-                                             ENERGY_CYCLES)
-        vss_charge = -energy.charge_per_cycle(time, wave[f"{node('vss', rate)}_branch"], length,
-                                              ENERGY_CYCLES)
-        charges[rate] = (vdd_charge * 1e15, vss_charge * 1e15)
+        charge = {source: energy.charge_per_cycle(time, wave[f"{node(source, rate)}_branch"],
+                                                  length, ENERGY_CYCLES) * 1e15
+                  for source in ("vdd", "shp", "vss", "shn")}
+        charges[rate] = (charge["vdd"] + charge["shp"], -charge["vss"] - charge["shn"])
         values[f"vdd_charge_{tag}_fc"], values[f"vss_charge_{tag}_fc"] = charges[rate]
+        values[f"shifter_charge_{tag}_fc"] = charge["shp"]
 
         static = node("vdd_static", rate)
         values[f"static_{tag}_fj"] = energy.per_cycle(
@@ -229,7 +239,10 @@ def energy_figures(wave):
 
 def energy_post(folder):
     wave = energy.read_wrdata(Path(folder) / ENERGY_DATA, energy_probes()[1])
-    for line in show(energy_figures(wave)):
+    values = energy_figures(wave)
+    for rate in RATES_MHZ:
+        require_settled(wave, rate, ENERGY_RUN - ENERGY_CYCLES * period(rate), ENERGY_RUN)
+    for line in show(values):
         print(line)
 
 
@@ -237,8 +250,9 @@ def energy_post(folder):
 def light_probes():
     probes, names = [], []
     for rate in RATES_MHZ:
-        probes.append(f"v({node('vdd', rate)})")
-        names.append(node("vdd", rate))
+        for name in ("vdd", "vbp", "vbn"):
+            probes.append(f"v({node(name, rate)})")
+            names.append(node(name, rate))
         for index in range(1, len(CHAIN) + 1):
             for name in rails(index):
                 probes.append(f"v({node(name, rate)})")
@@ -252,7 +266,7 @@ def light_deck():
     lines.append(f"* Cell {len(CHAIN) + 1} of each chain is the next cell of the last stage and is "
                  "not judged.")
     for rate in RATES_MHZ:
-        lines += supplies(rate, 0.0)
+        lines += supplies(rate)
         lines += chain(rate, source_bits(LIGHT_RUN, rate), CHAIN + (DUMMY,), WIRE)
     lines += ending(LIGHT_RUN, LIGHT_DATA, light_probes()[0])
     return "\n".join(lines) + "\n"
@@ -264,13 +278,14 @@ def light_figures(wave, rate, bits):
     length = period(rate)
     time = wave["time"]
     vdd_wave = wave[node("vdd", rate)]
-    if len(bits) <= FIRST_JUDGED:
+    first = first_judged(rate)
+    if len(bits) <= first:
         raise MeracError(f"{len(bits)} data cycles leave none to judge")
     worst = dict.fromkeys(LEVELS)
     wrong = 0
     for index, polarity in enumerate(CHAIN, start=1):
         out, out_n = (node(name, rate) for name in rails(index))
-        for cycle in range(FIRST_JUDGED, len(bits)):
+        for cycle in range(first, len(bits)):
             at = sample_time(index, cycle, length)
             if at > time[-1] + 1e-15:
                 raise MeracError(f"{rate} MHz stage {index} cycle {cycle} is sampled after the "
@@ -296,6 +311,7 @@ def light_post(folder):
     values = {}
     for rate in RATES_MHZ:
         values.update(light_figures(wave, rate, light_bits(rate)))
+        require_settled(wave, rate, first_judged(rate) * period(rate), LIGHT_RUN)
     for line in show(values):
         print(line)
 
