@@ -5,22 +5,18 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from merac import spice
+from merac import energy, spice
 from merac.cells import sizes
+from merac.studies import shifter, source
+from merac.studies.feasibility import PERIOD
 from merac.tech import MeracError
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "current_source" / "scal_inv_n.sp"
 TOLERANCE = 0.35
 VDD = 1.2
-
-
-def bias():
-    match = re.search(r"^\.param\s+vbias\s*=\s*(\S+)", BENCH.read_text(), re.M)
-    assert match, f"{BENCH} states no vbias"
-    return float(match[1])
 
 
 def schematic():
@@ -29,12 +25,12 @@ def schematic():
     return re.sub(r"^M", "XM", text, flags=re.M)
 
 
-def bench_current(folder):
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = "\n".join([f"{BENCH.name} on the schematic", ".lib cornerMOSlv.lib mos_tt", ".temp 25",
-                      f".param vdd = {VDD}", schematic(), body])
-    log = spice.run(deck, folder, "bench") / "bench.log"
-    return spice.figures(log.read_text())["source_current_ua"] * 1e-6
+def bench_figures(folder):
+    body = source.deck().split("\n", 1)[1]
+    deck = "\n".join(["source bench on the schematic", ".lib cornerMOSlv.lib mos_tt",
+                      shifter.CAP_LIB, ".temp 25", f".param vdd = {VDD}", schematic(), body])
+    spice.run(deck, folder, "bench")
+    return source.figures(energy.read_wrdata(folder / source.DATA, source.VECTORS))
 
 
 def device_currents(folder, gates):
@@ -68,13 +64,94 @@ def test_square_law_recovers_its_own_curve():
 
 
 def test_bench_against_the_square_law(tmp_path):
-    gates = (bias() - 0.1, bias() + 0.1)
+    figures = bench_figures(tmp_path / "bench")
+    bias = figures["source_bias_v"]
+    gates = (bias - 0.1, bias + 0.1)
     points = list(zip(gates, device_currents(tmp_path / "device", gates)))
-    expected, threshold = square_law(points, bias())
-    measured = bench_current(tmp_path / "bench")
-    assert 0.2 < threshold < bias()
+    expected, threshold = square_law(points, bias)
+    measured = figures["source_current_ua"] * 1e-6
+    assert 0.2 < threshold < bias < 0.9
     assert abs(measured / expected - 1) <= TOLERANCE, \
         f"bench {measured * 1e6:.2f} uA, square law {expected * 1e6:.2f} uA (Vt {threshold:.3f} V)"
+
+
+# ---- Deck --------------------------------------------------------------------
+def test_deck_is_generated():
+    assert (ROOT / source.DECK).read_text() == source.deck()
+
+
+def test_shifter_copies_the_sources_of_the_cells():
+    lines = source.deck().splitlines()
+    w, l = sizes.SCAL["scal_inv_n"]["source"]
+    assert f"xrn1 cn cn shn shn sg13_lv_nmos w={w:.3f}u l={l:.3f}u" in lines
+    assert "bshp shp_src 0 v = v(vdd)" in lines
+    assert "xdut a vss y y_n pc vbp vbn vdd vss scal_inv_n" in lines
+
+
+def test_judged_peaks_follow_the_lead():
+    peaks = source.peaks()
+    assert len(peaks) == source.CYCLES
+    assert peaks[0] == pytest.approx(shifter.LEAD + PERIOD / 2)
+    assert np.allclose(np.diff(peaks), PERIOD)
+
+
+# ---- Figures -----------------------------------------------------------------
+def wave(currents=None, vbn_step=0.0, stop=None):
+    """Steady lines, and the VSS current stepping to each (time, uA) of currents."""
+    stop = stop if stop is not None else source.peaks()[-1] + PERIOD / 2
+    time = np.linspace(0, stop, 4001)
+    current = np.full(time.size, 4.0e-6)
+    for at, value in currents or []:
+        current[time >= at] = value * 1e-6
+    late = time > source.peaks()[1]
+    return {"time": time, "vbp": np.full(time.size, 0.44), "vbn": 0.55 + vbn_step * late,
+            "vss_branch": current}
+
+
+def test_current_at_the_last_peak():
+    figures = source.figures(wave())
+    assert figures == pytest.approx({"source_current_ua": 4.0, "source_bias_v": 0.55})
+
+
+@pytest.mark.parametrize("order", [(3.0, 5.0), (5.0, 3.0)])
+def test_last_peak_is_read_in_both_orders(order):
+    peaks = source.peaks()
+    changes = [(peaks[-2] - PERIOD / 4, order[0]), (peaks[-1] - PERIOD / 4, order[1])]
+    assert source.figures(wave(changes))["source_current_ua"] == pytest.approx(order[1])
+
+
+@pytest.mark.parametrize("step, refused", [(shifter.DRIFT - 0.001, False),
+                                           (shifter.DRIFT + 0.001, True)])
+def test_bias_lines_must_have_settled(step, refused):
+    if refused:
+        with pytest.raises(MeracError, match="VBN moves 11.0 mV"):
+            source.figures(wave(vbn_step=step))
+    else:
+        source.figures(wave(vbn_step=step))
+
+
+def test_run_too_short():
+    with pytest.raises(MeracError, match="after the run ends"):
+        source.figures(wave(stop=source.peaks()[-1] - PERIOD / 8))
+
+
+def test_post_prints_both_figures(tmp_path, monkeypatch, capsys):
+    full = wave()
+    rows = np.column_stack([column for name in source.VECTORS for column in (full["time"], full[name])])
+    np.savetxt(tmp_path / source.DATA, rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert source.main(["post"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["source_current_ua = 4", "source_bias_v = 0.55"]
+
+
+@pytest.mark.parametrize("text, message", [(None, "not found"),
+                                           ("0 0.4 0 0.5 0 x\n", "not a row of numbers")])
+def test_post_refuses_bad_data(tmp_path, monkeypatch, capsys, text, message):
+    if text is not None:
+        (tmp_path / source.DATA).write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert source.main(["post"]) == 2
+    assert message in capsys.readouterr().err
 
 
 # ---- Printed figures ---------------------------------------------------------
