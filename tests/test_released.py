@@ -48,9 +48,8 @@ def test_n_gate_is_the_mirror():
 
 
 def test_guarded_gate_keeps_its_pc_switches():
-    for line in gates.subckt("gate", "p", gates.decided()):
-        if line.startswith("XMP3 "):
-            assert line.split()[2] == "PC"
+    lines = [line for line in gates.subckt("gate", "p", gates.former()) if line.startswith("XMP3 ")]
+    assert len(lines) == 1 and lines[0].split()[2] == "PC"
 
 
 # ---- Candidate files ---------------------------------------------------------
@@ -67,10 +66,27 @@ def test_released_file_takes_the_size_table(tmp_path):
     assert candidate.load_ff == 4.0 and candidate.name == "probe"
 
 
+def test_former_file_takes_the_former_sizes(tmp_path):
+    candidate = gates.load(write(tmp_path, 'design = "former"\nshift_n = 0.45\nload_ff = 8.0\n'))
+    assert candidate.topology == sizes.FORMER_TOPOLOGY and candidate.bias == "pc"
+    assert candidate.sizes["n"] == sizes.FORMER and not candidate.extracted
+    assert (candidate.shift_p, candidate.shift_n, candidate.load_ff) == (0.0, 0.45, 8.0)
+
+
+def test_cells_file_takes_the_shifter_pair(tmp_path):
+    candidate = gates.load(write(tmp_path, 'design = "cells"\nfrequency_mhz = 300.0\n'))
+    assert candidate.bias == "shifter" and candidate.extracted
+    assert candidate.topology == sizes.TOPOLOGY and candidate.frequency_mhz == 300.0
+
+
 @pytest.mark.parametrize("text, message", [
     ('design = "released"\nbias = "nokit"\n',                    "bias 'nokit'"),
-    ('design = "cells"\nbias = "shifter"\n',                     "bias = \"pc\" only"),
+    ('design = "cells"\nbias = "pc"\n',                          "bias = \"shifter\" only"),
+    ('design = "cells"\nshift_p = 0.2\n',                        "the shifter pair takes none"),
+    ('design = "released"\nshift_n = 0.1\n',                     "the shifter pair takes none"),
+    ('design = "former"\nbias = "shifter"\nshift_n = 0.1\n',     "the shifter pair takes none"),
     ('design = "released"\ntopology = "paper"\n',                "takes no topology"),
+    ('design = "former"\nsizes = {}\n',                          "takes no sizes"),
     ('design = "nokit"\n',                                       "design 'nokit'"),
 ])
 def test_released_file_refused(tmp_path, text, message):
@@ -95,7 +111,8 @@ def test_matrix_probe_still_checks_its_keys(tmp_path):
 # ---- Sources counted ---------------------------------------------------------
 def test_shifter_replaces_the_bias_meters():
     assert feasibility.energy_sources(gates.released()) == ("pc", "vdd", "shp")
-    assert feasibility.energy_sources(gates.decided()) == ("pc", "vdd", "vbp", "vbn")
+    assert feasibility.energy_sources(gates.decided()) == ("pc", "vdd", "shp")
+    assert feasibility.energy_sources(gates.former()) == ("pc", "vdd", "vbp", "vbn")
 
 
 def steady_wave(currents, period, cycles=feasibility.ENERGY_CYCLES + 1):
@@ -109,7 +126,7 @@ def test_supply_charges_add_the_shifter_supply():
     from_vdd, into_vss = feasibility.supply_charges(wave, gates.released())
     assert from_vdd == pytest.approx(2.5e-6 * period, rel=1e-9, abs=0)
     assert into_vss == pytest.approx(1e-6 * period, rel=1e-9, abs=0)
-    pc_bias = gates.decided()
+    pc_bias = gates.former()
     from_vdd, _ = feasibility.supply_charges(wave, pc_bias)
     assert from_vdd == pytest.approx(2e-6 * period, rel=1e-9, abs=0)
 
@@ -246,6 +263,32 @@ def test_trough_levels_refuse_a_missing_figure(tmp_path, monkeypatch, log):
     monkeypatch.setattr(spice, "run", fake_run(log))
     with pytest.raises(MeracError, match="no "):
         shifter.trough_levels(spice.corner("tt"), 5e-9, SOURCE, SOURCE, 3e-15, tmp_path)
+
+
+# ---- Shared shifter runs -----------------------------------------------------
+def test_cases_share_one_settled_shifter_run():
+    cells, slow = gates.decided(4.0, extracted=True), gates.decided(4.0, 100.0, extracted=True)
+    key = feasibility.bias_key(cells, "tt", "legal")
+    assert key == feasibility.bias_key(cells, "tt", "high") == feasibility.bias_key(
+        gates.released(4.0), "tt", "low")
+    assert key != feasibility.bias_key(slow, "tt", "legal")
+    assert key != feasibility.bias_key(cells, "ss", "legal")
+    assert feasibility.bias_key(cells, "tt", "rest") is None
+    assert feasibility.bias_key(gates.former(), "tt", "legal") is None
+    assert feasibility.key_folder(key) == "tt_200MHz_0.15x0.4_0.15x0.4"
+
+
+def test_failed_shifter_run_fails_its_cases(tmp_path):
+    result = feasibility._case((gates.released(), "tt", "legal", "010", tmp_path, "unused",
+                                "no vbp_trough in shifter.log"))
+    assert not result.passed
+    assert result.reason == "run failed: shifter pair: no vbp_trough in shifter.log"
+
+
+def test_shifter_run_error_is_passed_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(""))
+    key = feasibility.bias_key(gates.released(), "tt", "legal")
+    assert feasibility._settled((key, tmp_path)).startswith("no vbp_trough in ")
 
 
 # ---- Candidate study ---------------------------------------------------------

@@ -318,14 +318,13 @@ def supply_charges(wave, candidate):
     return from_vdd, into_vss
 
 
-def run_case(candidate, corner, start, pattern, folder, extracted_dir=EXTRACTED):
+def run_case(candidate, corner, start, pattern, folder, extracted_dir=EXTRACTED, troughs=None):
+    """troughs: the settled levels of the shifter's lines, when a pool has run them."""
     folder = Path(folder)
     point = spice.corner(corner)
-    troughs = None
-    if candidate.bias == "shifter" and start != "rest":
-        levels = shifter.trough_levels(point, candidate.period, candidate.sizes["p"]["source"],
-                                       candidate.sizes["n"]["source"], TRACK_LOAD, folder)
-        troughs = dict(zip(("vbp_src", "vbn_src"), levels))
+    key = bias_key(candidate, corner, start)
+    if key and troughs is None:
+        troughs = settled_lines(key, folder)
     spice.run(deck(candidate, corner, start, pattern, extracted_dir, troughs), folder, "cascade")
     wave = energy.read_wrdata(folder / "cascade.dat", vectors(candidate))
     first_legal = RAMP_CYCLES if start == "rest" else 0
@@ -365,22 +364,61 @@ def run_static(corner, pattern, folder, load=STATIC_LOAD, period=PERIOD):
     return round(joules * 1e15, 2)
 
 
+# ---- Settled bias lines ------------------------------------------------------
+def bias_key(candidate, corner, start):
+    """The settled run of the shifter pair that a case starts from, or None."""
+    if candidate.bias != "shifter" or start == "rest":
+        return None
+    return (corner, candidate.frequency_mhz, tuple(candidate.sizes["p"]["source"]),
+            tuple(candidate.sizes["n"]["source"]))
+
+
+def settled_lines(key, folder):
+    corner, frequency, source_p, source_n = key
+    levels = shifter.trough_levels(spice.corner(corner), 1e-6 / frequency, source_p, source_n,
+                                   TRACK_LOAD, folder)
+    return dict(zip(("vbp_src", "vbn_src"), levels))
+
+
+def key_folder(key):
+    corner, frequency, source_p, source_n = key
+    return f"{corner}_{frequency:g}MHz_" + "_".join(f"{w:g}x{l:g}" for w, l in (source_p, source_n))
+
+
 # ---- Pool --------------------------------------------------------------------
-def _case(arguments):
-    candidate, corner, start, pattern, folder, extracted_dir = arguments
+# Cases that start from the same settled shifter pair share one run of it,
+# because it takes 60 cycles.
+def _settled(arguments):
+    key, folder = arguments
     try:
-        return run_case(candidate, corner, start, pattern, folder, extracted_dir)
+        return settled_lines(key, folder)
+    except MeracError as error:
+        return str(error)
+
+
+def _case(arguments):
+    candidate, corner, start, pattern, folder, extracted_dir, troughs = arguments
+    try:
+        if isinstance(troughs, str):
+            raise MeracError(f"shifter pair: {troughs}")
+        return run_case(candidate, corner, start, pattern, folder, extracted_dir, troughs)
     except MeracError as error:
         return Result(candidate.name, corner, start, pattern, [], False, f"run failed: {error}", math.nan)
 
 
 def run_cases(cases, out, jobs, extracted_dir=EXTRACTED):
     """Run (candidate, corner, start, pattern) cases, each in its own folder."""
-    work = [(candidate, corner, start, pattern, Path(out) / candidate.name / f"{corner}_{start}_{pattern}",
-             extracted_dir)
-            for candidate, corner, start, pattern in cases]
-    print(f"feasibility: {len(work)} runs on {jobs} workers", flush=True)
+    keys = sorted({key for key in (bias_key(candidate, corner, start)
+                                   for candidate, corner, start, _ in cases) if key})
+    print(f"feasibility: {len(cases)} runs and {len(keys)} shifter runs on {jobs} workers",
+          flush=True)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
+        levels = dict(zip(keys, pool.map(_settled, [(key, Path(out) / "shifter" / key_folder(key))
+                                                    for key in keys])))
+        work = [(candidate, corner, start, pattern,
+                 Path(out) / candidate.name / f"{corner}_{start}_{pattern}", extracted_dir,
+                 levels.get(bias_key(candidate, corner, start)))
+                for candidate, corner, start, pattern in cases]
         return list(pool.map(_case, work))
 
 
@@ -550,14 +588,14 @@ def compare(results, listed):
 
 
 def check_cases(probes):
-    """The extracted cells over every case at the rated load and at the ends of
-    the rate window, with coupled rails, with margins of rate and load, and each
-    probe's recorded misses and the former misses that now pass. A probe marked
-    matrix runs every corner, start and pattern instead."""
+    """The extracted cells over every case at the rated load at both ends of
+    the rate window and with coupled rails, at the slow corners with margins of
+    rate and load, and each probe's recorded misses and the former misses that
+    now pass. A probe marked matrix runs every corner, start and pattern
+    instead."""
     cases = []
     for frequency in RATE_WINDOW_MHZ:
-        corners = tuple(spice.CORNERS) if frequency == FREQUENCY / 1e6 else SLOW_CORNERS
-        cases += matrix(gates.decided(RATED_LOAD_FF, frequency, extracted=True), corners=corners)
+        cases += matrix(gates.decided(RATED_LOAD_FF, frequency, extracted=True))
     cases += matrix(gates.decided(COUPLED_FF[0], coupling_ff=COUPLED_FF[1], extracted=True),
                     corners=tuple(spice.CORNERS))
     cases += matrix(gates.decided(RATED_LOAD_FF, MARGIN_MHZ, extracted=True), corners=SLOW_CORNERS)
@@ -628,15 +666,15 @@ def main(argv=None):
                 candidates.append(gates.decided(extracted=True))
             if not candidates:
                 raise MeracError("no candidate given (files, --decided or --released)")
-            for candidate in candidates:
+            for index, candidate in enumerate(candidates):
                 if args.load is not None:
                     candidate.load_ff = args.load
                 if args.frequency is not None:
                     candidate.frequency_mhz = args.frequency
                     candidate.name += f"_{args.frequency:g}MHz"
                 if args.shift is not None:
-                    candidate.shift_p = candidate.shift_n = args.shift
-                    candidate.name += f"_shift{args.shift:+g}"
+                    candidates[index] = replace(candidate, name=f"{candidate.name}_shift{args.shift:+g}",
+                                                shift_p=args.shift, shift_n=args.shift)
             cases = [case for candidate in candidates
                      for case in matrix(candidate, args.corners.split(","), args.starts.split(","),
                                         args.patterns.split(","))]

@@ -2,7 +2,7 @@
 # gates.py : schematic netlists of SCAL gate candidates
 # ------------------------------------------------------------------------------
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from merac.tech import MeracError
@@ -57,6 +57,9 @@ class Candidate:
                              f"{self.load_ff} fF or coupling {self.coupling_ff} fF out of range")
         if self.bias not in BIASES:
             raise MeracError(f"{self.name}: bias '{self.bias}' is not one of {', '.join(BIASES)}")
+        if self.bias == "shifter" and (self.shift_p or self.shift_n):
+            raise MeracError(f"{self.name}: shift_p and shift_n move copies of PC, and the "
+                             "shifter pair takes none")
         if self.topology not in ROLES:
             raise MeracError(f"{self.name}: topology '{self.topology}' is not one of "
                              f"{', '.join(ROLES)}")
@@ -78,13 +81,14 @@ class Candidate:
 
 
 CONDITIONS = {"load_ff": 3.0, "coupling_ff": 0.0, "frequency_mhz": 200.0}
-DESIGNS = ("cells", "released")
+DESIGNS = ("cells", "released", "former")
 
 
 def load(path):
     """A candidate file: a topology with its sizes, design = "cells" for the
-    drawn cells as extracted, or design = "released" for the energy-recovering
-    gate of the size table, each under the bench conditions it states."""
+    drawn cells as extracted, design = "released" for the energy-recovering
+    gate of the size table or design = "former" for the former drawn gate, both
+    on schematics, each under the bench conditions it states."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -106,26 +110,26 @@ def load(path):
         clash = sorted({"topology", "sizes"} & set(data))
         if clash:
             raise MeracError(f"{path}: design = \"{design}\" takes no {', '.join(clash)}")
-        if design == "released":
-            candidate = released(**conditions)
-        else:
-            candidate = decided(extracted=True, **conditions)
+        made = {"released": released, "former": former}.get(design)
+        candidate = made(**conditions) if made else decided(extracted=True, **conditions)
         candidate.name = path.stem
-        candidate.shift_p = float(data.get("shift_p", candidate.shift_p))
-        candidate.shift_n = float(data.get("shift_n", candidate.shift_n))
         candidate.about = data.get("about", "")
         candidate.misses = data.get("misses", {})
         candidate.passed = data.get("passed", {})
         candidate.matrix = bool(data.get("matrix", False))
         candidate.pair_offset_mv = float(data.get("pair_offset_mv", 0.0))
-        candidate.bias = data.get("bias", candidate.bias)
-        if candidate.bias not in BIASES:
-            raise MeracError(f"{path}: bias '{candidate.bias}' is not one of {', '.join(BIASES)}")
-        if design == "cells" and candidate.bias != "pc":
-            raise MeracError(f"{path}: the drawn cells take bias = \"pc\" only")
+        if design == "cells" and data.get("bias", "shifter") != "shifter":
+            raise MeracError(f"{path}: the drawn cells take bias = \"shifter\" only")
         if design == "cells" and candidate.pair_offset_mv:
             raise MeracError(f"{path}: the drawn cells take no pair_offset_mv")
-        return candidate
+
+        # Bias and shifts, checked together
+        try:
+            return replace(candidate, bias=data.get("bias", candidate.bias),
+                           shift_p=float(data.get("shift_p", candidate.shift_p)),
+                           shift_n=float(data.get("shift_n", candidate.shift_n)))
+        except MeracError as error:
+            raise MeracError(f"{path}: {error}") from None
 
     missing = sorted({"topology", "shift_p", "shift_n", "sizes"} - set(data))
     if missing:
@@ -149,10 +153,18 @@ def released(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0):
                      bias="shifter")
 
 
+def former(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0):
+    """The former drawn gate on schematics, with VBP and VBN equal to PC."""
+    from merac.cells import sizes
+    return Candidate("former", sizes.FORMER_TOPOLOGY, sizes.SHIFT_P, sizes.SHIFT_N,
+                     {"p": dict(sizes.FORMER), "n": dict(sizes.FORMER)},
+                     load_ff=load_ff, coupling_ff=coupling_ff, frequency_mhz=frequency_mhz)
+
+
 def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0, extracted=False):
-    """The topology and sizes that the cells are drawn with, as a schematic
-    ("scal") or as the extracted cells ("cells"), named by the bench conditions
-    that differ from the default."""
+    """The topology and sizes that the cells are drawn with, biased by the
+    shifter pair, as a schematic ("scal") or as the extracted cells ("cells"),
+    named by the bench conditions that differ from the default."""
     from merac.cells import sizes
     name = "cells" if extracted else "scal"
     if load_ff != 3.0:
@@ -161,10 +173,10 @@ def decided(load_ff=3.0, frequency_mhz=200.0, coupling_ff=0.0, extracted=False):
         name += f"_{coupling_ff:g}fF_coupled"
     if frequency_mhz != 200.0:
         name += f"_{frequency_mhz:g}MHz"
-    return Candidate(name, sizes.TOPOLOGY, sizes.SHIFT_P, sizes.SHIFT_N,
+    return Candidate(name, sizes.TOPOLOGY, 0.0, 0.0,
                      {"p": sizes.SCAL["scal_inv_p"], "n": sizes.SCAL["scal_inv_n"]},
                      load_ff=load_ff, coupling_ff=coupling_ff, frequency_mhz=frequency_mhz,
-                     extracted=extracted)
+                     extracted=extracted, bias="shifter")
 
 
 # ---- Netlists ----------------------------------------------------------------

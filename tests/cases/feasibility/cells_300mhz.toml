@@ -1,11 +1,15 @@
 # ------------------------------------------------------------------------------
-# cells_300mhz.toml : extracted cells at 300 MHz with the rated load
+# cells_300mhz.toml : drawn cells, 300 MHz, rated load
 # ------------------------------------------------------------------------------
-design   = "cells"
-load_ff  = 4.0
-frequency_mhz= 300.0
+design        = "cells"
+load_ff       = 4.0
+frequency_mhz = 300.0
+matrix        = true
 
 # ---- Listed misses -----------------------------------------------------------
+# Figures of the same gate on schematics (design = "released"), until the
+# cells are extracted
 [misses]
-"ss/legal/010"       = "stage 1 never overturns at ss"
-"ss_cold/legal/0111" = "stage 1 right only from cycle 17 at ss_cold"
+"ss/legal/010"  = "stage 2 1 rail at 0.977 V at the PC trough"
+"ss/legal/0111" = "stage 2 1 rail at 0.979 V at the PC trough"
+"ss/rest/010"   = "stage 1 1 rail at 0.961 V at the PC peak"

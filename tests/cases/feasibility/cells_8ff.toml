@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
-# cells_8ff.toml : extracted cells with 8 fF on every rail
+# cells_8ff.toml : drawn cells, 8 fF on every rail
 # ------------------------------------------------------------------------------
-design   = "cells"
-load_ff  = 8.0
+design        = "cells"
+load_ff       = 8.0
+matrix        = true
 
 # ---- Listed misses -----------------------------------------------------------
+# Figures of the same gate on schematics (design = "released"), until the
+# cells are extracted
 [misses]
-"ss/legal/010"       = "stage 1 1 rail at 0.596 V at the PC peak"
-"ss_cold/legal/0111" = "stage 1 1 rail at 0.672 V at the PC peak"
+"ss/rest/010"  = "stage 1 1 rail at 0.910 V at the PC peak"
+"ss/rest/0111" = "stage 1 1 rail at 0.942 V at the PC peak"

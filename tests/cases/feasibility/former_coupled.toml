@@ -1,11 +1,10 @@
 # ------------------------------------------------------------------------------
-# cells_vbn_down.toml : extracted cells with VBN 0.45 V below PC
+# former_coupled.toml : former gate, 1.5 fF between the rails
 # ------------------------------------------------------------------------------
-design   = "cells"
-shift_n  = 0.45
-load_ff  = 4.0
+design        = "former"
+load_ff       = 2.5
+coupling_ff   = 1.5
 
 # ---- Listed misses -----------------------------------------------------------
 [misses]
-"ss/legal/010"      = "stage 2 never overturns at ss"
-"ss_cold/legal/010" = "stage 2 never overturns at ss_cold"
+"ff/legal/0111" = "stage 3 0 rail at 0.102 V at the PC peak"
