@@ -48,9 +48,8 @@ def test_n_gate_is_the_mirror():
 
 
 def test_guarded_gate_keeps_its_pc_switches():
-    for line in gates.subckt("gate", "p", gates.decided()):
-        if line.startswith("XMP3 "):
-            assert line.split()[2] == "PC"
+    lines = [line for line in gates.subckt("gate", "p", gates.former()) if line.startswith("XMP3 ")]
+    assert len(lines) == 1 and lines[0].split()[2] == "PC"
 
 
 # ---- Candidate files ---------------------------------------------------------
@@ -67,10 +66,27 @@ def test_released_file_takes_the_size_table(tmp_path):
     assert candidate.load_ff == 4.0 and candidate.name == "probe"
 
 
+def test_former_file_takes_the_former_sizes(tmp_path):
+    candidate = gates.load(write(tmp_path, 'design = "former"\nshift_n = 0.45\nload_ff = 8.0\n'))
+    assert candidate.topology == sizes.FORMER_TOPOLOGY and candidate.bias == "pc"
+    assert candidate.sizes["n"] == sizes.FORMER and not candidate.extracted
+    assert (candidate.shift_p, candidate.shift_n, candidate.load_ff) == (0.0, 0.45, 8.0)
+
+
+def test_cells_file_takes_the_shifter_pair(tmp_path):
+    candidate = gates.load(write(tmp_path, 'design = "cells"\nfrequency_mhz = 300.0\n'))
+    assert candidate.bias == "shifter" and candidate.extracted
+    assert candidate.topology == sizes.TOPOLOGY and candidate.frequency_mhz == 300.0
+
+
 @pytest.mark.parametrize("text, message", [
     ('design = "released"\nbias = "nokit"\n',                    "bias 'nokit'"),
-    ('design = "cells"\nbias = "shifter"\n',                     "bias = \"pc\" only"),
+    ('design = "cells"\nbias = "pc"\n',                          "bias = \"shifter\" only"),
+    ('design = "cells"\nshift_p = 0.2\n',                        "the shifter pair takes none"),
+    ('design = "released"\nshift_n = 0.1\n',                     "the shifter pair takes none"),
+    ('design = "former"\nbias = "shifter"\nshift_n = 0.1\n',     "the shifter pair takes none"),
     ('design = "released"\ntopology = "paper"\n',                "takes no topology"),
+    ('design = "former"\nsizes = {}\n',                          "takes no sizes"),
     ('design = "nokit"\n',                                       "design 'nokit'"),
 ])
 def test_released_file_refused(tmp_path, text, message):
@@ -95,7 +111,8 @@ def test_matrix_probe_still_checks_its_keys(tmp_path):
 # ---- Sources counted ---------------------------------------------------------
 def test_shifter_replaces_the_bias_meters():
     assert feasibility.energy_sources(gates.released()) == ("pc", "vdd", "shp")
-    assert feasibility.energy_sources(gates.decided()) == ("pc", "vdd", "vbp", "vbn")
+    assert feasibility.energy_sources(gates.decided()) == ("pc", "vdd", "shp")
+    assert feasibility.energy_sources(gates.former()) == ("pc", "vdd", "vbp", "vbn")
 
 
 def steady_wave(currents, period, cycles=feasibility.ENERGY_CYCLES + 1):
@@ -109,7 +126,7 @@ def test_supply_charges_add_the_shifter_supply():
     from_vdd, into_vss = feasibility.supply_charges(wave, gates.released())
     assert from_vdd == pytest.approx(2.5e-6 * period, rel=1e-9, abs=0)
     assert into_vss == pytest.approx(1e-6 * period, rel=1e-9, abs=0)
-    pc_bias = gates.decided()
+    pc_bias = gates.former()
     from_vdd, _ = feasibility.supply_charges(wave, pc_bias)
     assert from_vdd == pytest.approx(2e-6 * period, rel=1e-9, abs=0)
 
@@ -144,6 +161,85 @@ def test_shifter_lines_carry_the_track():
     assert "cptrack vbp_src 0 3.0720e-15" in text and "cntrack vbn_src 0 3.0720e-15" in text
 
 
+def test_shifter_copies_take_a_suffix():
+    lines = shifter.lines(SOURCE, SOURCE, "vdd_200", 3.072e-15, suffix="_200", pc="pc_200")
+    assert lines[:3] == ["bshp_200 shp_src_200 0 v = v(vdd_200)", "vshp_200 shp_200 shp_src_200 0",
+                         "vshn_200 shn_200 0 0"]
+    assert "xcp_200 pc_200 vbp_src_200 cap_cmim w=3.000u l=3.000u" in lines
+    assert "cntrack_200 vbn_src_200 0 3.0720e-15" in lines
+    assert "xtnp1_200 rn0_200 shn_200 vbn_src_200 shp_200 sg13_lv_pmos w=0.150u l=4.000u" in lines
+    kept = {"sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "0", "v", "=", "3.0720e-15"}
+    for line in lines:
+        names = [field.strip("v()") for field in line.split() if field not in kept and "=" not in field]
+        assert all(name.endswith("_200") for name in names), line
+
+
+# ---- Settling in the benches -------------------------------------------------
+PERIOD = 5e-9
+
+
+def lines_wave(step_p=0.0, step_n=0.0, at=6.2 * PERIOD, cycles=10):
+    """Steady lines that step by step_p (VBP) and step_n (VBN) at time at."""
+    time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
+    after = time >= at
+    return time, 0.44 + step_p * after, 0.55 + step_n * after
+
+
+def test_steady_lines_have_settled():
+    time, vbp, vbn = lines_wave()
+    assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD) == {"VBP": 0.0, "VBN": 0.0}
+    shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+
+
+@pytest.mark.parametrize("line", ["VBP", "VBN"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_just_past_its_limit_in_both_directions(line, sign):
+    step = sign * (shifter.DRIFT + 0.001)
+    time, vbp, vbn = lines_wave(**{f"step_{line[-1].lower()}": step})
+    assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)[line] == \
+        pytest.approx(abs(step))
+    with pytest.raises(MeracError, match=f"{line} moves 11.0 mV"):
+        shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+    time, vbp, vbn = lines_wave(**{f"step_{line[-1].lower()}": sign * (shifter.DRIFT - 0.001)})
+    shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+
+
+def test_drift_reads_vbp_at_troughs_and_vbn_at_peaks():
+    time, vbp, vbn = lines_wave()
+    swing = 0.3 * np.cos(2 * np.pi * time / PERIOD)
+    drifts = shifter.drift(time, vbp - swing, vbn - swing, 2 * PERIOD, 10 * PERIOD, PERIOD)
+    assert drifts == pytest.approx({"VBP": 0.0, "VBN": 0.0}, abs=1e-9)
+
+
+def test_drift_before_the_window_is_not_judged():
+    time, vbp, vbn = lines_wave(step_p=0.2, at=1.2 * PERIOD)
+    shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+    with pytest.raises(MeracError, match="VBP moves 200.0 mV"):
+        shifter.require_settled(time, vbp, vbn, PERIOD, 10 * PERIOD, PERIOD)
+
+
+def test_drift_names_the_copy():
+    time, vbp, vbn = lines_wave(step_n=0.05)
+    with pytest.raises(MeracError, match="^100 MHz: VBN moves"):
+        shifter.require_settled(time, vbp, vbn, 0, 10 * PERIOD, PERIOD, "100 MHz: ")
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (8.6 * PERIOD, 10 * PERIOD, "fewer than two PC troughs and peaks"),
+    (2 * PERIOD, 10.5 * PERIOD, "after the run ends"),
+])
+def test_drift_refuses_a_window_it_cannot_judge(start, stop, message):
+    time, vbp, vbn = lines_wave()
+    with pytest.raises(MeracError, match=message):
+        shifter.drift(time, vbp, vbn, start, stop, PERIOD)
+
+
+def test_lead_is_whole_cycles():
+    assert shifter.lead_cycles(5e-9) * 5e-9 == pytest.approx(shifter.LEAD)
+    assert shifter.lead_cycles(10e-9) * 10e-9 == pytest.approx(shifter.LEAD)
+    assert shifter.lead_cycles(7e-9) * 7e-9 >= shifter.LEAD
+
+
 def fake_run(log):
     def run(deck, folder, name):
         (folder / f"{name}.log").write_text(log)
@@ -167,6 +263,32 @@ def test_trough_levels_refuse_a_missing_figure(tmp_path, monkeypatch, log):
     monkeypatch.setattr(spice, "run", fake_run(log))
     with pytest.raises(MeracError, match="no "):
         shifter.trough_levels(spice.corner("tt"), 5e-9, SOURCE, SOURCE, 3e-15, tmp_path)
+
+
+# ---- Shared shifter runs -----------------------------------------------------
+def test_cases_share_one_settled_shifter_run():
+    cells, slow = gates.decided(4.0, extracted=True), gates.decided(4.0, 100.0, extracted=True)
+    key = feasibility.bias_key(cells, "tt", "legal")
+    assert key == feasibility.bias_key(cells, "tt", "high") == feasibility.bias_key(
+        gates.released(4.0), "tt", "low")
+    assert key != feasibility.bias_key(slow, "tt", "legal")
+    assert key != feasibility.bias_key(cells, "ss", "legal")
+    assert feasibility.bias_key(cells, "tt", "rest") is None
+    assert feasibility.bias_key(gates.former(), "tt", "legal") is None
+    assert feasibility.key_folder(key) == "tt_200MHz_0.15x0.4_0.15x0.4"
+
+
+def test_failed_shifter_run_fails_its_cases(tmp_path):
+    result = feasibility._case((gates.released(), "tt", "legal", "010", tmp_path, "unused",
+                                "no vbp_trough in shifter.log"))
+    assert not result.passed
+    assert result.reason == "run failed: shifter pair: no vbp_trough in shifter.log"
+
+
+def test_shifter_run_error_is_passed_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run(""))
+    key = feasibility.bias_key(gates.released(), "tt", "legal")
+    assert feasibility._settled((key, tmp_path)).startswith("no vbp_trough in ")
 
 
 # ---- Candidate study ---------------------------------------------------------
