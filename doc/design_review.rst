@@ -323,6 +323,9 @@ shortened to 0.20 um. The fixes below state the window of the extracted cells.
 
 The bias rule of T3 was later replaced by the shifter pair of the released gate (section 5,
 E2), and the energy of T2 is now bound by rows of the sign-off run (section 5, E1 and E3).
+With the released gate chosen for the cells, the candidate files of T1, T3, T4 and T5
+were renamed former_300mhz, former_500mhz, former_8ff, former_vbp_up, former_vbn_down,
+former_6ff, former_250mhz and former_coupled, and now run the former gate on schematics.
 
 The reviewer also worked cases that did not fail. Starts from rest with a ramp of 2 or 10
 cycles, both rails forced high or low at four points of the cycle, input changes 0.23 of a

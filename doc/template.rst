@@ -478,12 +478,24 @@ Nominal margins      225 MHz at 4 fF, and 5 fF at 200 MHz, at ss and ss_cold, wi
                      mismatch
 ===================  ==============================================================
 
-The extracted cells of section 4 fail with 4 fF at 300 MHz (ss and ss_cold)
-and 500 MHz (ss), at 8 fF (ss and ss_cold), and with 1.5 fF between the rails
-(ff). These cases are kept as listed misses. They pass at 250 MHz at ss and
-ss_cold, at 500 MHz at tt and at 6 fF at ss and ss_cold, where the cells as first
-drawn failed. The margins hold for nominal devices only, and mismatch at
-the rated load is left to the mismatch bench (design review T4).
+The former gate as drawn and extracted failed with 4 fF at 300 MHz (ss and
+ss_cold) and 500 MHz (ss), at 8 fF (ss and ss_cold), and with 1.5 fF between
+the rails (ff). Those cases are kept as candidates of the former gate on
+schematics (former_300mhz and the like). There only 500 MHz at ss, the coupled
+rails at ff and VBN 0.45 V below PC at ss_cold still fail, because a schematic
+carries none of the wiring, and these three stay as listed misses.
+
+The drawn cells are also run at 300 MHz, at 8 fF and with 1.5 fF between the
+rails, at every corner, from every start and in both patterns (cells_300mhz,
+cells_8ff and cells_coupled). Until the cells are extracted, their listed
+misses are those of the same gate on schematics with its shifter pair. At
+300 MHz three cases fail at ss, with a 1 rail as low as 0.961 V, 8 fF fails
+two starts from rest at ss, and the coupled rails fail eleven cases at ss,
+ss_cold and ff. The same runs pass every case at 100, 200 and 225 MHz with 4 fF, at
+5 fF and with 0.5 fF between the rails (``python -m merac.studies.feasibility``
+with design = "released" at those conditions, tree of commit 616da5a). The
+margins hold for nominal devices only, and mismatch at the rated load is left
+to the mismatch bench (design review T4).
 
 7.4 Candidates
 --------------
@@ -547,9 +559,11 @@ order of work.
 7.5 Bias lines
 --------------
 
-The drawn cells take VBP and VBN equal to PC, and the sign-off benches drive
-them so. The earlier rule held the level shifters to a shift between -0.4 V
-and 0 V. It is replaced by the shifter pair below, because a shift made by
+The sign-off benches make VBP and VBN with the shifter pair below, drawn as a
+schematic in each deck. Its copies are sized as the sources of the SCAL cells
+that the deck holds, its supply follows the deck's VDD, and each line carries
+the track of a filled row over four cells (3.07 fF). The earlier rule held the
+level shifters to a shift between -0.4 V and 0 V. It is replaced by the shifter pair below, because a shift made by
 following PC tracks the threshold the wrong way (the shift needed falls by
 about 0.24 V from tt to ss_cold, while a follower's offset rises by about
 0.12 V), and any window made from PC is a fixed fraction of the period.
@@ -600,21 +614,55 @@ four gates of the cascade, although one pair serves a row. Settled, VBN falls
 levels are within 0.11 V of those above. From rest at ff, VBN reaches
 -0.236 V while the reset holds XN at VDD, so the N source sees 1.56 V from
 gate to drain, above the 1.5 V rating (design review, section 4.3, G2). A
-legal start in the bench begins each line at its settled trough level, taken
-from a run of the pair alone.
+legal start in the feasibility bench begins each line at its settled trough
+level, taken from a run of the pair alone.
+
+A sign-off deck is one file for every corner, so it cannot start from those
+levels. It starts from its DC operating point at a PC trough, where each line
+sits at its reference instead of below it, and runs for 300 ns with its data
+changing before it judges anything (60 cycles at 200 MHz, 30 at 100 MHz). Its
+post script then refuses the run if VBP at the PC troughs or VBN at the PC
+peaks moves by more than 10 mV over the judged cycles. In the schematic runs
+of every sign-off bench at tt, ss and ss_cold (``signoff sim
+signoff/merac.toml BENCH --schematic`` on the tree of commit 616da5a), the
+largest such movement was 5.4 mV, on VBN in the levels bench at ss.
 
 7.6 Current source
 ------------------
 
-The bench current_source measures the current of MN7 in the extracted
-scal_inv_n with VBN at 0.70 V and PC, A and Y at VDD, where the switch and the
-function device are fully on. In the sign-off run it gave 11.08 uA at tt,
-6.72 uA at ss and 4.69 uA at ss_cold, and its spec row holds it between 4.2 uA
-and 12.2 uA at every corner. With the source drawn at twice its width the
-current rises to 15.25 uA at tt, and the fault source_width_doubled fails the
-row. The square law with Vt and k taken from the lone device at 0.6 V and 0.8 V
-gives 14.8 uA at tt, 34% above the bench, whose current the switch and function
-device in series also limit (tests/test_current_source.py).
+The bench current_source measures the source MN7 of scal_inv_n as the shifter
+pair biases it in use. The deck holds the pair of section 7.5 and runs for its
+300 ns lead before it judges. A, Y and Y_N are held at VDD, so the switch and
+the function device of the Y branch are fully on, and at each PC peak the reset
+is off. The figure is the VSS current at the last of four PC peaks, where VBN
+is highest and the N gate decides.
+
+The figures of the schematic are listed below, from ``signoff sim
+signoff/merac.toml current_source --schematic`` on the tree of commit 616da5a.
+The last column is the same deck with MN7 drawn 0.30 um wide in the schematic,
+run in ngspice on the same tree.
+
+=========  ===========  ============  ===============
+Corner     VBN at the   Current (uA)  Twice the width
+           peak (V)                   (uA)
+=========  ===========  ============  ===============
+tt         0.554        4.20          6.50
+ss         0.585        3.08          5.09
+ss_cold    0.779        7.36          11.80
+=========  ===========  ============  ===============
+
+The spec row holds the current between 2.75 uA and 8.1 uA at every corner. The
+limits are the lowest and highest of these figures with a tenth to spare for
+the drawn wiring, and both lie within a factor of two of the tt figure. The
+current is highest at ss_cold, because the shifter raises VBN there to follow
+the threshold. Twice the width raises the current by 1.55 to 1.65 times only,
+because the switch and the function device in series also limit it, so the
+fault source_width_doubled leaves the window at ss_cold. The square law with
+Vt and k taken from the lone device 0.1 V either side of the bench's VBN gives
+5.06 uA at tt, and the bench reads 17% less (tests/test_current_source.py).
+
+The bench replaces one that held VBN at 0.70 V, which suited the former source
+of 0.15 / 0.20 um biased by PC.
 
 7.7 Released gate
 -----------------

@@ -76,10 +76,12 @@ Two commands are needed on a fresh machine.
 
 `make views` copies the built LEF views into lef/, where the sign-off run
 compares them with the ones it has just seen built. `make feasibility` runs the
-four-stage P-N-P-N cascade of the gate topology (MERAC row template, section 7) at
-tt, ss, ss_cold and ff from every start state, together with the listed misses
-of the candidates in tests/cases/feasibility/ and every case of the released
-gate with its shifter pair. `make candidates` runs the candidate study behind
+four-stage P-N-P-N cascade of the extracted SCAL gates with their shifter pair
+(MERAC row template, section 7) at tt, ss, ss_cold and ff from every start
+state, at 100 and 200 MHz, with coupled rails and at 300 MHz, 8 fF and 1.5 fF
+between the rails. It also runs the listed misses of the candidates in
+tests/cases/feasibility/, the former drawn gate among them, and every case of
+the released gate on schematics. `make candidates` runs the candidate study behind
 the candidates table of the MERAC row template, section 7.4, and takes about
 ten minutes on eight cores. GDS, extraction output and waveforms stay in
 build/, which is never committed.
@@ -107,7 +109,7 @@ to be replaced.
 | Path              | Holds                                                      |
 |-------------------|------------------------------------------------------------|
 | merac/            | template, leaves, primitives, static stages, cells and view writers |
-| merac/studies/    | feasibility bench and candidate study, shifter pair, function, energy and light-load benches |
+| merac/studies/    | feasibility bench and candidate study, shifter pair, function, current-source, energy and light-load benches |
 | benches/          | sign-off decks of the levels, energy and light load, the xnor, the interface cells, the source current and the static, tie and filler cells |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
