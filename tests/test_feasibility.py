@@ -235,6 +235,16 @@ def test_listed_case_not_run():
     assert problems == ["paper/ff/low/010 is listed as a miss but was not run"]
 
 
+def test_misses_of_candidates_not_given_are_not_judged():
+    results = [result("cells_8ff/ss/rest/010", False)]
+    listed = {"cells_8ff/ss/rest/010", "paper/ff/low/010"}
+    assert feasibility.compare(results, listed, {"cells_8ff"}) == []
+    assert feasibility.compare(results, listed, {"cells_8ff", "paper"}) == [
+        "paper/ff/low/010 is listed as a miss but was not run"]
+    assert feasibility.compare(results, {"paper/ff/low/010"}, {"cells_8ff"}) == [
+        "cells_8ff/ss/rest/010 fails and is not listed: stage 1 never settles"]
+
+
 def test_former_misses_are_still_run(tmp_path):
     path = tmp_path / "former.toml"
     path.write_text('design = "cells"\n[misses]\n"ss/legal/010" = "fails"\n'

@@ -573,8 +573,11 @@ def pending_cases(path):
     return keys
 
 
-def compare(results, listed):
-    """Problems with the listed misses; an empty list means the run stands."""
+def compare(results, listed, names=None):
+    """Problems with the listed misses; an empty list means the run stands.
+    With names, only the misses of those candidates are judged."""
+    if names is not None:
+        listed = {key for key in listed if key.split("/")[0] in names}
     problems = []
     failed = {case_key(result): result for result in results if not result.passed}
     ran = {case_key(result) for result in results}
@@ -626,6 +629,8 @@ def main(argv=None):
     parser.add_argument("--check", metavar="PENDING",
                         help="run the cells' cases and the candidates' listed misses, and compare "
                              "with this pending list")
+    parser.add_argument("--given-only", action="store_true",
+                        help="with --check, judge the listed misses of the candidates given only")
     parser.add_argument("--corners", default=",".join(spice.CORNERS))
     parser.add_argument("--starts", default=",".join(STARTS))
     parser.add_argument("--patterns", default=",".join(PATTERNS))
@@ -702,7 +707,8 @@ def main(argv=None):
         passed = sum(result.passed for result in results)
         print(f"feasibility: {passed} of {len(results)} cases passed")
         if args.check:
-            problems = compare(results, pending_cases(args.check))
+            names = {case[0].name for case in cases} if args.given_only else None
+            problems = compare(results, pending_cases(args.check), names)
             for problem in problems:
                 print(f"feasibility: error: {problem}")
             print(f"feasibility: {len(results) - passed} listed misses" if not problems

@@ -72,7 +72,7 @@ Two commands are needed on a fresh machine.
 | Command      | Does                                                                        |
 |--------------|-----------------------------------------------------------------------------|
 | `make`       | sets up its own Python environment and builds every cell and view in build/ |
-| `make check` | runs the unit tests, the feasibility bench and `signoff run signoff/merac.toml` |
+| `make check` | runs the unit tests, the drawn cells' feasibility cases and `signoff run signoff/merac.toml` |
 
 `make views` copies the built LEF views into lef/, where the sign-off run
 compares them with the ones it has just seen built. `make feasibility` runs the
@@ -81,7 +81,10 @@ four-stage P-N-P-N cascade of the extracted SCAL gates with their shifter pair
 state, at 100 and 200 MHz, with coupled rails and at 300 MHz, 8 fF and 1.5 fF
 between the rails. It also runs the listed misses of the candidates in
 tests/cases/feasibility/, the former drawn gate among them, and every case of
-the released gate on schematics. `make candidates` runs the candidate study behind
+the released gate on schematics. CI and `make check` run the drawn cells' cases
+alone (`make feasibility-cells`), because the sign-off benches now run 300 ns
+longer each while the bias lines settle, and the whole of CI must end within
+60 minutes on two cores. `make candidates` runs the candidate study behind
 the candidates table of the MERAC row template, section 7.4, and takes about
 ten minutes on eight cores. GDS, extraction output and waveforms stay in
 build/, which is never committed.
