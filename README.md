@@ -72,14 +72,19 @@ Two commands are needed on a fresh machine.
 | Command      | Does                                                                        |
 |--------------|-----------------------------------------------------------------------------|
 | `make`       | sets up its own Python environment and builds every cell and view in build/ |
-| `make check` | runs the unit tests, the feasibility bench and `signoff run signoff/merac.toml` |
+| `make check` | runs the unit tests, the drawn cells' feasibility cases and `signoff run signoff/merac.toml` |
 
 `make views` copies the built LEF views into lef/, where the sign-off run
 compares them with the ones it has just seen built. `make feasibility` runs the
-four-stage P-N-P-N cascade of the gate topology (MERAC row template, section 7) at
-tt, ss, ss_cold and ff from every start state, together with the listed misses
-of the candidates in tests/cases/feasibility/ and every case of the released
-gate with its shifter pair. `make candidates` runs the candidate study behind
+four-stage P-N-P-N cascade of the extracted SCAL gates with their shifter pair
+(MERAC row template, section 7) at tt, ss, ss_cold and ff from every start
+state, at 100 and 200 MHz, with coupled rails and at 300 MHz, 8 fF and 1.5 fF
+between the rails. It also runs the listed misses of the candidates in
+tests/cases/feasibility/, the former drawn gate among them, and every case of
+the released gate on schematics. CI and `make check` run the drawn cells' cases
+alone (`make feasibility-cells`), because the sign-off benches now run 300 ns
+longer each while the bias lines settle, and the whole of CI must end within
+60 minutes on two cores. `make candidates` runs the candidate study behind
 the candidates table of the MERAC row template, section 7.4, and takes about
 ten minutes on eight cores. `make energy` runs the energy study of section 7.8
 of the same document on the extracted cells of the tree, and `FORMER=DIR` adds
@@ -109,7 +114,7 @@ to be replaced.
 | Path              | Holds                                                      |
 |-------------------|------------------------------------------------------------|
 | merac/            | template, leaves, primitives, static stages, cells and view writers |
-| merac/studies/    | feasibility bench and candidate study, shifter pair, energy split study, function, energy and light-load benches |
+| merac/studies/    | feasibility bench and candidate study, shifter pair, energy split study, function, current-source, energy and light-load benches |
 | benches/          | sign-off decks of the levels, energy and light load, the xnor, the interface cells, the source current and the static, tie and filler cells |
 | cells/            | CDL schematics, written from the circuit                   |
 | lef/              | committed LEF views and the merac_site SITE                |
