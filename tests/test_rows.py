@@ -55,7 +55,7 @@ def test_every_supply_has_its_own_source(rate):
 
 @pytest.mark.parametrize("bench", sorted(rows.BENCHES))
 def test_shifter_pair_of_each_copy(bench):
-    assert rows.TRACK_LOAD == pytest.approx(3.072e-15, rel=1e-9, abs=0)
+    assert rows.TRACK_LOAD == pytest.approx(3.648e-15, rel=1e-9, abs=0)
     lines = rows.BENCHES[bench][1]().splitlines()
     w, l = sizes.SCAL["scal_inv_n"]["source"]
     for rate in rows.RATES_MHZ:
@@ -64,7 +64,7 @@ def test_shifter_pair_of_each_copy(bench):
                f"w={w:.3f}u l={l:.3f}u" in lines
         assert f"xcp_{rate} pc_{rate} vbp_src_{rate} cap_cmim w=3.000u l=3.000u" in lines
         for side, line in (("p", "vbp"), ("n", "vbn")):
-            assert f"c{side}track_{rate} {line}_src_{rate} 0 3.0720e-15" in lines
+            assert f"c{side}track_{rate} {line}_src_{rate} 0 3.6480e-15" in lines
             assert f"v{line}_{rate} {line}_{rate} {line}_src_{rate} 0" in lines
 
 

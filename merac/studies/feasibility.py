@@ -41,8 +41,9 @@ SETTLE_CYCLES = 2
 EXTRACTED = "build/extracted"
 
 # A filled row loads VBP and VBN with the spacers bench figure (0.1 fF/um)
-# over the four cells of a cascade.
-TRACK_LOAD = 0.1e-15 * len(STAGES) * 16 * SITE_WIDTH
+# over the four cells of a cascade, each as wide as the drawn inverters.
+CELL_SITES = 19
+TRACK_LOAD = 0.1e-15 * len(STAGES) * CELL_SITES * SITE_WIDTH
 
 # Stated levels at the sampling point, below VDD for the 1 rail and above VSS
 # for the 0 rail
