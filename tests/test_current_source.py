@@ -15,7 +15,7 @@ from merac.studies.feasibility import PERIOD
 from merac.tech import MeracError
 
 ROOT = Path(__file__).resolve().parents[1]
-TOLERANCE = 0.35
+TOLERANCE = 0.10
 VDD = 1.2
 
 
@@ -26,17 +26,23 @@ def schematic():
 
 
 def bench_figures(folder):
+    """Bench figures on the schematic, with the tail voltage at the judged peak."""
     body = source.deck().split("\n", 1)[1]
+    body = body.replace("wrdata source.dat v(vbp) v(vbn) i(vss)",
+                        "wrdata source.dat v(vbp) v(vbn) i(vss) v(xdut.xn)")
     deck = "\n".join(["source bench on the schematic", ".lib cornerMOSlv.lib mos_tt",
                       shifter.CAP_LIB, ".temp 25", f".param vdd = {VDD}", schematic(), body])
     spice.run(deck, folder, "bench")
-    return source.figures(energy.read_wrdata(folder / source.DATA, source.VECTORS))
+    wave = energy.read_wrdata(folder / source.DATA, source.VECTORS + ["tail"])
+    figures = source.figures(wave)
+    figures["tail_v"] = float(np.interp(source.peaks()[-1], wave["time"], wave["tail"]))
+    return figures
 
 
-def device_currents(folder, gates):
-    """Drain current of the source device alone at VDS = VDD for each gate voltage."""
+def device_currents(folder, gates, drain):
+    """Drain current of the source device alone at one drain voltage for each gate voltage."""
     w, l = sizes.SCAL["scal_inv_n"]["source"]
-    lines = ["lone source device", ".lib cornerMOSlv.lib mos_tt", ".temp 25", f"vd d 0 {VDD}",
+    lines = ["lone source device", ".lib cornerMOSlv.lib mos_tt", ".temp 25", f"vd d 0 {drain}",
              "vg g 0 0", f"xn d g 0 0 sg13_lv_nmos w={w}u l={l}u", ".control"]
     for index, gate in enumerate(gates):
         lines += [f"alter vg {gate}", "op", f"let current_{index} = -i(vd)", f"print current_{index}"]
@@ -64,13 +70,15 @@ def test_square_law_recovers_its_own_curve():
 
 
 def test_bench_against_the_square_law(tmp_path):
+    # The lone device is taken at the drain voltage that the tail holds in the
+    # bench, because the switch and function device above it take part of VDD.
     figures = bench_figures(tmp_path / "bench")
-    bias = figures["source_bias_v"]
+    bias, tail = figures["source_bias_v"], figures["tail_v"]
     gates = (bias - 0.1, bias + 0.1)
-    points = list(zip(gates, device_currents(tmp_path / "device", gates)))
+    points = list(zip(gates, device_currents(tmp_path / "device", gates, tail)))
     expected, threshold = square_law(points, bias)
     measured = figures["source_current_ua"] * 1e-6
-    assert 0.2 < threshold < bias < 0.9
+    assert 0.2 < threshold < bias < 0.9 and 0.05 < tail < VDD
     assert abs(measured / expected - 1) <= TOLERANCE, \
         f"bench {measured * 1e6:.2f} uA, square law {expected * 1e6:.2f} uA (Vt {threshold:.3f} V)"
 

@@ -14,6 +14,7 @@ from merac.studies.feasibility import Result, Stage
 from merac.tech import MeracError
 
 SOURCE = sizes.RELEASED["source"]
+CAP = "w={0:.3f}u l={1:.3f}u".format(*sizes.SHIFTER["coupling"])
 
 
 def devices(polarity):
@@ -134,7 +135,7 @@ def test_supply_charges_add_the_shifter_supply():
 # ---- Shifter netlist ---------------------------------------------------------
 def test_shifter_references_are_copies_of_the_sources():
     text = "\n".join(shifter.lines(SOURCE, (0.2, 0.5), 1.2, 3e-15))
-    assert "xrp1 cp cp shp shp sg13_lv_pmos w=0.150u l=0.400u" in text
+    assert f"xrp1 cp cp shp shp sg13_lv_pmos w={SOURCE[0]:.3f}u l={SOURCE[1]:.3f}u" in text
     assert "xrn1 cn cn shn shn sg13_lv_nmos w=0.200u l=0.500u" in text
 
 
@@ -165,7 +166,7 @@ def test_shifter_copies_take_a_suffix():
     lines = shifter.lines(SOURCE, SOURCE, "vdd_200", 3.072e-15, suffix="_200", pc="pc_200")
     assert lines[:3] == ["bshp_200 shp_src_200 0 v = v(vdd_200)", "vshp_200 shp_200 shp_src_200 0",
                          "vshn_200 shn_200 0 0"]
-    assert "xcp_200 pc_200 vbp_src_200 cap_cmim w=3.000u l=3.000u" in lines
+    assert f"xcp_200 pc_200 vbp_src_200 cap_cmim {CAP}" in lines
     assert "cntrack_200 vbn_src_200 0 3.0720e-15" in lines
     assert "xtnp1_200 rn0_200 shn_200 vbn_src_200 shp_200 sg13_lv_pmos w=0.150u l=4.000u" in lines
     kept = {"sg13_lv_pmos", "sg13_lv_nmos", "cap_cmim", "0", "v", "=", "3.0720e-15"}
@@ -275,7 +276,7 @@ def test_cases_share_one_settled_shifter_run():
     assert key != feasibility.bias_key(cells, "ss", "legal")
     assert feasibility.bias_key(cells, "tt", "rest") is None
     assert feasibility.bias_key(gates.former(), "tt", "legal") is None
-    assert feasibility.key_folder(key) == "tt_200MHz_0.15x0.4_0.15x0.4"
+    assert feasibility.key_folder(key) == "tt_200MHz_{0:g}x{1:g}_{0:g}x{1:g}".format(*SOURCE)
 
 
 def test_failed_shifter_run_fails_its_cases(tmp_path):

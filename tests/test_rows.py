@@ -62,7 +62,8 @@ def test_shifter_pair_of_each_copy(bench):
         assert f"bshp_{rate} shp_src_{rate} 0 v = v(vdd_{rate})" in lines
         assert f"xrn1_{rate} cn_{rate} cn_{rate} shn_{rate} shn_{rate} sg13_lv_nmos " \
                f"w={w:.3f}u l={l:.3f}u" in lines
-        assert f"xcp_{rate} pc_{rate} vbp_src_{rate} cap_cmim w=3.000u l=3.000u" in lines
+        assert f"xcp_{rate} pc_{rate} vbp_src_{rate} cap_cmim " \
+               "w={0:.3f}u l={1:.3f}u".format(*sizes.SHIFTER["coupling"]) in lines
         for side, line in (("p", "vbp"), ("n", "vbn")):
             assert f"c{side}track_{rate} {line}_src_{rate} 0 3.6480e-15" in lines
             assert f"v{line}_{rate} {line}_{rate} {line}_src_{rate} 0" in lines

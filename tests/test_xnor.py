@@ -220,6 +220,10 @@ def run_schematic(folder, weaken=None):
     return xnor.figures(xnor.samples(energy.read_wrdata(folder / xnor.DATA, xnor.NAMES)))
 
 
+# Listed miss (signoff/pending, test:xnor_weak_branch): the released gate clears
+# the old output through its release devices, so a 10 um MP10 still overturns
+# at tt and the bench has nothing to count.
+@pytest.mark.xfail(strict=True, reason="listed miss test:xnor_weak_branch")
 def test_weak_branch_is_counted_wrong(tmp_path):
     # MP10 (n2 B m2) carries the Y_N side for A = 1 and B = 0 only. At 10 um it
     # can't overturn the pair, while the vector reads right when it follows an
@@ -229,3 +233,19 @@ def test_weak_branch_is_counted_wrong(tmp_path):
     assert all(name.startswith("10 after") for name in wrong)
     nominal, _, _ = run_schematic(tmp_path / "nominal")
     assert nominal["xnor_wrong_samples"] == 0
+
+
+def test_open_branch_is_counted_wrong(tmp_path):
+    # MP10 with its drain cut off n2 never carries the Y_N side for A = 1 and
+    # B = 0, so only the vectors that need it may read wrong.
+    body = xnor.deck().split("\n", 1)[1]
+    cut = re.sub(r"^XMP10 n2 ", "XMP10 n2_open ", schematic("scal_xnor2_p"), flags=re.M)
+    assert "XMP10 n2_open " in cut
+    deck = "\n".join(["scal_xnor2_p function with MP10 open", ".lib cornerMOSlv.lib mos_tt",
+                      shifter.CAP_LIB, ".temp 25", ".param vdd = 1.2", schematic("scal_inv_n"),
+                      cut, body])
+    folder = spice.run(deck, tmp_path / "open", "xnor")
+    values, worst, wrong = xnor.figures(xnor.samples(energy.read_wrdata(folder / xnor.DATA,
+                                                                        xnor.NAMES)))
+    assert values["xnor_wrong_samples"] >= 1
+    assert all(name.startswith("10 after") for name in wrong)
