@@ -608,7 +608,7 @@ order of work.
 The sign-off benches make VBP and VBN with the shifter pair below, drawn as a
 schematic in each deck. Its copies are sized as the sources of the SCAL cells
 that the deck holds, its supply follows the deck's VDD, and each line carries
-the track of a filled row over four cells (3.07 fF). The earlier rule held the
+the track of a filled row over four cells of nineteen sites (3.65 fF). The earlier rule held the
 level shifters to a shift between -0.4 V and 0 V. It is replaced by the shifter pair below, because a shift made by
 following PC tracks the threshold the wrong way (the shift needed falls by
 about 0.24 V from tt to ss_cold, while a follower's offset rises by about
@@ -627,17 +627,17 @@ section 4.3, G1, and a run of this bench on a working copy).
 ==========  ================  ================================  ==============
 Device      Type              Connection                        W / L (um)
 ==========  ================  ================================  ==============
-copy        sg13_lv_pmos      diode from VDD to the reference   0.15 / 0.40
+copy        sg13_lv_pmos      diode from VDD to the reference   0.30 / 0.13
 limiter     sg13_lv_nmos,     reference to VSS, gates on VDD    0.15 / 10 each
             ten in series
 resistor    two transmission  reference to the line             0.15 / 4 each
             gates in series
-coupling    cap_cmim          PC to the line                    3 by 3
+coupling    cap_cmim          PC to the line                    5 by 5
 ==========  ================  ================================  ==============
 
 The levels of the settled lines with the bench's load are listed below, from
 ``python -m merac.studies.shifter`` (200 MHz, and ``--frequency 100``) on the
-tree of commit 98faa69. The source overdrive is how far a line goes past its
+tree of commit dbed82c. The source overdrive is how far a line goes past its
 reference when its gates conduct hardest: VBP below its reference at the PC
 trough, VBN above its reference at the PC peak. The last two columns are the
 highest VBP and the lowest VBN of a start from rest, with every node at 0 V
@@ -647,19 +647,24 @@ and the supply and PC ramped over two cycles.
 Corner     VBP trough  VBP over-  VBN peak  VBN over-  VBP from  VBN from
            (V)         drive (V)  (V)       drive (V)  rest (V)  rest (V)
 =========  ==========  =========  ========  =========  ========  =========
-tt         0.439       0.329      0.548     0.381      1.244     -0.143
-ss         0.361       0.307      0.577     0.320      1.098     -0.078
-ss_cold    0.292       0.273      0.768     0.375      1.037     0.000
-ff         0.578       0.324      0.476     0.443      1.425     -0.236
+tt         0.370       0.461      0.812     0.505      1.364     -0.096
+ss         0.313       0.408      0.840     0.439      1.183     -0.012
+ss_cold    0.219       0.364      1.026     0.479      1.132     0.000
+ff         0.485       0.480      0.719     0.630      1.575     -0.249
 =========  ==========  =========  ========  =========  ========  =========
 
-The pair draws 0.30 uA from its supply at tt on average (0.23 uA at ss_cold),
+The pair draws 0.27 uA from its supply at tt on average (0.21 uA at ss_cold),
 almost all of it the references' current, and the bench counts it against the
-four gates of the cascade, although one pair serves a row. Settled, VBN falls
-0.08 V below VSS at its trough at tt and 0.13 V at ff. At 100 MHz the settled
-levels are within 0.11 V of those above. From rest at ff, VBN reaches
--0.236 V while the reset holds XN at VDD, so the N source sees 1.56 V from
-gate to drain, above the 1.5 V rating (design review, section 4.3, G2). A
+four gates of the cascade. Settled, VBN falls 0.10 V below VSS at its trough at
+tt and 0.21 V at ff, and VBP rises to 1.330 V and 1.504 V at its peak. At
+100 MHz the settled levels are within 0.15 V of those above, and from rest at
+ff VBN reaches -0.297 V. While the reset holds XN at VDD the N source then sees
+up to 1.62 V from gate to drain, above the 1.5 V rating (design review,
+sections 4.3, G2, and 4.4, R2). The 5 x 5 um capacitor carries more of PC's
+swing onto the lines than the 3 x 3 um of the schematic decision, and it is
+needed to hold the lines against the charge that the drawn gates couple into
+their tracks (section 7.7). One pair is rated for the bench's load of two P
+and two N gates and one filled-row track (design review, section 4.4, R1). A
 legal start in the feasibility bench begins each line at its settled trough
 level, taken from a run of the pair alone.
 
