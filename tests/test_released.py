@@ -186,23 +186,53 @@ def lines_wave(step_p=0.0, step_n=0.0, at=6.2 * PERIOD, cycles=10):
     return time, 0.44 + step_p * after, 0.55 + step_n * after
 
 
+def ramp_wave(change_p=0.0, change_n=0.0, ripple=0.0, cycles=10):
+    """Lines that move by change_p over the PC troughs and change_n over the
+    PC peaks from 2 periods to the end, with a ripple that takes the other
+    sign at each sample."""
+    time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
+    troughs = np.clip((time - 2 * PERIOD) / ((cycles - 2) * PERIOD), 0, 1)
+    peaks = np.clip((time - 2.5 * PERIOD) / ((cycles - 3) * PERIOD), 0, 1)
+    alternate = ripple * np.sign(np.cos(np.pi * (time / PERIOD - 0.25)))
+    return time, 0.44 + change_p * troughs + alternate, 0.55 + change_n * peaks + alternate
+
+
 def test_steady_lines_have_settled():
     time, vbp, vbn = lines_wave()
-    assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD) == {"VBP": 0.0, "VBN": 0.0}
+    assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD) == \
+        pytest.approx({"VBP": 0.0, "VBN": 0.0}, abs=1e-12)
     shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
 
 
 @pytest.mark.parametrize("line", ["VBP", "VBN"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_drift_just_past_its_limit_in_both_directions(line, sign):
-    step = sign * (shifter.DRIFT + 0.001)
-    time, vbp, vbn = lines_wave(**{f"step_{line[-1].lower()}": step})
+    change = sign * (shifter.DRIFT + 0.001)
+    time, vbp, vbn = ramp_wave(**{f"change_{line[-1].lower()}": change})
     assert shifter.drift(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)[line] == \
-        pytest.approx(abs(step))
+        pytest.approx(abs(change))
     with pytest.raises(MeracError, match=f"{line} moves 11.0 mV"):
         shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
-    time, vbp, vbn = lines_wave(**{f"step_{line[-1].lower()}": sign * (shifter.DRIFT - 0.001)})
+    time, vbp, vbn = ramp_wave(**{f"change_{line[-1].lower()}": sign * (shifter.DRIFT - 0.001)})
     shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
+
+
+def test_ripple_is_not_drift():
+    # A ripple of 15 mV each way over forty judged cycles is settled, and with
+    # a move just past the limit on top it is not.
+    stop = 42 * PERIOD
+    time, vbp, vbn = ramp_wave(ripple=0.015, cycles=42)
+    drifts = shifter.drift(time, vbp, vbn, 2 * PERIOD, stop, PERIOD)
+    assert max(drifts.values()) < shifter.DRIFT / 2
+    time, vbp, vbn = ramp_wave(change_p=shifter.DRIFT + 0.003, ripple=0.015, cycles=42)
+    with pytest.raises(MeracError, match="VBP moves"):
+        shifter.require_settled(time, vbp, vbn, 2 * PERIOD, stop, PERIOD)
+
+
+def test_step_in_the_window_is_drift():
+    time, vbp, vbn = lines_wave(step_n=shifter.DRIFT + 0.001)
+    with pytest.raises(MeracError, match="VBN moves"):
+        shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
 
 
 def test_drift_reads_vbp_at_troughs_and_vbn_at_peaks():
@@ -215,7 +245,7 @@ def test_drift_reads_vbp_at_troughs_and_vbn_at_peaks():
 def test_drift_before_the_window_is_not_judged():
     time, vbp, vbn = lines_wave(step_p=0.2, at=1.2 * PERIOD)
     shifter.require_settled(time, vbp, vbn, 2 * PERIOD, 10 * PERIOD, PERIOD)
-    with pytest.raises(MeracError, match="VBP moves 200.0 mV"):
+    with pytest.raises(MeracError, match="VBP moves"):
         shifter.require_settled(time, vbp, vbn, PERIOD, 10 * PERIOD, PERIOD)
 
 

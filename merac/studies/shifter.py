@@ -78,7 +78,10 @@ def lines(source_p, source_n, vdd, track_load, table=sizes.SHIFTER, suffix="", p
 # ---- Settling in the sign-off benches ----------------------------------------
 # A bench starts from the DC operating point at a PC trough, where each line
 # sits at its reference instead of below it, so it runs LEAD before it judges
-# and refuses a run whose lines still move by more than DRIFT.
+# and refuses a run whose lines still move by more than DRIFT. The move is that
+# of a straight line fitted through the line's samples, because a settled line
+# still carries a ripple of some 30 mV that follows the data of the gates
+# coupled into it.
 LEAD = 300e-9
 DRIFT = 0.010
 
@@ -93,8 +96,9 @@ def lead_cycles(period):
 
 
 def drift(time, vbp, vbn, start, stop, period):
-    """Largest change of VBP over the PC troughs and of VBN over the PC peaks
-    from start to stop. PC has its troughs at whole periods."""
+    """Change of VBP over the PC troughs and of VBN over the PC peaks from
+    start to stop, read off a straight line fitted through the samples. PC has
+    its troughs at whole periods."""
     if stop > time[-1] * (1 + 1e-9):
         raise MeracError(f"the bias lines are judged up to {stop:.6g} s, after the run ends")
     first = math.ceil(start / period - 1e-6)
@@ -103,8 +107,12 @@ def drift(time, vbp, vbn, start, stop, period):
     peaks = peaks[peaks >= start * (1 - 1e-9)]
     if troughs.size < 2 or peaks.size < 2:
         raise MeracError(f"fewer than two PC troughs and peaks from {start:.6g} s to {stop:.6g} s")
-    return {"VBP": float(np.ptp(np.interp(troughs, time, vbp))),
-            "VBN": float(np.ptp(np.interp(peaks, time, vbn)))}
+
+    def trend(points, wave):
+        slope = np.polyfit(points, np.interp(points, time, wave), 1)[0]
+        return float(abs(slope) * (points[-1] - points[0]))
+
+    return {"VBP": trend(troughs, vbp), "VBN": trend(peaks, vbn)}
 
 
 def require_settled(time, vbp, vbn, start, stop, period, label=""):
