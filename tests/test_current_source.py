@@ -111,8 +111,9 @@ def wave(currents=None, vbn_step=0.0, stop=None):
     current = np.full(time.size, 4.0e-6)
     for at, value in currents or []:
         current[time >= at] = value * 1e-6
-    late = time > source.peaks()[1]
-    return {"time": time, "vbp": np.full(time.size, 0.44), "vbn": 0.55 + vbn_step * late,
+    peaks = source.peaks()
+    move = shifter.ramp(time, peaks[0] - PERIOD / 2, peaks[-1], PERIOD, "VBN", vbn_step)
+    return {"time": time, "vbp": np.full(time.size, 0.44), "vbn": 0.55 + move,
             "vss_branch": current}
 
 

@@ -351,9 +351,9 @@ def write_levels(folder, wave):
 @pytest.mark.parametrize("step, refused", [(0.0, False), (shifter.DRIFT + 0.001, True)])
 def test_level_post_needs_settled_bias_lines(tmp_path, capsys, step, refused):
     full = level_wave()
-    late = full["time"] > (levels.FIRST_JUDGED + 3) * PERIOD
     full["vbp"] = np.full(full["time"].size, 0.44)
-    full["vbn"] = 0.55 + step * late
+    full["vbn"] = 0.55 + shifter.ramp(full["time"], levels.FIRST_JUDGED * PERIOD,
+                                      full["time"][-1], PERIOD, "VBN", step)
     write_levels(tmp_path, full)
     if refused:
         with pytest.raises(MeracError, match="VBN moves 11.0 mV"):

@@ -296,7 +296,8 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
 def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wave, line, step,
                                        refused):
     full = wave()
-    full[line] = full[line] + step * (full["time"] > interface.START + 2.2 * PERIOD)
+    full[line] = full[line] + shifter.ramp(full["time"], interface.START, full["time"][-1],
+                                           PERIOD, line.upper(), step)
     write_wave(tmp_path, bench, full)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert interface.main(["post", bench]) == (2 if refused else 0)

@@ -356,8 +356,9 @@ def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wav
                                        refused):
     name, names = BENCH_DATA[bench]
     full = wave()
-    late = full["time"] > start + 2.2 * rows.period(SLOW)
-    full[f"vbp_{SLOW}"] = 0.44 + step * late
+    stop = rows.ENERGY_RUN if bench == "energy" else rows.LIGHT_RUN
+    full[f"vbp_{SLOW}"] = 0.44 + shifter.ramp(full["time"], start, stop, rows.period(SLOW), "VBP",
+                                             step)
     write_wrdata(tmp_path / name, full, names())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert rows.main([bench, "post"]) == (2 if refused else 0)

@@ -111,7 +111,8 @@ def test_judged_vectors_follow_the_bias_lead():
 @pytest.mark.parametrize("step, refused", [(0.009, False), (0.011, True)])
 def test_post_needs_settled_bias_lines(tmp_path, step, refused):
     wave = energy.read_wrdata(CASES / "ideal.dat", xnor.NAMES)
-    wave["vbn"] = wave["vbn"] - step * (wave["time"] > (xnor.JUDGED[0] + 3) * PERIOD)
+    wave["vbn"] = wave["vbn"] - shifter.ramp(wave["time"], xnor.JUDGED[0] * PERIOD,
+                                             wave["time"][-1], PERIOD, "VBN", step)
     rows = np.column_stack([column for name in xnor.NAMES for column in (wave["time"], wave[name])])
     np.savetxt(tmp_path / xnor.DATA, rows)
     if refused:

@@ -95,24 +95,36 @@ def lead_cycles(period):
     return math.ceil(LEAD / period - 1e-9)
 
 
-def drift(time, vbp, vbn, start, stop, period):
-    """Change of VBP over the PC troughs and of VBN over the PC peaks from
-    start to stop, read off a straight line fitted through the samples. PC has
-    its troughs at whole periods."""
-    if stop > time[-1] * (1 + 1e-9):
-        raise MeracError(f"the bias lines are judged up to {stop:.6g} s, after the run ends")
+def sample_times(start, stop, period):
+    """PC troughs (VBP) and peaks (VBN) from start to stop. PC has its troughs
+    at whole periods."""
     first = math.ceil(start / period - 1e-6)
     troughs = np.arange(first, math.floor(stop / period + 1e-6) + 1) * period
     peaks = np.arange(first, math.floor(stop / period - 0.5 + 1e-6) + 1) * period + period / 2
     peaks = peaks[peaks >= start * (1 - 1e-9)]
     if troughs.size < 2 or peaks.size < 2:
         raise MeracError(f"fewer than two PC troughs and peaks from {start:.6g} s to {stop:.6g} s")
+    return {"VBP": troughs, "VBN": peaks}
 
-    def trend(points, wave):
+
+def drift(time, vbp, vbn, start, stop, period):
+    """Change of VBP over the PC troughs and of VBN over the PC peaks from
+    start to stop, read off a straight line fitted through the samples."""
+    if stop > time[-1] * (1 + 1e-9):
+        raise MeracError(f"the bias lines are judged up to {stop:.6g} s, after the run ends")
+    found = {}
+    for line, wave in (("VBP", vbp), ("VBN", vbn)):
+        points = sample_times(start, stop, period)[line]
         slope = np.polyfit(points, np.interp(points, time, wave), 1)[0]
-        return float(abs(slope) * (points[-1] - points[0]))
+        found[line] = float(abs(slope) * (points[-1] - points[0]))
+    return found
 
-    return {"VBP": trend(troughs, vbp), "VBN": trend(peaks, vbn)}
+
+def ramp(time, start, stop, period, line, change):
+    """A move of change over the samples of line from start to stop, flat
+    outside them: what drift reads as exactly change."""
+    points = sample_times(start, stop, period)[line]
+    return np.interp(time, [points[0], points[-1]], [0.0, change])
 
 
 def require_settled(time, vbp, vbn, start, stop, period, label=""):
