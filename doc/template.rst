@@ -681,39 +681,44 @@ largest such movement was 5.4 mV, on VBN in the levels bench at ss.
 7.6 Current source
 ------------------
 
-The bench current_source measures the source MN7 of scal_inv_n as the shifter
-pair biases it in use. The deck holds the pair of section 7.5 and runs for its
-300 ns lead before it judges. A, Y and Y_N are held at VDD, so the switch and
-the function device of the Y branch are fully on, and at each PC peak the reset
-is off. The figure is the VSS current at the last of four PC peaks, where VBN
-is highest and the N gate decides.
+The bench current_source measures the source MN7 (0.30 / 0.13 um) of
+scal_inv_n as the shifter pair biases it in use. The deck holds the pair of
+section 7.5 and runs for its 300 ns lead before it judges. A, Y and Y_N are
+held at VDD, so the switch and the function device of the Y branch are fully
+on, and at each PC peak the reset is off. The figure is the VSS current at the
+last of four PC peaks, where VBN is highest and the N gate decides.
 
-The figures of the schematic are listed below, from ``signoff sim
-signoff/merac.toml current_source --schematic`` on the tree of commit 616da5a.
-The last column is the same deck with MN7 drawn 0.30 um wide in the schematic,
-run in ngspice on the same tree.
+The extracted figures are listed below, from the spec values of ``signoff run
+signoff/merac.toml`` on the tree of commit 40890b1. The last two columns are
+the same deck on the schematic, run in ngspice on the tree of commit e1e292c,
+with MN7 as drawn and with MN7 0.60 um wide.
 
-=========  ===========  ============  ===============
-Corner     VBN at the   Current (uA)  Twice the width
-           peak (V)                   (uA)
-=========  ===========  ============  ===============
-tt         0.554        4.20          6.50
-ss         0.585        3.08          5.09
-ss_cold    0.779        7.36          11.80
-=========  ===========  ============  ===============
+=========  ===========  ============  ============  ===============
+Corner     VBN at the   Current (uA)  Schematic     Schematic, MN7
+           peak (V)                   (uA)          0.60 um (uA)
+=========  ===========  ============  ============  ===============
+tt         0.807        19.49         20.24         31.42
+ss         0.831        13.44         13.84         18.78
+ss_cold    1.020        18.42         18.65         22.33
+=========  ===========  ============  ============  ===============
 
-The spec row holds the current between 2.75 uA and 8.1 uA at every corner. The
-limits are the lowest and highest of these figures with a tenth to spare for
-the drawn wiring, and both lie within a factor of two of the tt figure. The
-current is highest at ss_cold, because the shifter raises VBN there to follow
-the threshold. Twice the width raises the current by 1.55 to 1.65 times only,
-because the switch and the function device in series also limit it, so the
-fault source_width_doubled leaves the window at ss_cold. The square law with
-Vt and k taken from the lone device 0.1 V either side of the bench's VBN gives
-5.06 uA at tt, and the bench reads 17% less (tests/test_current_source.py).
+The spec row holds the current between 12.1 uA and 21.4 uA at every corner. The
+limits are the lowest and highest extracted figures with a tenth to spare, and
+both lie within a factor of two of the tt figure. The shifter raises VBN at
+ss_cold to follow the threshold, which keeps the current there within 6% of the
+tt figure. On the schematic twice the width raises the current by 1.55 times at
+tt, 1.36 at ss and 1.20 at ss_cold only, because the 0.15 um switch and
+function device in series also limit it. The fault source_width_doubled
+therefore leaves the window at tt and ss_cold.
+
+tests/test_current_source.py takes the lone source device at the bench's own
+tail voltage (v(xdut.xn) at the judged peak) and draws the square law through
+two points 0.1 V either side of VBN. At tt this gives the current of the
+schematic bench within 1.3%, and the test allows 10%.
 
 The bench replaces one that held VBN at 0.70 V, which suited the former source
-of 0.15 / 0.20 um biased by PC.
+of 0.15 / 0.20 um biased by PC. The drawn source sees 0.81 V to 1.02 V on VBN
+at the peak instead.
 
 7.7 Released gate
 -----------------
@@ -785,11 +790,34 @@ as listed misses. A minimum pair has an offset sigma of about 22 mV (PMOS) and
 about 52 mV and 92 mV. The settled gate meets that, but the start from rest
 does not, and the mismatch benches must judge both.
 
+The schematic decision sized the source 0.15 / 0.40 um and the coupling
+capacitor of the shifter pair 3 x 3 um. With those sizes the extracted cascade
+passed none of 16 cases (tt, ss, ss_cold and ff, legal and rest starts,
+patterns ...010... and ...0111..., 200 MHz, 4 fF on every rail). The same
+netlists passed without their wiring capacitors, and also with only their
+capacitors to VBP and VBN moved to ground. The tail, r1 and r2 of each gate
+couple about 1.4 fF into the bias track of the other polarity and 0.4 fF into
+their own, and the lines that the shifter pair drives through its transmission
+gates move with that charge. The gate is therefore drawn with a 0.30 / 0.13 um
+source and a 5 x 5 um capacitor, and with these sizes the extracted cells
+passed every case of the feasibility check in those runs. The sizing runs were
+made with the study mode of the feasibility bench on copies of the tree of
+commit 1e2ed07 with the sizes changed, and the copies were not kept. The change
+and its three findings (R1 shifter load, R2 device voltage, R3 start levels)
+are reviewed in the design review, section 4.4.
+
+The feasibility check of the extracted drawn cells (``make feasibility-cells``
+on the tree of commit 40890b1) passes 196 of its 224 cases. Every case at the
+rated 4 fF at 100 and 200 MHz and with 0.5 fF between the rails passes at every
+corner, and so do the margins of section 7.3. The 28 misses are at 300 MHz (ss
+and ss_cold), at 8 fF (ss, and ss_cold from rest) and with 1.5 fF between the
+rails from rest at ss_cold, and every one is a listed miss.
+
 7.8 Energy per cycle and its split
 ----------------------------------
 
 The energy study runs the four-stage P-N-P-N cascade of section 7.4 with 4 fF
-on every rail and the track of a filled row on VBP and VBN (3.07 fF), at 100,
+on every rail and the track of a filled row on VBP and VBN (3.65 fF), at 100,
 150 and 200 MHz at tt, ss and ss_cold. Each run starts from a legal state and
 carries the data ...0111... on through the flush cycles, so that every cycle of
 the energy window holds its input swap. The energy per cycle is taken over the
@@ -799,13 +827,14 @@ returned to PC counted back. The ideal drivers of the first-stage inputs are
 left out. The static reference is four sg13g2_inv_1 on the same data and loads.
 Every cascade run of the study met the levels and settling of section 7.3.
 
-The designs are listed below with the runs behind their figures. The study was
-run as ``python -m merac.studies.split --former DIR --former-schematic
---released --static DIR --out build/energy --jobs 2`` on the tree of commit
-c02657e. DIR was build/extracted of a working tree of commit 7f11dd5, where
-the drawn cells still carry the gate of section 7.1, after ``make cells``,
+The figures of this section come from ``make energy FORMER=DIR JOBS=3`` on the
+tree of commit 40890b1. It extracted the cells and sg13g2_inv_1 of that tree
+and ran ``python -m merac.studies.split --former-schematic --released --drawn
+build/extracted --static build/extracted --former DIR --out build/energy --jobs
+3``. DIR was build/extracted of a working tree of commit 7f11dd5, where the
+drawn cells still carry the gate of section 7.1, after ``make cells``,
 ``signoff extract signoff/merac.toml`` and ``signoff extract
-signoff/merac.toml sg13g2_inv_1``.
+signoff/merac.toml sg13g2_inv_1``. The designs are listed below.
 
 ================  ============================================  ===========================================
 Design            Gate                                          Netlist
@@ -814,43 +843,51 @@ former            guarded restore stacks and PC-gated           scal_inv_p and s
                   switches (section 7.1), VBP and VBN equal     tree of commit 7f11dd5
                   to PC
 former schematic  the same gate and sizes                       schematic
-released          released gate (section 7.7) with the          schematic
-                  shifter pair (section 7.5)
+released          released gate (section 7.7) at the drawn      schematic
+                  sizes, with the shifter pair (section 7.5)
 drawn             released gate as drawn, with the shifter      scal_inv_p and scal_inv_n extracted on the
-                  pair                                          tree that carries the drawn gate
+                  pair                                          tree of commit 40890b1
 static            four sg13g2_inv_1                             the kit's cell extracted by ``signoff
-                                                                extract``
+                                                                extract`` on the tree of commit 40890b1
 ================  ============================================  ===========================================
 
-The energy per cycle of each design is listed below. The released gate is not
-drawn yet, so the drawn rows are not run yet.
+The released rows carry the drawn sizes, a 0.30 / 0.13 um source and a
+5 x 5 um coupling capacitor. Section 7.4 and the design review give the
+figures of the sizes of the schematic decision, for which the study on the
+tree of commit c02657e gave 26.45, 28.51 and 32.22 fJ at tt at 200, 150 and
+100 MHz.
+
+The energy per cycle of each design is listed below.
 
 ========  ========  ===========  ===========  ===========
 Design    Corner    100 MHz      150 MHz      200 MHz
                     (fJ)         (fJ)         (fJ)
 ========  ========  ===========  ===========  ===========
-former    tt        225.68       149.92       111.95
+former    tt        225.68       149.93       111.95
 former    ss        93.84        62.22        47.36
 former    ss_cold   96.50        63.73        48.29
-released  tt        32.22        28.51        26.45
-released  ss        20.75        19.07        18.14
-released  ss_cold   20.84        19.75        19.11
-drawn     tt        not run yet  not run yet  not run yet
-drawn     ss        not run yet  not run yet  not run yet
-drawn     ss_cold   not run yet  not run yet  not run yet
+released  tt        49.56        42.97        38.58
+released  ss        28.52        25.20        23.34
+released  ss_cold   24.63        22.97        21.95
+drawn     tt        68.07        63.92        61.56
+drawn     ss        48.99        47.18        46.04
+drawn     ss_cold   48.37        47.25        46.74
 static    tt        12.56        12.56        12.56
 static    ss        10.17        10.17        10.17
 static    ss_cold   10.10        10.10        10.10
 ========  ========  ===========  ===========  ===========
 
-At tt the released gate takes 2.1 times the energy of the static chain at
-200 MHz and 2.6 times at 100 MHz, against 8.9 and 18.0 times for the former
-cells. Its energy grows by 1.22 from 200 to 100 MHz at tt, 1.14 at ss and 1.09
-at ss_cold, where the former cells grow by 2.02, 1.98 and 2.00. The former gate
+At tt the drawn cells take 4.9 times the energy of the static chain at 200 MHz
+and 5.4 times at 100 MHz. The released gate on schematics takes 3.1 and 3.9
+times, and the former cells 8.9 and 18.0 times. The drawn cells take 1.60 times
+the energy of the released schematic at tt and 200 MHz and 1.37 times at
+100 MHz. From 200 to 100 MHz the energy of the drawn cells grows by 1.11 at tt,
+1.06 at ss and 1.03 at ss_cold, that of the released schematic by 1.28, 1.22
+and 1.12, and that of the former cells by 2.02, 1.98 and 2.00. The former gate
 on schematics stays within 1.5% of its extracted figures (112.93 fJ at tt and
-200 MHz). The static chain takes 12.56 fJ at tt, as in the sign-off bench energy
-(``signoff sim signoff/merac.toml energy --corner tt`` on a working tree of
-commit 7f11dd5). Section 7.4 gives 10.9 fJ for it. Its runs take the kit's
+200 MHz). The static chain takes 12.56 fJ at tt, as in the sign-off bench
+energy (``signoff sim signoff/merac.toml energy --corner tt`` on a working tree
+of commit 7f11dd5). Section 7.4 gives 10.9 fJ for it. Its runs take the kit's
 schematic netlist of sg13g2_inv_1 and hold the last datum through the last
 cycle of the energy window, which then holds five input swaps instead of six.
 
@@ -868,28 +905,30 @@ the former gate on schematics.
 Part                                Released  Released  Released  Former    Former    Former
                                     100 MHz   150 MHz   200 MHz   100 MHz   150 MHz   200 MHz
 ==================================  ========  ========  ========  ========  ========  ========
-sources                             6.90      6.31      5.96      22.99     15.25     11.34
-switches                            7.25      6.19      5.48      43.43     29.63     22.78
-function devices                    0.59      0.59      0.59      19.69     13.11     9.82
-pairs                               4.32      3.53      3.41      137.19    90.14     66.33
-guards, restores, releases, reset   5.50      5.59      5.55      2.57      2.56      2.57
-bias lines                          7.73      6.36      5.50      0.00      0.00      0.00
-loads                               0.04      0.05      0.08      0.09      0.13      0.18
-sum of the parts                    32.33     28.62     26.56     225.97    150.82    113.01
-delivered by the sources            32.33     28.62     26.56     225.97    150.82    113.01
-of which the input drivers          0.11      0.11      0.11      0.07      0.08      0.08
-energy per cycle                    32.22     28.51     26.45     225.89    150.74    112.93
+sources                             6.44      5.79      5.40      22.99     15.25     11.34
+switches                            13.78     11.68     10.32     43.43     29.63     22.78
+function devices                    0.98      1.01      1.05      19.69     13.11     9.82
+pairs                               10.20     8.03      6.66      137.19    90.14     66.33
+guards, restores, releases, reset   6.15      6.41      6.58      2.57      2.56      2.57
+bias lines                          12.02     10.05     8.56      0.00      0.00      0.00
+loads                               0.07      0.10      0.12      0.09      0.13      0.18
+sum of the parts                    49.65     43.07     38.69     225.97    150.82    113.01
+delivered by the sources            49.65     43.07     38.69     225.97    150.82    113.01
+of which the input drivers          0.09      0.10      0.11      0.07      0.08      0.08
+energy per cycle                    49.56     42.97     38.58     225.89    150.74    112.93
 ==================================  ========  ========  ========  ========  ========  ========
 
 In the former gate the pairs take 59% of the energy at 200 MHz, and every part
 but the restore stacks grows about in proportion to the period. In the released
-gate the restore devices and the function devices take the same energy at every
-rate. Its growth of 5.77 fJ from 200 to 100 MHz is shared by the bias lines
-(2.23 fJ), the switches (1.77 fJ), the sources (0.94 fJ) and the pairs
-(0.91 fJ). The bias lines take 3.5 to 3.7 fJ a cycle more than the shifter
-pair's supply delivers (table below). The rest enters through the coupling
-capacitors from PC and through the gates of the sources. The figures at ss and
-ss_cold are in build/energy/report.json of the same run.
+gate the function devices (about 1.0 fJ) and the guards, restores, releases and
+reset (6.2 to 6.6 fJ) take about the same energy at every rate. Its growth of
+10.98 fJ from 200 to 100 MHz is shared by the pairs (3.54 fJ), the switches
+(3.47 fJ), the bias lines (3.46 fJ) and the sources (1.04 fJ), while the
+guards, restores, releases and reset take 0.43 fJ less. The bias lines take 6.5
+to 8.0 fJ a cycle more than the shifter pair's supply delivers (table below).
+The rest enters through the coupling capacitors from PC and through the gates
+of the sources. The figures at ss and ss_cold are in build/energy/report.json
+of the same run.
 
 The sum of the parts is compared in every run with the energy that every source
 delivers, the input drivers included. Both sides integrate the same time
@@ -899,10 +938,10 @@ every run of the study the two sides agreed within 1.2e-9 of the total.
 
 Extracted cells hide their devices, so the study meters every port of each cell
 instead. The same comparison holds there, and the energy is split between the
-P and N gates and by supply. The split by supply at tt is listed below. VSS is
-at 0 V and takes no energy, so only its charge is given. The bias supply is the
-pair of PC copies on VBP and VBN for the former cells and the shifter pair's
-supply for the released gate.
+P and N gates, the bias lines and the supplies. The split by supply at tt is
+listed below. VSS is at 0 V and takes no energy, so only its charge is given.
+The bias supply is the pair of PC copies on VBP and VBN for the former cells
+and the shifter pair's supply for the released gate and the drawn cells.
 
 ========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 Design    Rate   PC           PC           VDD          Bias         Energy per   Charge from  Charge into
@@ -910,22 +949,22 @@ Design    Rate   PC           PC           VDD          Bias         Energy per 
                  (fJ)         (fJ)                      (fJ)
 ========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 former    100    149.70       6.56         82.43        0.12         225.68       68.69        151.61
-former    150    96.95        4.89         57.69        0.17         149.92       48.08        102.30
+former    150    96.95        4.89         57.69        0.17         149.93       48.08        102.30
 former    200    70.41        4.24         45.55        0.23         111.95       37.96        77.65
-released  100    24.83        16.16        19.55        4.00         32.22        16.29        16.15
-released  150    23.99        15.24        17.11        2.65         28.51        14.26        15.59
-released  200    23.53        14.70        15.65        1.98         26.45        13.04        15.05
-drawn     100    not run yet  not run yet  not run yet  not run yet  not run yet  not run yet  not run yet
-drawn     150    not run yet  not run yet  not run yet  not run yet  not run yet  not run yet  not run yet
-drawn     200    not run yet  not run yet  not run yet  not run yet  not run yet  not run yet  not run yet
+released  100    37.25        17.26        25.52        4.06         49.56        21.26        23.51
+released  150    33.83        15.63        22.07        2.70         42.97        18.39        22.22
+released  200    31.09        14.95        20.41        2.04         38.58        17.01        20.95
+drawn     100    48.03        29.55        45.55        4.04         68.07        37.96        38.53
+drawn     150    46.64        27.99        42.56        2.71         63.92        35.47        38.46
+drawn     200    45.77        27.30        41.03        2.06         61.56        34.19        38.21
 ========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
-The former cells split 34.77 fJ to the P gates and 77.16 fJ to the N gates at
-tt and 200 MHz. The released gate returns 62% of the energy that PC delivers
-at 200 MHz, and the former cells 6%.
+At tt and 200 MHz the former cells split 34.77 fJ to the P gates and 77.16 fJ
+to the N gates, and the drawn cells 28.13 fJ to the P gates, 26.38 fJ to the N
+gates and 7.28 fJ to the bias lines. At 200 MHz the drawn cells return 60% of
+the energy that PC delivers, the released schematic 48% and the former cells
+6%.
 
-The drawn rows are filled by ``make energy FORMER=DIR JOBS=2`` on the tree
-that carries the drawn released gate, with DIR as above. It extracts the cells
-and sg13g2_inv_1, refuses extracted cells that hold other than the 14
-transistors of the released gate, and runs every design of this section. The
-figures of every run are printed and written to build/energy/report.json.
+The study is rerun with ``make energy FORMER=DIR``, which refuses extracted
+cells that hold other than the 14 transistors of the released gate and writes
+every figure to build/energy/report.json.

@@ -56,14 +56,14 @@ open in signoff/pending with what bounds it.
 
 ### 1.1 Energy
 
-The SCAL gates as drawn do not recover their energy yet, because their current
-sources conduct for about 60% of every cycle. In the CI run of commit d114fbd
-the extracted P-N-P-N cascade of scal_inv_p and scal_inv_n, with 4 fF on every
-rail, took 112.0 fJ a cycle at tt and 200 MHz and 225.7 fJ at 100 MHz, against
-12.6 fJ for four sg13g2_inv_1 with the same loads and data. The released gate
-with its bias shifter pair, chosen for the next drawing (MERAC row template,
-sections 7.4 and 7.7), takes about a quarter of that on schematics. The rows
-and goals that bind these figures stand in signoff/pending with their values.
+The SCAL gates are drawn as the released gate, biased by its shifter pair
+(MERAC row template, sections 7.5 and 7.7). In `make energy` on commit 40890b1
+the extracted P-N-P-N cascade of scal_inv_p and scal_inv_n, four gates with
+4 fF on every rail, took 61.56 fJ a cycle at tt and 200 MHz and 68.07 fJ at
+100 MHz. The former cells took 111.95 fJ and 225.68 fJ in the same run, and
+four sg13g2_inv_1 with the same loads and data 12.56 fJ. Section 7.8 of the
+same document splits these figures by part and supply. The rows and goals that
+bind them stand in signoff/pending with their values.
 
 ## 2 Commands
 
