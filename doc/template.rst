@@ -689,7 +689,7 @@ on, and at each PC peak the reset is off. The figure is the VSS current at the
 last of four PC peaks, where VBN is highest and the N gate decides.
 
 The extracted figures are listed below, from the spec values of ``signoff run
-signoff/merac.toml`` on the tree of commit 40890b1. The last two columns are
+signoff/merac.toml`` on the tree of commit c179dcf. The last two columns are
 the same deck on the schematic, run in ngspice on the tree of commit e1e292c,
 with MN7 as drawn and with MN7 0.60 um wide.
 
@@ -807,7 +807,7 @@ and its three findings (R1 shifter load, R2 device voltage, R3 start levels)
 are reviewed in the design review, section 4.4.
 
 The feasibility check of the extracted drawn cells (``make feasibility-cells``
-on the tree of commit 40890b1) passes 196 of its 224 cases. Every case at the
+on the tree of commit c179dcf) passes 196 of its 224 cases. Every case at the
 rated 4 fF at 100 and 200 MHz and with 0.5 fF between the rails passes at every
 corner, and so do the margins of section 7.3. The 28 misses are at 300 MHz (ss
 and ss_cold), at 8 fF (ss, and ss_cold from rest) and with 1.5 fF between the
