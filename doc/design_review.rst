@@ -431,8 +431,9 @@ netlists at tt, ss, ss_cold and ff, and reported the four faults below.
        cycles at tt, ss, ss_cold and ff (make candidates on commit 98faa69). With the single limiters the same bench still
        failed every start from rest, and two line clamps tried on a working copy first
        shortened the settling only at tt and ff, so they were left out.
-     - The released candidate runs every case, starts from rest included, in the
-       feasibility check of CI (32 of 32 pass). The candidate study of section 7.4.
+     - The drawn cells run every case, starts from rest included, in the feasibility
+       check of CI (make feasibility-cells), and the released candidate on schematics in
+       make feasibility. The candidate study of section 7.4.
    * - G2
      - In the same starts from rest VBP rose above VDD, so the source of every P gate and
        the last transmission gate saw more than the 1.5 V rating: 2.15 V at ff and
@@ -586,8 +587,8 @@ row, run or listed miss that covers it now.
      - The shifter pair takes each line's resting level from its rail through a
        diode-connected copy of the source and carries PC's swing through a MIM
        capacitor. It replaces the T3 rule (section 7.5 of the MERAC row template).
-     - The released candidate runs every case with the pair at tt, ss, ss_cold and
-       ff in the feasibility check of CI. Its levels and overdrive per corner come
+     - The drawn cells run every case with the pair at tt, ss, ss_cold and ff in the
+       feasibility check of CI. Its levels and overdrive per corner come
        from ``python -m merac.studies.shifter``. The drawn shifters and their own
        benches are open as ``bench:level_shifters``.
    * - E3
@@ -611,7 +612,7 @@ row, run or listed miss that covers it now.
        120 mV on one device of every pair passes every case at tt, ss and ss_cold and
        160 mV does not; from rest 40 mV passes and 60 mV does not.
      - Candidate files released_offset_40, _60, _120 and _160, whose listed misses run in
-       CI. The Monte Carlo is open as ``bench:mismatch``.
+       make feasibility (CI runs the drawn cells' cases only). The Monte Carlo is open as ``bench:mismatch``.
    * - E5
      - With the next cell and 1 fF of wire on every rail the P gate 0 rail settles at
        0.114 V (200 MHz) and 0.139 V (100 MHz) at tt, and nothing judges tt at 100 MHz.

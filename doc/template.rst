@@ -499,16 +499,17 @@ cycles), with both rails high and with both rails low, and keep it.
 
 The levels are spec rows of scal_inv_p and scal_inv_n, measured on the
 extracted cells by the bench levels of ``signoff run signoff/merac.toml`` (a
-P-N-P-N cascade with 4 fF on every rail). The worst figures of that run in the
-CI run of commit deaf8fe at tt, ss and ss_cold are listed below.
+P-N-P-N cascade with 4 fF on every rail, biased by the shifter pair). The worst
+figures at tt, ss and ss_cold of ``signoff run signoff/merac.toml --only
+spec,faults,goals`` on the tree of commit e1e292c are listed below.
 
 ==========================  ===========  ===========  ========
 Row                         Limit (V)    Worst (V)    Corner
 ==========================  ===========  ===========  ========
-scal_inv_p_one_level        0.10         0.014        ss
-scal_inv_p_zero_level       0.10         0.058        tt
-scal_inv_n_one_level        0.10         0.024        tt
-scal_inv_n_zero_level       0.10         0.003        ss
+scal_inv_p_one_level        0.10         0.050        ss
+scal_inv_p_zero_level       0.10         0.014        ss
+scal_inv_n_one_level        0.10         0.016        ss
+scal_inv_n_zero_level       0.10         0.005        ss
 ==========================  ===========  ===========  ========
 
 The working window is listed below. The feasibility check of CI runs the

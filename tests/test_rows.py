@@ -59,14 +59,29 @@ def test_shifter_pair_of_each_copy(bench):
     lines = rows.BENCHES[bench][1]().splitlines()
     w, l = sizes.SCAL["scal_inv_n"]["source"]
     for rate in rows.RATES_MHZ:
-        assert f"bshp_{rate} shp_src_{rate} 0 v = v(vdd_{rate})" in lines
-        assert f"xrn1_{rate} cn_{rate} cn_{rate} shn_{rate} shn_{rate} sg13_lv_nmos " \
-               f"w={w:.3f}u l={l:.3f}u" in lines
-        assert f"xcp_{rate} pc_{rate} vbp_src_{rate} cap_cmim " \
-               "w={0:.3f}u l={1:.3f}u".format(*sizes.SHIFTER["coupling"]) in lines
-        for side, line in (("p", "vbp"), ("n", "vbn")):
-            assert f"c{side}track_{rate} {line}_src_{rate} 0 3.6480e-15" in lines
-            assert f"v{line}_{rate} {line}_{rate} {line}_src_{rate} 0" in lines
+        if bench == "energy":
+            suffixes = [f"_{rate}"]
+        else:
+            suffixes = [f"_{rate}_{group}" for group in range(rows.groups(len(rows.CHAIN) + 1))]
+        for suffix in suffixes:
+            assert f"bshp{suffix} shp_src{suffix} 0 v = v(vdd_{rate})" in lines
+            assert f"xrn1{suffix} cn{suffix} cn{suffix} shn{suffix} shn{suffix} sg13_lv_nmos " \
+                   f"w={w:.3f}u l={l:.3f}u" in lines
+            assert f"xcp{suffix} pc_{rate} vbp_src{suffix} cap_cmim " \
+                   "w={0:.3f}u l={1:.3f}u".format(*sizes.SHIFTER["coupling"]) in lines
+            for side, line in (("p", "vbp"), ("n", "vbn")):
+                assert f"c{side}track{suffix} {line}_src{suffix} 0 3.6480e-15" in lines
+                assert f"v{line}{suffix} {line}{suffix} {line}_src{suffix} 0" in lines
+
+
+def test_light_chain_takes_one_shifter_pair_every_four_cells():
+    lines = rows.light_deck().splitlines()
+    assert rows.groups(len(rows.CHAIN) + 1) == 5
+    for rate in rows.RATES_MHZ:
+        for cell, group in ((1, 0), (4, 0), (5, 1), (16, 3), (17, 4)):
+            found = [line for line in lines if line.startswith(f"x{cell}_{rate} ")]
+            assert len(found) == 1
+            assert f" pc_{rate} vbp_{rate}_{group} vbn_{rate}_{group} " in found[0], found[0]
 
 
 def test_static_chain_pin_order():
@@ -202,8 +217,9 @@ def light_wave(changes=None, stop=rows.LIGHT_RUN):
     wave = {"time": time}
     for rate in rows.RATES_MHZ:
         wave[f"vdd_{rate}"] = np.full(time.size, VDD)
-        wave[f"vbp_{rate}"] = np.full(time.size, 0.44)
-        wave[f"vbn_{rate}"] = np.full(time.size, 0.55)
+        for group in range(rows.groups(len(rows.CHAIN) + 1)):
+            wave[f"vbp_{rate}_{group}"] = np.full(time.size, 0.44)
+            wave[f"vbn_{rate}_{group}"] = np.full(time.size, 0.55)
         bits = rows.light_bits(rate)
         for index in range(1, len(rows.CHAIN) + 1):
             y = np.zeros(time.size)
@@ -357,14 +373,15 @@ def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wav
     name, names = BENCH_DATA[bench]
     full = wave()
     stop = rows.ENERGY_RUN if bench == "energy" else rows.LIGHT_RUN
-    full[f"vbp_{SLOW}"] = 0.44 + shifter.ramp(full["time"], start, stop, rows.period(SLOW), "VBP",
-                                             step)
+    line, label = (f"vbp_{SLOW}", f"{SLOW} MHz") if bench == "energy" else \
+        (f"vbp_{SLOW}_3", f"{SLOW} MHz, cells 13 to 16")
+    full[line] = 0.44 + shifter.ramp(full["time"], start, stop, rows.period(SLOW), "VBP", step)
     write_wrdata(tmp_path / name, full, names())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert rows.main([bench, "post"]) == (2 if refused else 0)
     out, err = capsys.readouterr()
     if refused:
-        assert out == "" and f"{SLOW} MHz: VBP moves 11.0 mV" in err
+        assert out == "" and f"{label}: VBP moves 11.0 mV" in err
     else:
         assert "vbp" not in err
 

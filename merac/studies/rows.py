@@ -41,6 +41,10 @@ WIRE = 1e-15
 LIGHT_RUN = RUN
 LEVELS = ("p_one_drop", "p_zero", "n_one_drop", "n_zero")
 
+# One shifter pair drives every four cells of the chain, the load that a pair
+# is rated for (two P and two N gates and the track of a filled row).
+GROUP = 4
+
 # Levels are judged from the third stage, where they repeat down the chain
 # within 1 mV, to the fifteenth. The first two stages follow the ideal input,
 # and the last one drives a dummy scal_inv_p that has no next cell of its own.
@@ -95,9 +99,20 @@ def header(title, bench):
             "not this file."]
 
 
-def supplies(rate):
+def bias_nodes(rate, group=None):
+    """VBP and VBN of a copy, or of one group of cells of a copy."""
+    tail = "" if group is None else f"_{group}"
+    return node("vbp", rate) + tail, node("vbn", rate) + tail
+
+
+def groups(cells):
+    return -(-cells // GROUP)
+
+
+def supplies(rate, count=None):
     """VDD, VSS, PC and the shifter pair of one copy, each through its own
-    source, and meters on its bias lines."""
+    source, and meters on its bias lines. With count, one pair for each of
+    count groups of cells."""
     vdd, pc = node("vdd", rate), node("pc", rate)
     lines = [
         f"* ---- {rate} MHz supplies",
@@ -106,9 +121,11 @@ def supplies(rate):
         f"b{pc} {pc}_src 0 v = {{vdd}} * 0.5 * (1 - cos(2 * pi * time / {period(rate):.6e}))",
         f"v{pc} {pc} {pc}_src 0",
     ]
-    lines += shifter.lines(*shifter.cell_sources(), vdd, TRACK_LOAD, suffix=f"_{rate}", pc=pc)
-    for line in ("vbp", "vbn"):
-        lines.append(f"v{node(line, rate)} {node(line, rate)} {line}_src_{rate} 0")
+    for group in ([None] if count is None else range(count)):
+        suffix = f"_{rate}" + ("" if group is None else f"_{group}")
+        lines += shifter.lines(*shifter.cell_sources(), vdd, TRACK_LOAD, suffix=suffix, pc=pc)
+        for line, name in zip(("vbp", "vbn"), bias_nodes(rate, group)):
+            lines.append(f"v{name} {name} {line}_src{suffix} 0")
     return lines
 
 
@@ -117,8 +134,9 @@ def require_settled(wave, rate, start, stop):
                             start, stop, period(rate), f"{rate} MHz: ")
 
 
-def chain(rate, bits, stages, load):
-    """Data source, first-stage input as an N gate output, and the gates."""
+def chain(rate, bits, stages, load, grouped=False):
+    """Data source, first-stage input as an N gate output, and the gates,
+    grouped on the shifter pairs of supplies(rate, count) when grouped."""
     vdd, pc, data_node = node("vdd", rate), node("pc", rate), node("data", rate)
     a, a_n = node("a", rate), node("a_n", rate)
     lines = [
@@ -127,9 +145,10 @@ def chain(rate, bits, stages, load):
         f"b{a} {a} 0 v = v({data_node}) * v({vdd}) + (1 - v({data_node})) * v({pc})",
         f"b{a_n} {a_n} 0 v = (1 - v({data_node})) * v({vdd}) + v({data_node}) * v({pc})",
     ]
-    rails_of = [node(name, rate) for name in ("pc", "vbp", "vbn", "vdd", "vss")]
     previous = (a, a_n)
     for index, polarity in enumerate(stages, start=1):
+        bias = bias_nodes(rate, (index - 1) // GROUP if grouped else None)
+        rails_of = [node("pc", rate), *bias, node("vdd", rate), node("vss", rate)]
         out, out_n = (node(name, rate) for name in rails(index))
         lines.append(f"x{index}_{rate} {previous[0]} {previous[1]} {out} {out_n} "
                      f"{' '.join(rails_of)} {CELLS[polarity]}")
@@ -250,9 +269,12 @@ def energy_post(folder):
 def light_probes():
     probes, names = [], []
     for rate in RATES_MHZ:
-        for name in ("vdd", "vbp", "vbn"):
-            probes.append(f"v({node(name, rate)})")
-            names.append(node(name, rate))
+        probes.append(f"v({node('vdd', rate)})")
+        names.append(node("vdd", rate))
+        for group in range(groups(len(CHAIN) + 1)):
+            for name in bias_nodes(rate, group):
+                probes.append(f"v({name})")
+                names.append(name)
         for index in range(1, len(CHAIN) + 1):
             for name in rails(index):
                 probes.append(f"v({node(name, rate)})")
@@ -266,8 +288,8 @@ def light_deck():
     lines.append(f"* Cell {len(CHAIN) + 1} of each chain is the next cell of the last stage and is "
                  "not judged.")
     for rate in RATES_MHZ:
-        lines += supplies(rate)
-        lines += chain(rate, source_bits(LIGHT_RUN, rate), CHAIN + (DUMMY,), WIRE)
+        lines += supplies(rate, groups(len(CHAIN) + 1))
+        lines += chain(rate, source_bits(LIGHT_RUN, rate), CHAIN + (DUMMY,), WIRE, grouped=True)
     lines += ending(LIGHT_RUN, LIGHT_DATA, light_probes()[0])
     return "\n".join(lines) + "\n"
 
@@ -311,7 +333,12 @@ def light_post(folder):
     values = {}
     for rate in RATES_MHZ:
         values.update(light_figures(wave, rate, light_bits(rate)))
-        require_settled(wave, rate, first_judged(rate) * period(rate), LIGHT_RUN)
+        for group in range(groups(len(CHAIN) + 1)):
+            vbp, vbn = bias_nodes(rate, group)
+            shifter.require_settled(wave["time"], wave[vbp], wave[vbn],
+                                    first_judged(rate) * period(rate), LIGHT_RUN, period(rate),
+                                    f"{rate} MHz, cells {group * GROUP + 1} to "
+                                    f"{min((group + 1) * GROUP, len(CHAIN) + 1)}: ")
     for line in show(values):
         print(line)
 
