@@ -427,3 +427,9 @@ def test_post_refuses_a_short_run(tmp_path, monkeypatch, capsys, bench, wave, me
 def test_command_needs_a_bench(argv, capsys):
     assert rows.main(argv) == 2
     assert "name a bench: energy, light_load" in capsys.readouterr().err
+
+
+def test_light_lead_covers_the_bias_lead():
+    assert rows.LIGHT_LEAD >= shifter.LEAD
+    for rate in rows.RATES_MHZ:
+        assert rows.first_judged(rate) * rows.period(rate) > rows.LIGHT_LEAD

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # rows.py : energy, supply charge and light-load level benches
 # ------------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -38,12 +39,15 @@ LIGHT_DATA = "light_load.dat"
 CHAIN = ("p", "n") * 8
 DUMMY = "p"                             # next cell of the last stage, not judged
 WIRE = 1e-15
-LIGHT_RUN = RUN
 LEVELS = ("p_one_drop", "p_zero", "n_one_drop", "n_zero")
 
 # One shifter pair drives every four cells of the chain, the load that a pair
-# is rated for (two P and two N gates and the track of a filled row).
+# is rated for (two P and two N gates and the track of a filled row). The five
+# pairs take longer than the benches' own lead to settle at ss, so the chain
+# runs a longer one before it is judged.
 GROUP = 4
+LIGHT_LEAD = 450e-9
+LIGHT_RUN = LIGHT_LEAD + 200e-9
 
 # Levels are judged from the third stage, where they repeat down the chain
 # within 1 mV, to the fifteenth. The first two stages follow the ideal input,
@@ -60,8 +64,8 @@ def cycles(run, rate):
 
 
 def first_judged(rate):
-    """The first light-load cycle judged: two after the bias lead."""
-    return shifter.lead_cycles(period(rate)) + 2
+    """The first light-load cycle judged: two after the chain's bias lead."""
+    return math.ceil(LIGHT_LEAD / period(rate) - 1e-9) + 2
 
 
 def node(name, rate):
