@@ -619,8 +619,8 @@ row, run or listed miss that covers it now.
      - high
      - Light-load rows at 100 and 200 MHz, at tt, ss and ss_cold, on the drawn cells,
        and light-load levels in the candidate study for every candidate.
-     - Spec rows scal_inv_p_light_zero_level_200mhz and _100mhz and
-       scal_inv_n_light_one_level_100mhz of the light-load bench, listed misses on the
-       drawn cells (0.113, 0.139 and 0.103 V at tt in the CI run of commit d114fbd). The
-       candidate study on commit 98faa69 gives 0.008 V at worst for the released gate on
-       schematics.
+     - Spec rows of the light-load bench. They were listed misses on the former cells
+       (0.113, 0.139 and 0.103 V at tt in the CI run of commit d114fbd). On the drawn
+       released cells, with one shifter pair every four cells, every row holds at tt, ss
+       and ss_cold, the P gate 0 rail within 0.0008 V at tt and 200 MHz (``signoff sim
+       signoff/merac.toml light_load`` on the tree of commit 21f746c).
