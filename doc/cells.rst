@@ -14,10 +14,12 @@ The central cells are the SCAL gates scal_inv_p, scal_inv_n and scal_xnor2_p, th
 static input in_cmos2dr and the sampling latch out_dr2cmos. Every one of them sits on
 the row template and passes drc, abutment, lvs, pex, lef and original in the sign-off
 run. The SCAL gates follow the topology of the MERAC row template, section 7. The
-cells are listed below with their drawn size. The figures of this document come
-from ``signoff run signoff/merac.toml`` in the CI run of commit deaf8fe
-(2026-12-19, spec/values.csv of that run), and areas are its lvs figures
-(CELL.area_um2).
+cells are listed below with their drawn size. Unless a section names another
+run, the figures of this document come from ``signoff run signoff/merac.toml``
+in the CI run of commit deaf8fe (2026-12-19, spec/values.csv of that run), and
+areas are its lvs figures (CELL.area_um2). The SCAL gates are drawn as the
+released gate of the MERAC row template, section 7.7, and their areas are the
+lvs figures of the CI run of commit b154706 (2026-12-20).
 
 ==============  ==========================  =====  ===========  ============
 Cell            Function                    Sites  Width (um)   Area (um²)
@@ -110,8 +112,12 @@ scal_xnor2_p_wrong_samples    0                   0          0          0
 ============================  ==================  =========  =========  =========
 
 These figures are of the drawing before the released gate, with PC-gated switches
-and no release row (commit deaf8fe). The released cell is judged again when the
-bench biases it through the shifter pair. Every vector reached its levels at every
+and no release row (commit deaf8fe). The released cell, biased through the shifter
+pair, misses both levels at ss (1 rail 0.505 V below VDD, 0 rail at 0.301 V), and
+at tt and ss_cold its bias lines still move 15.6 mV and 10.2 mV over the judged
+cycles, so the bench gives no value there (``signoff run signoff/merac.toml --only
+spec,faults,goals`` on the tree of commit e1e292c). Its r1 and r2 carry 3.4 fF of
+wiring, 1.5 fF of it to VBN, and the rows stand as listed misses. Every vector reached its levels at every
 corner. The first drawing of the cell ran its Y_N lane beside the VBN track and Y
 beside VBP, 1.69 fF and 0.86 fF to lines that follow PC, and missed both levels at
 ss and ss_cold (0 rail 0.390 V at ss_cold). Its outputs now keep the PC track

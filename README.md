@@ -19,8 +19,8 @@ on one row template, described in the MERAC row template.
 
 The cells drawn so far are listed below. Areas are the lvs figures
 (CELL.area_um2) of `signoff run signoff/merac.toml`, in the CI run of commit
-deaf8fe (2026-12-19) for the gates and interface cells and of commit fc93aa8
-(2026-12-20) for the rest. The MERAC central cells and the MERAC static, tie,
+b154706 (2026-12-20) for the SCAL gates, of commit deaf8fe (2026-12-19) for the
+interface cells and of commit fc93aa8 (2026-12-20) for the rest. The MERAC central cells and the MERAC static, tie,
 tap and filler cells describe their circuits and figures.
 
 | Cell          | Function                      | Sites | Area (um²) |
