@@ -674,10 +674,19 @@ levels. It starts from its DC operating point at a PC trough, where each line
 sits at its reference instead of below it, and runs for 300 ns with its data
 changing before it judges anything (60 cycles at 200 MHz, 30 at 100 MHz). Its
 post script then refuses the run if VBP at the PC troughs or VBN at the PC
-peaks moves by more than 10 mV over the judged cycles. In the schematic runs
-of every sign-off bench at tt, ss and ss_cold (``signoff sim
-signoff/merac.toml BENCH --schematic`` on the tree of commit 616da5a), the
-largest such movement was 5.4 mV, on VBN in the levels bench at ss.
+peaks moves by more than 10 mV over the judged cycles. The move is read off a
+straight line fitted through those samples. The post scripts first took the
+spread of the samples, and in the schematic runs of every sign-off bench at
+tt, ss and ss_cold (``signoff sim signoff/merac.toml BENCH --schematic`` on the
+tree of commit 616da5a) the largest spread was 5.4 mV, on VBN in the levels
+bench at ss. On the extracted cells with the 5 x 5 um capacitor a settled line
+carries a ripple that follows the data of the gates coupled into it, up to
+32 mV from the highest to the lowest sample in the xnor bench at tt (``signoff
+run signoff/merac.toml --only spec,faults,goals`` on the tree of commit
+c179dcf), so the spread no longer tells a settling line from a settled one and
+the fitted line replaced it. The ripple itself is not judged. The light-load
+chain, with five shifter pairs, still moved 10.1 mV on its fitted line at ss
+after 300 ns, and runs a lead of 450 ns.
 
 7.6 Current source
 ------------------
