@@ -611,8 +611,10 @@ row, run or listed miss that covers it now.
        released gate is stated (MERAC row template, section 7.7): from a legal state
        120 mV on one device of every pair passes every case at tt, ss and ss_cold and
        160 mV does not; from rest 40 mV passes and 60 mV does not.
-     - Candidate files released_offset_40, _60, _120 and _160, whose listed misses run in
-       make feasibility (CI runs the drawn cells' cases only). The Monte Carlo is open as ``bench:mismatch``.
+     - Candidate files released_offset_40, _60, _120 and _160, run by make feasibility
+       (CI runs the drawn cells' cases only). With the drawn sizes their former misses
+       pass (make feasibility on the tree of commit 9c3ef88), and the files keep them
+       as passed cases. The Monte Carlo is open as ``bench:mismatch``.
    * - E5
      - With the next cell and 1 fF of wire on every rail the P gate 0 rail settles at
        0.114 V (200 MHz) and 0.139 V (100 MHz) at tt, and nothing judges tt at 100 MHz.

@@ -798,7 +798,11 @@ passes every case and 60 mV fails once (tt, 100 MHz). The failing cases stay
 as listed misses. A minimum pair has an offset sigma of about 22 mV (PMOS) and
 39 mV (NMOS) from the kit's delvto_mm, and one wrong evaluation in 100 needs
 about 52 mV and 92 mV. The settled gate meets that, but the start from rest
-does not, and the mismatch benches must judge both.
+does not, and the mismatch benches must judge both. With the drawn sizes below
+every one of those failing cases passes (``make feasibility`` on the tree of
+commit 9c3ef88), so the drawn gate holds at least 160 mV from a legal state and
+120 mV from rest. Larger offsets were not run, and the candidate files keep the
+former misses as passed cases.
 
 The schematic decision sized the source 0.15 / 0.40 um and the coupling
 capacitor of the shifter pair 3 x 3 um. With those sizes the extracted cascade
