@@ -683,14 +683,18 @@ def draw_restore_stack(canvas, polarity, sides, w, l, node_growth=True):
 RELEASE_LANE_Y = 700            # Metal2 lane of the restore nodes, under the VBN track
 
 
-def node_via(canvas, bar):
-    """Via1 onto the release lane from a diffusion strap grown downward."""
+def node_via(canvas, strap, grid=5):
+    """Via1 onto the release lane from a strap grown downward to it. The strap
+    is a diffusion strap, or a box beside one that overlaps it; the Via1 sits
+    at its centre, on the drawing grid. Returns the grown strap and the Via1 x."""
     bottom = RELEASE_LANE_Y - VIA1 // 2 - VIA1_M1_END
-    canvas.box("Metal1", bar.left, bottom, bar.right, bar.top)
-    x = bar.center().x
+    if strap.width() < VIA1 + 2 * VIA1_M1_ENCLOSURE:
+        raise MeracError(f"a {strap.width()} nm strap is too narrow for the release Via1")
+    canvas.box("Metal1", strap.left, bottom, strap.right, strap.top)
+    x = strap.center().x // grid * grid
     canvas.box("Via1", x - VIA1 // 2, RELEASE_LANE_Y - VIA1 // 2, x + VIA1 // 2,
                RELEASE_LANE_Y + VIA1 // 2)
-    return db.Box(bar.left, bottom, bar.right, bar.top)
+    return db.Box(strap.left, bottom, strap.right, strap.top), x
 
 
 def draw_release(canvas, polarity, w, l):
@@ -701,7 +705,7 @@ def draw_release(canvas, polarity, w, l):
     leaf = device_leaf(polarity, w, l, gate="top")
     device = place_leaf(canvas, leaf, 0, STACK_ACTIV_Y)
     rail_drop(canvas, device.bars[0])
-    node = node_via(canvas, device.bars[1])
+    node, _ = node_via(canvas, device.bars[1])
     if polarity == "p":
         psd_group(canvas, [device])
     return Drawn(left=device.activ.left, right=device.activ.right, devices=[device],

@@ -13,6 +13,7 @@ from merac.cells import sizes
 from merac.studies import shifter, source
 from merac.studies.feasibility import PERIOD
 from merac.tech import MeracError
+from conftest import ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.10
@@ -112,7 +113,7 @@ def wave(currents=None, vbn_step=0.0, stop=None):
     for at, value in currents or []:
         current[time >= at] = value * 1e-6
     peaks = source.peaks()
-    move = shifter.ramp(time, peaks[0] - PERIOD / 2, peaks[-1], PERIOD, "VBN", vbn_step)
+    move = ramp(time, peaks[0] - PERIOD / 2, peaks[-1], PERIOD, "VBN", vbn_step)
     return {"time": time, "vbp": np.full(time.size, 0.44), "vbn": 0.55 + move,
             "vss_branch": current}
 

@@ -13,6 +13,7 @@ from merac.studies import feasibility, gates, levels, shifter
 from merac.studies.feasibility import (ONE_DROP, PERIOD, STAGES, ZERO_RISE, expected, judge,
                                        rails, sample_time)
 from merac.tech import MeracError
+from conftest import ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "feasibility"
@@ -352,7 +353,7 @@ def write_levels(folder, wave):
 def test_level_post_needs_settled_bias_lines(tmp_path, capsys, step, refused):
     full = level_wave()
     full["vbp"] = np.full(full["time"].size, 0.44)
-    full["vbn"] = 0.55 + shifter.ramp(full["time"], levels.FIRST_JUDGED * PERIOD,
+    full["vbn"] = 0.55 + ramp(full["time"], levels.FIRST_JUDGED * PERIOD,
                                       full["time"][-1], PERIOD, "VBN", step)
     write_levels(tmp_path, full)
     if refused:

@@ -11,6 +11,7 @@ import pytest
 from merac.studies import interface, shifter
 from merac.studies.interface import LATCH_BITS, PERIOD, peak
 from merac.tech import MeracError
+from conftest import ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "interface"
@@ -296,7 +297,7 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
 def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wave, line, step,
                                        refused):
     full = wave()
-    full[line] = full[line] + shifter.ramp(full["time"], interface.START, full["time"][-1],
+    full[line] = full[line] + ramp(full["time"], interface.START, full["time"][-1],
                                            PERIOD, line.upper(), step)
     write_wave(tmp_path, bench, full)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -575,3 +575,15 @@ def test_tail_reset(layout, polarity):
 def test_create_release_and_reset(layout, name, polarity):
     cell = primitives.create(layout, name, polarity=polarity)
     assert cell.is_proxy() and gates(layout, cell).count() == 1
+
+
+@pytest.mark.parametrize("width, refused", [(210, False), (209, True)])
+def test_node_via_strap_width(layout, width, refused):
+    canvas = primitives.Canvas(layout, layout.create_cell("TOP"))
+    strap = db.Box(1000, 810, 1000 + width, 970)
+    if refused:
+        with pytest.raises(MeracError, match="209 nm strap is too narrow"):
+            primitives.node_via(canvas, strap)
+    else:
+        grown, x = primitives.node_via(canvas, strap)
+        assert grown.bottom < primitives.RELEASE_LANE_Y < grown.top and x % 5 == 0

@@ -11,6 +11,7 @@ from merac.cells import sizes
 from merac.studies import rows, shifter
 from merac.studies.feasibility import expected, rails, sample_time
 from merac.tech import MeracError
+from conftest import ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -375,7 +376,7 @@ def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wav
     stop = rows.ENERGY_RUN if bench == "energy" else rows.LIGHT_RUN
     line, label = (f"vbp_{SLOW}", f"{SLOW} MHz") if bench == "energy" else \
         (f"vbp_{SLOW}_3", f"{SLOW} MHz, cells 13 to 16")
-    full[line] = 0.44 + shifter.ramp(full["time"], start, stop, rows.period(SLOW), "VBP", step)
+    full[line] = 0.44 + ramp(full["time"], start, stop, rows.period(SLOW), "VBP", step)
     write_wrdata(tmp_path / name, full, names())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert rows.main([bench, "post"]) == (2 if refused else 0)

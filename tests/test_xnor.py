@@ -13,6 +13,7 @@ from merac.cells import sizes
 from merac.studies import shifter, xnor
 from merac.studies.feasibility import ONE_DROP, PERIOD, ZERO_RISE
 from merac.tech import MeracError
+from conftest import ramp
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "xnor"
@@ -111,7 +112,7 @@ def test_judged_vectors_follow_the_bias_lead():
 @pytest.mark.parametrize("step, refused", [(0.009, False), (0.011, True)])
 def test_post_needs_settled_bias_lines(tmp_path, step, refused):
     wave = energy.read_wrdata(CASES / "ideal.dat", xnor.NAMES)
-    wave["vbn"] = wave["vbn"] - shifter.ramp(wave["time"], xnor.JUDGED[0] * PERIOD,
+    wave["vbn"] = wave["vbn"] - ramp(wave["time"], xnor.JUDGED[0] * PERIOD,
                                              wave["time"][-1], PERIOD, "VBN", step)
     rows = np.column_stack([column for name in xnor.NAMES for column in (wave["time"], wave[name])])
     np.savetxt(tmp_path / xnor.DATA, rows)

@@ -154,8 +154,6 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
     rail, other = reset.terminals["rail"], release_y_n.terminals["rail"]
     canvas.box("Metal1", min(rail.left, other.left), 0, max(rail.right, other.right), other.top)
 
-    reach = primitives.VIA1 // 2 + primitives.VIA1_M1_END
-
     # Restore nodes onto the release lane, each from a strap grown under its
     # restore device, clear of the guard contact and of the rail strap
     guard_y, restore_y_n, restore_y, guard_y_n = stack.devices
@@ -165,14 +163,10 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
                               ground.left - space),
                              (restore_y.bars[1], ground.right + space,
                               guard_y_n.low_pads[0].left - space)):
-        if right - left < primitives.VIA1 + 2 * primitives.VIA1_M1_ENCLOSURE:
-            raise MeracError(f"{name}: {right - left} nm under a restore device is too narrow "
-                             f"for the release Via1")
-        strap = db.Box(left, primitives.RELEASE_LANE_Y - reach, right, bar.top)
-        canvas.box("Metal1", strap.left, strap.bottom, strap.right, strap.top)
-        x = strap.center().x // GRID * GRID
-        canvas.box("Via1", x - primitives.VIA1 // 2, primitives.RELEASE_LANE_Y - primitives.VIA1 // 2,
-                   x + primitives.VIA1 // 2, primitives.RELEASE_LANE_Y + primitives.VIA1 // 2)
+        try:
+            _, x = primitives.node_via(canvas, db.Box(left, bar.bottom, right, bar.top), GRID)
+        except MeracError as error:
+            raise MeracError(f"{name}: under a restore device, {error}") from None
         nodes.append(x)
     canvas.lane(primitives.RELEASE_LANE_Y, release_y.terminals["node"].center().x, nodes[0])
     canvas.lane(primitives.RELEASE_LANE_Y, nodes[1], release_y_n.terminals["node"].center().x)

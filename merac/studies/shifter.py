@@ -120,13 +120,6 @@ def drift(time, vbp, vbn, start, stop, period):
     return found
 
 
-def ramp(time, start, stop, period, line, change):
-    """A move of change over the samples of line from start to stop, flat
-    outside them: what drift reads as exactly change."""
-    points = sample_times(start, stop, period)[line]
-    return np.interp(time, [points[0], points[-1]], [0.0, change])
-
-
 def require_settled(time, vbp, vbn, start, stop, period, label=""):
     for line, change in drift(time, vbp, vbn, start, stop, period).items():
         if change > DRIFT:
