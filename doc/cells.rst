@@ -16,10 +16,9 @@ the row template and passes drc, abutment, lvs, pex, lef and original in the sig
 run. The SCAL gates follow the topology of the MERAC row template, section 7. The
 cells are listed below with their drawn size. Unless a section names another
 run, the figures of this document come from ``signoff run signoff/merac.toml``
-in the CI run of commit deaf8fe (2026-12-19, spec/values.csv of that run), and
+in the CI run of commit 32b3bab (2026-12-20, spec/values.csv of that run), and
 areas are its lvs figures (CELL.area_um2). The SCAL gates are drawn as the
-released gate of the MERAC row template, section 7.7, and their areas are the
-lvs figures of the CI run of commit b154706 (2026-12-20).
+released gate of the MERAC row template, section 7.7.
 
 ==============  ==========================  =====  ===========  ============
 Cell            Function                    Sites  Width (um)   Area (um²)
@@ -101,32 +100,37 @@ vectors with different outputs occurs once and every vector follows a correctly
 stored opposite output (design review S3). Each vector is judged at the first PC
 peak after it reaches the gate. One more vector follows the last judged one,
 because an input change at the sampling point releases the guard that holds the 0
-rail. The figures of the sign-off run are listed below.
+rail. The figures of the sign-off run are listed below. At tt and ss_cold the
+bench refuses the run, because VBP still moves 15.6 mV and 10.2 mV over the
+judged cycles, more than the 10 mV it allows (MERAC row template, section 7.5).
+The figures of those two corners, in parentheses, are read from the samples of
+the refused runs with the bench's own measure (xnor.samples and xnor.figures on
+the run folders).
 
 ============================  ==================  =========  =========  =========
 Row                           Limit               tt         ss         ss_cold
 ============================  ==================  =========  =========  =========
-scal_xnor2_p_one_level        at most 0.10 V      0.016      0.024      0.014
-scal_xnor2_p_zero_level       at most 0.10 V      0.067      0.027      0.036
-scal_xnor2_p_wrong_samples    0                   0          0          0
+scal_xnor2_p_one_level        at most 0.10 V      (0.035)    0.505      (0.299)
+scal_xnor2_p_zero_level       at most 0.10 V      (0.017)    0.301      (0.176)
+scal_xnor2_p_wrong_samples    0                   (0)        0          (0)
 ============================  ==================  =========  =========  =========
 
-These figures are of the drawing before the released gate, with PC-gated switches
-and no release row (commit deaf8fe). The released cell, biased through the shifter
-pair, misses both levels at ss (1 rail 0.505 V below VDD, 0 rail at 0.301 V), and
-at tt and ss_cold its bias lines still move 15.6 mV and 10.2 mV over the judged
-cycles, so the bench gives no value there (``signoff run signoff/merac.toml --only
-spec,faults,goals`` on the tree of commit e1e292c). Its r1 and r2 carry 3.4 fF of
-wiring, 1.5 fF of it to VBN, and the rows stand as listed misses. Every vector reached its levels at every
-corner. The first drawing of the cell ran its Y_N lane beside the VBN track and Y
-beside VBP, 1.69 fF and 0.86 fF to lines that follow PC, and missed both levels at
-ss and ss_cold (0 rail 0.390 V at ss_cold). Its outputs now keep the PC track
-between them and away from the bias tracks, with 3.7 fF on each output in all,
-0.43 fF from Y_N to VBN and 1.01 fF between the outputs (``signoff extract``).
+The released cell, biased through the shifter pair, misses both levels at ss and
+ss_cold, though every value is right. The worst vector at both corners is 00
+after 10. The cell's r1 and r2 carry 3.4 fF of wiring, 1.5 fF of it to VBN, which
+couples into the lines, and the three rows stand as listed misses in
+signoff/pending. The first drawing of the cell ran its Y_N lane beside the VBN
+track and Y beside VBP, 1.69 fF and 0.86 fF to lines that follow PC, and missed
+both levels at ss and ss_cold (0 rail 0.390 V at ss_cold). Its outputs now keep
+the PC track between them and away from the bias tracks, with 3.7 fF on each
+output in all, 0.43 fF from Y_N to VBN and 1.01 fF between the outputs
+(``signoff extract``).
 
 tests/test_xnor.py runs the same bench on the schematic with MP10, the one tree device
-that only the 10 branch uses, lengthened to 10 um. Both vectors 10 after 11 and 10
-after 00 are then counted wrong, while the nominal schematic gives none.
+that only the 10 branch uses, lengthened to 10 um. The released gate still overturns
+then, so no vector is counted wrong, and the test stands as the listed miss
+test:xnor_weak_branch. With the drain of MP10 cut off n2, the bench counts a 10 vector
+wrong, and no other vector.
 
 3 in_cmos2dr
 ============
@@ -167,31 +171,33 @@ on the schematic in a probe that is not in the repository, so the limit is set b
 what the sized cell reaches with room for wiring. In another such probe a cell whose
 pass gate had lost its PMOS showed 427 ps at tt.
 
-A P gate is closed while PC is above VDD/2, so in_cmos2dr may change A anywhere from a
-quarter to three quarters of the period (trough at 0). The change-time bench sweeps
-the change over that half period in nine even steps, both ends included, once with A
-rising and once with A falling, and judges the scal_inv_p that it drives at every PC
-peak. The sample at the peak inside the window keeps the old value, and the next one
-carries the new one.
+in_cmos2dr may change A anywhere from three eighths to three quarters of the period
+(trough at 0). An earlier change opens the guard that holds the 0 rail of the
+scal_inv_p it drives before its sampling point, and at ss_cold and 100 MHz that rail
+then fails the 0.10 V level.
 
-The figures of the sign-off run are listed below.
+The change-time bench runs at 200 MHz with the load of every rail to ground. It
+sweeps the change from a quarter to three quarters of the period in nine even steps,
+both ends included, once with A rising and once with A falling, and judges the
+scal_inv_p that it drives at every PC peak. Its first two steps lie before the
+window. The sample at the PC peak of the cycle in which A changes keeps the old
+value, and the next one carries the new one. The figures of the sign-off run, over
+the whole sweep, are listed below.
 
 ============================  ==================  =========  =========  =========
 Row                           Limit               tt         ss         ss_cold
 ============================  ==================  =========  =========  =========
-in_cmos2dr_skew               at most 25 ps       1.9 ps     3.1 ps     5.3 ps
+in_cmos2dr_skew               at most 25 ps       3.6 ps     3.8 ps     2.8 ps
 in_cmos2dr_wrong_samples      0                   0          0          0
-in_cmos2dr_p_one_level        at most 0.10 V      0.004      0.016      0.009
-in_cmos2dr_p_zero_level       at most 0.10 V      0.114      0.078      0.069
+in_cmos2dr_p_one_level        at most 0.10 V      0.017      0.034      0.019
+in_cmos2dr_p_zero_level       at most 0.10 V      0.049      0.063      0.097
 ============================  ==================  =========  =========  =========
 
-Every sample carries the right value. The 0 rail misses its level at tt after a change
-at three quarters of the period with A rising, which is the last legal point: the
-scal_inv_p then reads 0.114 V at the next peak. A probe with ideal static inputs in
-place of in_cmos2dr (not in the repository) gave 0.131 V, so the miss belongs to the
-P gate fed full-swing inputs at the edge of its window, and not to in_cmos2dr. A
-change up to 0.6875 of the period passed at every corner (``python -m
-merac.studies.interface phases`` on the run folders of the bench). The row stays open in signoff/pending with its figure.
+Every sample carries the right value. At every corner the worst 0 rail follows a
+change of A from 0 to 1 before the window, at 0.3125 of the period at tt and ss and
+at a quarter of the period at ss_cold. After a change at three eighths of the period
+or later the 0 rail stays at 0.050 V or lower (``python -m merac.studies.interface
+phases`` on the run folders of the bench).
 
 4 out_dr2cmos
 =============
@@ -229,8 +235,10 @@ writes. Sizing cannot move the write to the peak itself, because the write curre
 greatest there. Q is therefore judged over the half cycle with PC below VDD/2,
 through the trough, and its delay is taken from PC rising through VDD/2. The delay
 limit of 2.0 ns leaves a tenth of the period at 200 MHz for Q to settle before that
-half cycle begins. For the models of step 3 the cell is a latch that is open while PC
-is high, with the P gate's output valid over the whole open time.
+half cycle begins. The delay figures are at 200 MHz. At 100 MHz PC passes the write
+point later, and the delay exceeds 2.0 ns at ss and ss_cold. For the models of step 3
+the cell is a latch that is open while PC is high, with the P gate's output valid over
+the whole open time.
 
 The write point is the level of PC, as a fraction of VDD, at which a 1 input riding PC
 overturns a latch holding the other value (DC sweep). Its limit of 0.85 keeps at least
@@ -241,10 +249,10 @@ The figures of the sign-off run are listed below.
 ============================  ==================  =========  =========  =========
 Row                           Limit               tt         ss         ss_cold
 ============================  ==================  =========  =========  =========
-out_dr2cmos_one_level         at most 0.10 V      0.0004     0.0003     0.0003
-out_dr2cmos_zero_level        at most 0.10 V      0.0010     0.0010     0.0007
+out_dr2cmos_one_level         at most 0.10 V      0.0002     0.0003     0.0003
+out_dr2cmos_zero_level        at most 0.10 V      0.0002     0.0003     0.0001
 out_dr2cmos_wrong_samples     0                   0          0          0
-out_dr2cmos_delay             0 to 2.0 ns         1.04 ns    1.53 ns    1.53 ns
+out_dr2cmos_delay             0 to 2.0 ns         1.13 ns    1.83 ns    1.73 ns
 out_dr2cmos_write_point       at most 0.85 VDD    0.65       0.66       0.76
 ============================  ==================  =========  =========  =========
 

@@ -202,9 +202,11 @@ for its part of the work. Each case stands open in signoff/pending under the key
      - Covered for scal_xnor2_p with nominal devices by its function bench (MERAC central
        cells, section 2), which applies each of the eight changes of output in turn and
        judges the extracted cell at the first PC peak after it, at tt, ss and ss_cold.
-       tests/test_xnor.py plants a 10 branch too weak to overturn (MP10 at 10 um) on the
-       schematic, and both of its vectors are counted wrong. The mismatch part comes with
-       the mismatch benches (step 5), open as ``review:S3_mismatch_overturn``.
+       tests/test_xnor.py plants a weak 10 branch (MP10 at 10 um) on the schematic, but
+       the released gate still overturns and no vector is counted wrong, so that test is
+       the listed miss ``test:xnor_weak_branch``. With the drain of MP10 cut, a 10 vector
+       is counted wrong. The mismatch part comes with the mismatch benches (step 5), open
+       as ``review:S3_mismatch_overturn``.
    * - S4
      - VBP and VBN are one net per block, and the shifters have no stated load limit. A
        block with 1 pF on VBP needs about 0.4 mA peak to follow a 0.6 V peak-to-peak swing

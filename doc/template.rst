@@ -495,7 +495,11 @@ higher and its 0 rail at 0.10 V or lower. Both levels switch the function
 devices of the next gate fully on or hold them off at every corner. Each gate
 must also reach a correct output within two PC cycles of a legal input, from a
 legal state, from rest (every node at 0 V, supplies and PC ramped up over two
-cycles), with both rails high and with both rails low, and keep it.
+cycles), with both rails high and with both rails low, and keep it. The starts
+with both rails high or low begin with the bias lines settled. The two-cycle
+start holds when PC ramps up with VDD. When PC starts later, the outputs are
+valid only once the bias lines have settled, for which the sign-off benches
+allow 300 ns.
 
 The levels are spec rows of scal_inv_p and scal_inv_n, measured on the
 extracted cells by the bench levels of ``signoff run signoff/merac.toml`` (a
@@ -534,15 +538,10 @@ carries none of the wiring, and these three stay as listed misses.
 
 The drawn cells are also run at 300 MHz, at 8 fF and with 1.5 fF between the
 rails, at every corner, from every start and in both patterns (cells_300mhz,
-cells_8ff and cells_coupled). Until the cells are extracted, their listed
-misses are those of the same gate on schematics with its shifter pair. At
-300 MHz three cases fail at ss, with a 1 rail as low as 0.961 V, 8 fF fails
-two starts from rest at ss, and the coupled rails fail eleven cases at ss,
-ss_cold and ff. The same runs pass every case at 100, 200 and 225 MHz with 4 fF, at
-5 fF and with 0.5 fF between the rails (``python -m merac.studies.feasibility``
-with design = "released" at those conditions, tree of commit 616da5a). The
-margins hold for nominal devices only, and mismatch at the rated load is left
-to the mismatch bench (design review T4).
+cells_8ff and cells_coupled). Their results on the extracted cells and their
+listed misses are given in section 7.7. The margins hold for nominal devices
+only, and mismatch at the rated load is left to the mismatch bench (design
+review T4).
 
 7.4 Candidates
 --------------
