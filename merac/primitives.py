@@ -25,6 +25,7 @@ def nm(value):
 
 
 # ---- Frame -------------------------------------------------------------------
+GRID = 5                        # drawing grid, nm
 PAD_Y = nm(template.M2_TRACKS["PC"][0])
 SOURCE_BIAS_Y = nm(template.M2_TRACKS["VBP"][0])
 RAIL_Y = nm(template.HEIGHT)
@@ -683,7 +684,7 @@ def draw_restore_stack(canvas, polarity, sides, w, l, node_growth=True):
 RELEASE_LANE_Y = 700            # Metal2 lane of the restore nodes, under the VBN track
 
 
-def node_via(canvas, strap, grid=5):
+def node_via(canvas, strap):
     """Via1 onto the release lane from a strap grown downward to it. The strap
     is a diffusion strap, or a box beside one that overlaps it; the Via1 sits
     at its centre, on the drawing grid. Returns the grown strap and the Via1 x."""
@@ -691,7 +692,7 @@ def node_via(canvas, strap, grid=5):
     if strap.width() < VIA1 + 2 * VIA1_M1_ENCLOSURE:
         raise MeracError(f"a {strap.width()} nm strap is too narrow for the release Via1")
     canvas.box("Metal1", strap.left, bottom, strap.right, strap.top)
-    x = strap.center().x // grid * grid
+    x = strap.center().x // GRID * GRID
     canvas.box("Via1", x - VIA1 // 2, RELEASE_LANE_Y - VIA1 // 2, x + VIA1 // 2,
                RELEASE_LANE_Y + VIA1 // 2)
     return db.Box(strap.left, bottom, strap.right, strap.top), x

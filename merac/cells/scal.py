@@ -6,7 +6,7 @@ import klayout.db as db
 from merac import primitives, template
 from merac.cells.placement import SIDE_MARGIN, TEMPLATE_PORTS, finish
 from merac.cells.sizes import SCAL
-from merac.primitives import Canvas, nm
+from merac.primitives import GRID, Canvas, nm
 from merac.tech import MeracError
 
 PORTS = {"A": "INPUT", "A_N": "INPUT", "Y": "OUTPUT", "Y_N": "OUTPUT", **TEMPLATE_PORTS}
@@ -16,7 +16,6 @@ XNOR_PORTS = {"A": "INPUT", "A_N": "INPUT", "B": "INPUT", "B_N": "INPUT", "Y": "
 INVERTER = ("A", "A_N")
 XNOR2 = ("A.B+A_N.B_N", "A.B_N+A_N.B")
 
-GRID = 5                        # drawing grid, nm
 XP_LANE_Y = 2080                # tail lane between the VBN and PC tracks
 RING_MARGIN = 550               # NWell body inset plus NW.e, kept by the n-tap ring
 RING_CLEAR = 240                # tree Activ to the outer edge of the pair's tap ring
@@ -164,7 +163,7 @@ def scal_gate(name, polarity, sizes, sides=INVERTER):
                              (restore_y.bars[1], ground.right + space,
                               guard_y_n.low_pads[0].left - space)):
         try:
-            _, x = primitives.node_via(canvas, db.Box(left, bar.bottom, right, bar.top), GRID)
+            _, x = primitives.node_via(canvas, db.Box(left, bar.bottom, right, bar.top))
         except MeracError as error:
             raise MeracError(f"{name}: under a restore device, {error}") from None
         nodes.append(x)
