@@ -354,7 +354,7 @@ def test_level_post_needs_settled_bias_lines(tmp_path, capsys, step, refused):
     full = level_wave()
     full["vbp"] = np.full(full["time"].size, 0.44)
     full["vbn"] = 0.55 + ramp(full["time"], levels.FIRST_JUDGED * PERIOD,
-                                      full["time"][-1], PERIOD, "VBN", step)
+                              full["time"][-1], PERIOD, "VBN", step)
     write_levels(tmp_path, full)
     if refused:
         with pytest.raises(MeracError, match="VBN moves 11.0 mV"):

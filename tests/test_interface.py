@@ -298,7 +298,7 @@ def test_post_needs_settled_bias_lines(tmp_path, monkeypatch, capsys, bench, wav
                                        refused):
     full = wave()
     full[line] = full[line] + ramp(full["time"], interface.START, full["time"][-1],
-                                           PERIOD, line.upper(), step)
+                                   PERIOD, line.upper(), step)
     write_wave(tmp_path, bench, full)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert interface.main(["post", bench]) == (2 if refused else 0)

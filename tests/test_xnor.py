@@ -113,7 +113,7 @@ def test_judged_vectors_follow_the_bias_lead():
 def test_post_needs_settled_bias_lines(tmp_path, step, refused):
     wave = energy.read_wrdata(CASES / "ideal.dat", xnor.NAMES)
     wave["vbn"] = wave["vbn"] - ramp(wave["time"], xnor.JUDGED[0] * PERIOD,
-                                             wave["time"][-1], PERIOD, "VBN", step)
+                                     wave["time"][-1], PERIOD, "VBN", step)
     rows = np.column_stack([column for name in xnor.NAMES for column in (wave["time"], wave[name])])
     np.savetxt(tmp_path / xnor.DATA, rows)
     if refused:
